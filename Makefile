@@ -1,0 +1,45 @@
+# ALFIT: build the generated netlists, run the tests and the sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice
+
+.PHONY: all build test unit signoff demo headroom crossings clean
+
+all: build
+
+build: $(OPEN_LOOP)
+
+# the stability bench breaks OTA1 at its inn gates and the buffer at its shunt gate
+build/open_loop/alfit_core_open.spice: netlist/alfit_core.spice scripts/open_loop.py
+	mkdir -p $(@D)
+	$(PYTHON) scripts/open_loop.py $< alfit_core Xota1 --gate-index 4 --output $@
+
+build/open_loop/alfit_buffer_open.spice: netlist/alfit_buffer.spice scripts/open_loop.py
+	mkdir -p $(@D)
+	$(PYTHON) scripts/open_loop.py $< alfit_buffer Xshunt --output $@
+
+test: unit signoff
+
+unit: build
+	$(PYTHON) tests/run_tests.py
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
+	done
+
+# trimmed filter at the typical corner: code, centre error and Q error
+demo: build
+	$(SIGNOFF) sim -j 1 signoff/alfit.toml trim --corner tt
+
+# least Vds - Vdsat of the OTA devices at ss, 1.62 V, -20 C and 27 C, codes 0 and 31
+headroom: build
+	$(SIGNOFF) sim -j 2 --out build/headroom signoff/alfit.toml headroom --corner ss --at temp=-20,27
+	@grep -h "least margin\|headroom_mv" build/headroom/spec/headroom/*/run.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+* harmonic amplitudes of out over a run saved from a whole number of periods
+* Needs the variable tone (Hz) and a tran saved over ten periods of it at
+* a step of a 200th of a period. The last point closes the tenth period
+* and is left out.
+linearize v(out)
+let period = 1/$tone
+let window = time lt (time[length(time) - 1] - period/400)
+let phase = 2*pi*$tone*time
+let in_window = mean(window)
+let harmonic1 = 2*sqrt(mean(window*v(out)*sin(phase))^2 + mean(window*v(out)*cos(phase))^2)/in_window
+let harmonic2 = 2*sqrt(mean(window*v(out)*sin(2*phase))^2 + mean(window*v(out)*cos(2*phase))^2)/in_window
+let harmonic3 = 2*sqrt(mean(window*v(out)*sin(3*phase))^2 + mean(window*v(out)*cos(3*phase))^2)/in_window
+let harmonic4 = 2*sqrt(mean(window*v(out)*sin(4*phase))^2 + mean(window*v(out)*cos(4*phase))^2)/in_window
+let harmonic5 = 2*sqrt(mean(window*v(out)*sin(5*phase))^2 + mean(window*v(out)*cos(5*phase))^2)/in_window

@@ -1,0 +1,11 @@
+* ALFIT HD3: trimmed filter, tone at its centre, 100 mVpp at out
+.include fixture.inc
+
+.control
+.include search_ac.inc
+.include centre.inc
+.include tone.inc
+let hd3_dbc = 20*log10(harmonic3/harmonic1)
+print hd3_dbc
+.endc
+.end

@@ -1,0 +1,37 @@
+* ALFIT OTA block bench: g at codes 0 and 31 from bias, DAC and one OTA, and the exponent alpha
+.include ../netlist/alfit_ota.spice
+
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+Vsupply vdd 0 {vdd}
+Vtrim0 trim0 0 {b0*vdd}
+Vtrim1 trim1 0 {b1*vdd}
+Vtrim2 trim2 0 {b2*vdd}
+Vtrim3 trim3 0 {b3*vdd}
+Vtrim4 trim4 0 {b4*vdd}
+Xbias vdd 0 idac ibuf alfit_bias
+Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
+Rbuffer_load vdd ibuf 100k
+
+* output held at vcm, so the source current is g times the input
+Ehold hold 0 vcm 0 1
+Vout out hold 0
+Edrive drive 0 vcm 0 1
+Vinput inp drive dc 0 ac 1
+Xota vdd 0 inp vcm out vbn alfit_ota
+
+.control
+foreach trial_code 0 31
+  set trial = $trial_code
+  .include set_code.inc
+  ac lin 1 100k 100k
+  let g_siemens = mag(i(Vout))
+  set g_code$trial_code = "$&g_siemens"
+  destroy all
+end
+* 47.5 is the DAC's base count, n_base plus its half unit
+let alpha_ota = ln($g_code31/$g_code0)/ln((47.5 + 31)/47.5)
+let g_code0_us = $g_code0*1e6
+let g_code31_us = $g_code31*1e6
+print g_code0_us g_code31_us alpha_ota
+.endc
+.end

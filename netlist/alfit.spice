@@ -1,0 +1,11 @@
+* ALFIT macro top: wiring only
+.include alfit_core.spice
+.include alfit_bias.spice
+.include alfit_trim_dac.spice
+.include alfit_buffer.spice
+.subckt alfit vdd vss in out vcm trim0 trim1 trim2 trim3 trim4
+Xbias vdd vss idac ibuf alfit_bias
+Xdac vdd vss idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
+Xcore vdd vss vcm vcm in vo vbn alfit_core
+Xbuffer vdd vss vo out ibuf alfit_buffer
+.ends alfit

@@ -1,0 +1,29 @@
+* alfit_buffer: NMOS flipped-voltage-follower output buffer
+.subckt alfit_buffer vdd vss in out ibuf
+
+* ibuf sink and pmos gate
+Xbias_diode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, pin at 0.67 to 0.80 V over corners
+Xbias_sink pgate ibuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1, keeps 0.2 V to spare at ss 1.62 V
+Xpmos_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cell, Vsg 1.21 V at ss -20 C and 6.5 uA
+
+* 40 uA into x, eight units
+Xsource1 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource2 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource3 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource4 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource5 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource6 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource7 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsource8 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* follower and shunt
+Xfollow x in out vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide for a small Vdsat, gate near 0.1 pF bootstrapped
+Xshunt out x vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sets x, balances the vin window of both devices
+
+* loop compensation at x
+* The series resistor puts a zero near the output pole (gm of Xfollow over
+* 2 pF), so two MIM units hold about 60 degrees where four would be needed alone.
+Xzero x xz vss sky130_fd_pr__res_high_po w=0.35 l=2
+Xcomp1 xz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcomp2 xz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends

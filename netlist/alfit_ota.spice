@@ -1,0 +1,41 @@
+* ALFIT transconductor: degenerated NMOS pair, PMOS mirror load
+.subckt alfit_ota vdd vss inp inn out vbn
+
+* input pair, five W = 2 / L = 4 units a side
+* About 3.5 uA a side at the nominal code, in moderate inversion. The
+* trim steps need the pair's exponent alpha = dln(g)/dln(I) to vary little
+* over the code range, and this width gave the least largest step for a
+* +-15 % range (1.37 % against 1.48 % with three units a side).
+* L = 4 keeps flicker noise down.
+Xin_p1 d1 inp sp vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_p2 d1 inp sp vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_p3 d1 inp sp vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_p4 d1 inp sp vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_p5 d1 inp sp vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_n1 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_n2 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_n3 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_n4 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_n5 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* degeneration, g Rs about 0.1
+Xrs_p sp tail vss sky130_fd_pr__res_high_po w=1 l=4.5
+Xrs_n sn tail vss sky130_fd_pr__res_high_po w=1 l=4.5
+
+* tail, four W = 5 / L = 1 units mirrored from vbn
+* Vdsat under 0.1 V at code 31 so it fits the 0.10 to 0.15 V under the pair
+Xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PMOS mirror load, two W = 8 / L = 1 units a side
+* A plain diode: the pair runs at Vgs near 0.8 V and vcm near 0.9 V, so
+* Vsg of 1.16 V (ss, -20 C) still leaves the pair 0.2 V over Vdsat.
+* The level-shifting follower of the plan rang at 20 MHz in the filter.
+Xload_d1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_d2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_o1 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_o2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends alfit_ota

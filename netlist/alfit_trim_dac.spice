@@ -1,0 +1,138 @@
+* ALFIT trim DAC: steered 5-bit current DAC, vbn replica diode, vcm generator
+.subckt alfit_trim_dac vdd vss idac trim0 trim1 trim2 trim3 trim4 vbn vcm
+
+* Tail current is I_u (n_base + 0.5 + code). The base count is set from the
+* OTA's measured alpha, here and in the half unit of the base leg.
+.param n_base=47
+
+* DAC unit W = 0.42 / L = 16 at idac/80 (62.5 nA at tt)
+* Long narrow units keep the Vt sigma near 2 mV, so the code 16 carry stays
+* monotonic under mismatch.
+* Note that mult= alone does not multiply this kit device in ngspice. We give
+* m= for the count and mult= so the kit scales its mismatch to the full area.
+Xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=80 mult=80
+
+* base leg, always on
+* The half unit (two units in series, since the model stops at L = 20 um)
+* puts the base between two counts: 47 leaves the largest step at ff over
+* 1.5 %, and 48 leaves the typical range 0.1 % wide.
+Xbase sum idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={n_base} mult={n_base}
+Xbase_half1 sum idac half vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbase_half2 half idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Each leg is steered by its own pin: NMOS to sum when high, PMOS dump to vdd
+* when low. The legs never turn off, so a code change leaves the idac gate line
+* undisturbed.
+
+* bit 0, 1 unit
+Xleg0_1 leg0 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xon0 sum trim0 leg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump0 vdd trim0 leg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bit 1, 2 units
+Xleg1_1 leg1 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg1_2 leg1 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xon1 sum trim1 leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump1 vdd trim1 leg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bit 2, 4 units
+Xleg2_1 leg2 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg2_2 leg2 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg2_3 leg2 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg2_4 leg2 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xon2 sum trim2 leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump2 vdd trim2 leg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bit 3, 8 units
+Xleg3_1 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_2 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_3 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_4 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_5 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_6 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_7 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg3_8 leg3 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xon3 sum trim3 leg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump3 vdd trim3 leg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bit 4, 16 units
+Xleg4_1 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_2 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_3 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_4 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_5 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_6 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_7 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_8 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_9 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_10 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_11 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_12 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_13 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_14 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_15 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xleg4_16 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xon4 sum trim4 leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdump4 vdd trim4 leg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* summing mirror, W = 8 / L = 2 units
+* Wide units keep Vsg near 1.15 V at ss, -20 C, so sum stays above 0.44 V
+* at 1.62 V and the legs stay saturated. The tails get twice the summed
+* current (I_u = 0.125 uA at tt), the vcm diode half of the tail current.
+Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+Xfeed vbn sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+Xvcm_feed vcm_raw sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+
+* replica tail
+Xrtail1 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail2 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail3 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail4 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vbn compensation
+* One MIM unit halves the loop's unity-gain frequency (about 25 MHz) and
+* lifts the phase margin from 56 to 74 degrees.
+Xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* replica input pair and source resistors, both sides of one OTA in parallel
+* These must follow alfit_ota (units a side and Rs) so rtail sits at the OTA
+* tail-node voltage. The drain on vbn closes the cascoded diode.
+Xrin1 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin2 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin3 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin4 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin5 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin6 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin7 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin8 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin9 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrin10 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrs1 rsource rtail vss sky130_fd_pr__res_high_po w=1 l=4.5
+Xrs2 rsource rtail vss sky130_fd_pr__res_high_po w=1 l=4.5
+
+* vcm generator
+* One pair side (five W = 2 / L = 4 units) at half the tail current sits at
+* the pair's own density, so vcm = Vgs(pair) + I R and the tail keeps
+* I R less the Rs drop, 0.14 to 0.35 V over codes and corners. vcm then
+* spans 0.78 to 1.18 V, inside what both the pair (about 0.15 V of Vds at ss,
+* 27 C, code 31) and the output buffer allow.
+Xvgen1 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvgen2 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvgen3 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvgen4 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvgen5 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrvcm vcm_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* vcm filter, 500 kOhm and 5 pF (pole near 64 kHz)
+Xfilter1 vcm_raw filter1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter4 filter3 filter4 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter5 filter4 vcm vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xcfilter1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends alfit_trim_dac

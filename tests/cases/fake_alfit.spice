@@ -1,0 +1,38 @@
+* Behavioural stand-in for the macro, with answers known in closed form
+* It lets the project's measurement decks run on a filter whose centre,
+* Q, distortion, noise, supply current and drift are set here.
+.param fake_f_low=850k fake_slope=10k fake_jump_code=16 fake_jump=6k
+.param fake_q=2 fake_k2=0 fake_k3=0 fake_rnoise=99k fake_idd=100u
+.param fake_tc_hot=0 fake_tc_cold=0
+
+.subckt alfit vdd vss in out vcm trim0 trim1 trim2 trim3 trim4
+Vvcm vcm vss 0.9
+Bcode code vss v='(v(trim0)>0.9) + 2*(v(trim1)>0.9) + 4*(v(trim2)>0.9) + 8*(v(trim3)>0.9) + 16*(v(trim4)>0.9)'
+Rcode code vss 1meg noisy=0
+
+* centre: a straight line in the code with one larger step, and a drift
+Bcentre centre vss v='(fake_f_low + fake_slope*v(code) + fake_jump*(v(code) > fake_jump_code - 0.5))
++ * (1 + fake_tc_hot*max(temper - 27, 0) + fake_tc_cold*min(temper - 27, 0))'
+Rcentre centre vss 1meg noisy=0
+
+* ideal biquad of the macro, with C1 = Q^2 C2 and g = 2 pi f0 sqrt(C1 C2)
+Rnoise in quiet {fake_rnoise}
+Cquiet quiet vss 1f
+Bota1 vss vo i='2*pi*v(centre)*fake_q*1p*(v(vcm) - v(vo))'
+Bota2 vss v1 i='2*pi*v(centre)*fake_q*1p*(v(vcm) - v(vo))'
+Bota3 vss vo i='2*pi*v(centre)*fake_q*1p*(v(v1) - v(v2))'
+Bota4 vss v2 i='2*pi*v(centre)*fake_q*1p*(v(quiet) - v(v1))'
+C1 v1 vss {fake_q*fake_q*1p}
+C2 v2 vss 1p
+Rv1 v1 vcm 1e12 noisy=0
+Rv2 v2 vcm 1e12 noisy=0
+Cvo vo vss 1f
+Rvo vo vss 1e12 noisy=0
+
+* output with known second and third order terms
+* ngspice's ^ takes the magnitude of a negative base, so the powers are products.
+Bout out vss v='v(vo) + fake_k2*(v(vo) - v(vcm))*(v(vo) - v(vcm)) + fake_k3*(v(vo) - v(vcm))*(v(vo) - v(vcm))*(v(vo) - v(vcm))'
+
+* supply
+Rsupply vdd vss {vdd/fake_idd}
+.ends alfit

@@ -1,0 +1,9 @@
+* trim code from the AC search alone, for the tests
+.include ../../benches/fixture.inc
+
+.control
+.include ../../benches/search_ac.inc
+let code = $code
+print code
+.endc
+.end

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Short tests of the project's own measurements: the bench decks, their includes and open_loop.py.
+
+The decks run on a behavioural stand-in of the macro (tests/cases/fake_alfit.spice) whose
+answers are known in closed form. Each test prints a line, and the last line counts them.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class Workspace:
+    """A copy of benches/ beside a netlist/alfit.spice that is the stand-in."""
+
+    def __init__(self, netlist=CASES / "fake_alfit.spice"):
+        self.folder = Path(tempfile.mkdtemp(prefix="alfit_test_"))
+        shutil.copytree(ROOT / "benches", self.folder / "benches")
+        (self.folder / "netlist").mkdir()
+        shutil.copy(netlist, self.folder / "netlist" / "alfit.spice")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.centre_phase(180)
+
+    def centre_phase(self, degrees):
+        """The stand-in is an ideal biquad, whose phase at the centre is exactly 180 degrees."""
+        path = self.folder / "benches" / "nominal.inc"
+        text = (ROOT / "benches" / "nominal.inc").read_text()
+        path.write_text(re.sub(r"(?m)^set centre_phase_deg = .*$", f"set centre_phase_deg = {degrees}", text))
+
+    def run(self, bench, params="", edit=None):
+        """Run benches/BENCH.sp with vdd = 1.8 V and the stand-in's parameters; return (figures, log, code)."""
+        text = (self.folder / "benches" / f"{bench}.sp").read_text()
+        if edit:
+            text = edit(text)
+        lines = text.split("\n")
+        lines.insert(1, ".param vdd=1.8")
+        end = max(n for n, line in enumerate(lines) if line.strip().lower() == ".end")
+        lines.insert(end, f".param {params}" if params else "")
+        deck = self.folder / "benches" / f"test_{bench}.sp"
+        deck.write_text("\n".join(lines))
+        return run_ngspice(deck, self.folder)
+
+    def close(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+
+def run_ngspice(deck, init_folder):
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(init_folder)))
+    log = done.stdout + done.stderr
+    figures = {name.lower(): float(value) for name, value in FIGURE.findall(log)}
+    return figures, log, done.returncode
+
+
+def failed(log, code):
+    return code != 0 or re.search(r"(?mi)^error|no such vector|is not available|singular matrix|stepping failed", log) is not None
+
+
+def near(figures, name, expected, tolerance):
+    assert name in figures, f"{name} was not printed"
+    assert abs(figures[name] - expected) <= tolerance, f"{name} = {figures[name]:.4g}, expected {expected:.4g} +- {tolerance}"
+
+
+# Known answers of the stand-in: centre 853 kHz + 10 kHz a code, 6 kHz more from the jump code on.
+def centre(code, jump_code=16):
+    return 853e3 + 10e3 * code + 6e3 * (code >= jump_code)
+
+
+def test_trim_finds_the_largest_code_not_above_1mhz(space):
+    figures, log, code = space.run("trim", "fake_f_low=853k")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "code", 14, 0)
+    near(figures, "f0_error_pct", 100 * (1 - centre(14) / 1e6), 0.05)
+    near(figures, "q_error_pct", 0, 0.3)
+    near(figures, "untrimmed_pct", 100 * (centre(14) / 1e6 - 1), 0.05)
+
+
+def test_searches_compare_against_the_centre_phase(space):
+    # With the centre phase 4.5 degrees short of 180, an ideal Q = 2 filter keeps
+    # a bit while its centre is below 1 MHz times x, where 2 (x - 1/x) = -tan(4.5 deg).
+    slope = math.tan(math.radians(4.5)) / 2
+    limit = (-slope + math.sqrt(slope**2 + 4)) / 2 * 1e6
+    expected = max(code for code in range(32) if centre(code) < limit)
+    try:
+        space.centre_phase(175.5)
+        figures, log, code = space.run("trim", "fake_f_low=853k")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "code", expected, 0)
+        shutil.copy(CASES / "search_ac_code.sp", space.folder / "benches" / "search_ac_code.sp")
+        text = (space.folder / "benches" / "search_ac_code.sp").read_text().replace("../../benches/", "")
+        (space.folder / "benches" / "search_ac_code.sp").write_text(text)
+        figures, log, code = space.run("search_ac_code", "fake_f_low=853k")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "code", expected, 0)
+    finally:
+        space.centre_phase(180)
+
+
+def test_trim_saturates_at_both_ends(space):
+    figures, log, code = space.run("trim", "fake_f_low=1.1meg")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "code", 0, 0)
+    figures, log, code = space.run("trim", "fake_f_low=500k")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "code", 31, 0)
+
+
+def test_trim_reads_q(space):
+    figures, log, code = space.run("trim", "fake_f_low=853k fake_q=2.5")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "q_error_pct", 25, 0.5)
+
+
+def test_trim_sweep_finds_the_largest_step_late_and_early(space):
+    for jump_code in (16, 3):
+        figures, log, code = space.run("trim_sweep", f"fake_f_low=853k fake_jump_code={jump_code}")
+        assert not failed(log, code), log[-2000:]
+        steps = [100 * (centre(k + 1, jump_code) / centre(k, jump_code) - 1) for k in range(31)]
+        near(figures, "step_max_pct", max(steps), 0.02)
+        near(figures, "f_low_khz", centre(0, jump_code) / 1e3, 0.5)
+        near(figures, "f_high_khz", centre(31, jump_code) / 1e3, 0.5)
+
+
+def test_trim_sweep_counts_a_falling_step(space):
+    figures, log, code = space.run("trim_sweep", "fake_f_low=853k fake_jump_code=20 fake_jump=-25k")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "step_max_pct", 100 * (1 - (centre(20, 99) - 25e3) / centre(19, 99)), 0.02)
+
+
+def test_drift_hot_and_cold(space):
+    figures, log, code = space.run("drift", "fake_f_low=853k fake_tc_hot=-1m")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "drift_pct", 5.8, 0.02)
+    near(figures, "drift_cold_pct", 0, 0.01)
+    figures, log, code = space.run("drift", "fake_f_low=853k fake_tc_cold=1m")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "drift_pct", 4.7, 0.02)
+    near(figures, "drift_cold_pct", 6.7, 0.02)
+
+
+def test_hd3_of_a_known_cubic(space):
+    figures, log, code = space.run("hd3", "fake_f_low=853k fake_k3=8 fake_k2=0.4")
+    assert not failed(log, code), log[-2000:]
+    # out = v + k3 v^3 at 50 mV peak: HD3 = (k3 A^3/4) / (A + 3 k3 A^3/4)
+    amplitude = 0.05
+    near(figures, "hd3_dbc", 20 * math.log10((8 * amplitude**3 / 4) / (amplitude + 6 * amplitude**3 / 4)), 0.2)
+
+
+def test_bandpass_rejection_and_distortion(space):
+    figures, log, code = space.run("bandpass", "fake_f_low=853k fake_k2=0.2 fake_k3=8")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "rejection_db", 10 * math.log10(1 + 4 * (4 - 0.25) ** 2), 0.05)
+    amplitude = 0.05
+    distortion = math.hypot(0.2 * amplitude**2 / 2, 8 * amplitude**3 / 4)
+    near(figures, "tone_thd_dbc", 20 * math.log10(distortion / (amplitude + 6 * amplitude**3 / 4)), 0.2)
+
+
+def test_noise_of_a_known_resistor(space):
+    figures, log, code = space.run("noise", "fake_f_low=853k fake_rnoise=99k")
+    assert not failed(log, code), log[-2000:]
+    # source 1 kOhm and 99 kOhm in series, 1 MHz wide, at 27 C
+    near(figures, "vn_in_uv", 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * 100e3 * 1e6), 0.3)
+
+
+def test_supply_current(space):
+    figures, log, code = space.run("supply", "fake_f_low=853k fake_idd=137u")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "idd_ua", 137, 0.1)
+
+
+def test_a_missing_output_fails(space):
+    netlist = space.folder / "netlist" / "alfit.spice"
+    original = netlist.read_text()
+    try:
+        netlist.write_text(original.replace("Bout out vss", "Bout dangling vss"))
+        for bench in ("trim", "hd3", "noise"):
+            figures, log, code = space.run(bench, "fake_f_low=853k")
+            assert failed(log, code) or not figures, f"{bench} ran on a macro with no output"
+    finally:
+        netlist.write_text(original)
+
+
+def test_a_garbled_include_fails(space):
+    figures, log, code = space.run("trim_sweep", "", lambda text: text.replace(".include centre.inc", ".include centre_missing.inc"))
+    assert failed(log, code) or "step_max_pct" not in figures
+
+
+def test_loop_margin_of_a_two_pole_loop(_space):
+    figures, log, code = run_case("loop_two_pole.sp")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "phase_margin", 38.76, 0.2)
+
+
+def test_loop_margin_at_the_highest_of_two_crossings(_space):
+    figures, log, code = run_case("loop_two_crossings.sp")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "phase_margin", 39.52, 0.2)
+    figures, log, code = run_case("loop_two_crossings.sp", ".param loop_sign=-1")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "phase_margin", 219.52, 0.2)
+
+
+def run_case(name, extra=""):
+    folder = Path(tempfile.mkdtemp(prefix="alfit_case_"))
+    try:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        text = (CASES / name).read_text().replace("../../benches/", f"{ROOT}/benches/")
+        if extra:
+            text = text.replace("\n.control", f"\n{extra}\n.control", 1)
+        (folder / name).write_text(text)
+        return run_ngspice(folder / name, folder)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_open_loop_moves_one_gate(_space):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from open_loop import open_loop
+    text = (CASES / "open_loop_cell.spice").read_text()
+    opened = open_loop(text, "follower", "Xshunt", 2)
+    assert opened.split("\n")[0] == ".subckt follower_open vdd vss in out loop_drive loop_gate", opened
+    assert "Xshunt out loop_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1" in opened, opened
+    assert "Xfollow loop_drive in out vss" in opened
+    assert "Xsource loop_drive bias vdd vdd" in opened
+    assert "Xzero loop_drive xz vss" in opened and "Cxz xz vss" in opened
+    at_port = open_loop(text, "follower", "Xfollow", 2)
+    assert at_port.split("\n")[0] == ".subckt follower_open vdd vss in out loop_gate", at_port
+    assert "Xfollow x loop_gate out vss" in at_port
+
+
+def test_open_loop_refuses_garbled_input(_space):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from open_loop import open_loop
+    text = (CASES / "open_loop_cell.spice").read_text()
+    for cell, device, index in (("nothing", "Xshunt", 2), ("follower", "Xmissing", 2), ("follower", "Xshunt", 9)):
+        try:
+            open_loop(text, cell, device, index)
+        except ValueError:
+            continue
+        raise AssertionError(f"open_loop took {cell} {device} {index}")
+    try:
+        open_loop(text.replace(".ends follower", ""), "follower", "Xshunt", 2)
+    except ValueError:
+        return
+    raise AssertionError("open_loop took a subcircuit with no .ends")
+
+
+def test_noise_parts_by_block(_space):
+    # 40, 24 and 18 uV in quadrature make 50 uV, the total in the file.
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_parts.py"), str(CASES / "noise_parts_known.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    near(figures, "vn_ota_uv", 40, 0.001)
+    near(figures, "vn_bias_uv", 24, 0.001)
+    near(figures, "vn_vcm_uv", 18, 0.001)
+    near(figures, "vn_dac_uv", 0, 0.001)
+
+
+def test_noise_parts_refuse_a_wrong_sum_or_no_total(_space):
+    text = (CASES / "noise_parts_known.txt").read_text()
+    folder = Path(tempfile.mkdtemp(prefix="alfit_noise_"))
+    try:
+        for name, garbled in (("sum", text.replace("inoise_total = 5.0", "inoise_total = 6.0")),
+                              ("total", "\n".join(line for line in text.splitlines() if not line.startswith("inoise_total ="))),
+                              ("empty", "")):
+            (folder / name).write_text(garbled)
+            done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_parts.py"), str(folder / name)],
+                                  capture_output=True, text=True)
+            assert done.returncode != 0 and "vn_ota_uv" not in done.stdout, f"noise_parts took the {name} case"
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_parts.py"), str(folder / "missing")],
+                              capture_output=True, text=True)
+        assert done.returncode != 0
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def main():
+    tests = [(name, function) for name, function in globals().items() if name.startswith("test_")]
+    if len(sys.argv) > 1:
+        tests = [(name, function) for name, function in tests if any(word in name for word in sys.argv[1:])]
+    space = Workspace()
+    passed = failures = 0
+    try:
+        for name, function in tests:
+            try:
+                function(space)
+                passed += 1
+                print(f"PASS {name}", flush=True)
+            except Exception:
+                failures += 1
+                print(f"FAIL {name}\n{traceback.format_exc()}", flush=True)
+    finally:
+        space.close()
+    print(f"{passed} passed, {failures} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
