@@ -44,14 +44,14 @@ xn2_27 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xn2_28 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * R sets 4.8 uA at tt (about 10 kOhm), which centres the trim range
-xrdegen kdegen vss vss sky130_fd_pr__res_high_po w=0.35 l=9.05
+xrdegen kdegen vss vss sky130_fd_pr__res_high_po w=0.35 l=9.14
 
 * K side cascode
 * Without it the DIBL of the L = 4 units moves the current by 2 % from 1.62 to
 * 1.98 V. Its gate sits one I*R above ngate, so the K side keeps about 0.2 V of
 * Vds. Wide and short so that its own Vgs costs little headroom.
 xn2cas pgate ntop kdrain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrtop ntop ngate vss sky130_fd_pr__res_high_po w=0.35 l=9.05
+xrtop ntop ngate vss sky130_fd_pr__res_high_po w=0.35 l=9.14
 
 * pmos mirror, diode on the resistor branch
 * W/L = 30 keeps Vsg near 1.16 V at ss and -20 C, so the resistor branch
@@ -62,13 +62,12 @@ xp4 right_src pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=
 xp4cas pgate pcasc right_src vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * low-voltage cascode bias
-* A weak diode at a quarter of the current puts pcasc about 0.15 V below the
-* mirror gates, which leaves 80 mV or more of Vsd - Vdsat on the mirror devices.
+* A weak diode at about a quarter of the reference current puts pcasc about
+* 0.15 V below the mirror gates, which leaves 80 mV or more of Vsd - Vdsat on
+* the mirror devices. Two units at the reference density carry it.
 xpcas pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncas1 pcasc ngate stack1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncas2 stack1 ngate stack2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncas3 stack2 ngate stack3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncas4 stack3 ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncas1 pcasc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncas2 pcasc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate filter for the outputs
 * The loop's own noise (mostly the degeneration resistor, raised by the loop

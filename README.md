@@ -1,0 +1,86 @@
+# ALFIT
+
+ALFIT is a hard macro for SKY130 (sky130A): a 1.000 MHz, Q = 2 bandpass gm-C channel filter for the low-IF receiver of a short-range radio. It is a four-OTA voltage-mode universal biquad with two grounded MIM capacitors (C1 = 4 C2, which sets Q = 2 and a centre gain of -4), and its centre is trimmed at final test by a 5-bit word on pins. A constant-gm bias makes the OTAs' transconductance follow 1/R, so the centre follows 1/(RC), and the trim DAC scales all four OTA currents together to take out the rest.
+
+```
+                    trim4..trim0
+                         |
+ +------+  idac   +----------+  vbn   +------------------------+  vo   +--------+
+ | bias |-------->| trim DAC |------->| core: OTA1-4, C1, C2   |------>| buffer |---> out (2 pF)
+ +------+         +----------+        +------------------------+       +--------+
+    |                  | vcm              ^ in3 = in   ^ in1 = in2 = vcm     ^
+    |                  +------------------+------------+----> vcm pin        |
+    +------- ibuf -----------------------------------------------------------+
+```
+
+Everything here is on transistors and simulated as a schematic. The core is not drawn yet, and the SystemVerilog model is not written yet (see Open items).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
+| in | input | IF input about vcm, driven from a 1 kOhm source |
+| out | output | filter output, about 0.2 to 0.45 V DC, drives a 2 pF sampling load |
+| vcm | output | common-mode reference for the driver of `in` (gates only, 500 kOhm source) |
+| trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels |
+
+## Results
+
+From `signoff run signoff/alfit.toml` of this commit, on the schematic (no figure here is from an extracted layout or from the model). Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.50 % | ff, 27 C | schematic |
+| Centre after trim, 40 mismatch samples | at most 3 % | 0.80 % | ss, 27 C | schematic |
+| Largest trim step | at most 1.5 % | 1.44 % | ff, 27 C | schematic |
+| Centre at code 0 | at most 850 kHz | 847.9 kHz | tt | schematic |
+| Centre at code 31 | at least 1150 kHz | 1152.0 kHz | tt | schematic |
+| Nominal trim code | 8 to 23 | 15 | tt | schematic |
+| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 3.50 % | ss | schematic |
+| Drift at -40 C (stretch) | at most 12 % | 7.92 % | ss | schematic |
+| Q after trim, distance from 2 (stretch) | at most 5 % | 3.60 % | ff | schematic |
+| Untrimmed centre at the nominal code (reported) | none | +0.87 % (tt), +3.21 % (ss), +1.50 % (ff) | 27 C | schematic |
+| HD3 at 100 mVpp out | at most -40 dBc | -46.6 dBc | ss | schematic |
+| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 85.1 uVrms | ff | schematic |
+| Supply current | at most 500 uA | 107.6 uA | tt | schematic |
+| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.76 dB | ss | schematic |
+| THD of a 100 mVpp tone | at most -35 dBc | -36.9 dBc | ss | schematic |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 97.8 deg | ff | schematic |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 55.6 deg | ff | schematic |
+| Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | schematic |
+| Model against schematic | at most 2 % | not measured | | model not built |
+| Trim search on the model | at most 2 % | not measured | | model not built |
+
+Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`. The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero, and the start-up bench also checks that the final idac equals the working operating point.
+
+## Using it
+
+The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone into `in`, and keeps the bit while the phase of `out` against the tone is above the centre phase of 175.5 degrees (that is, while the centre is still below 1 MHz). The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+
+## Running it
+
+The project needs `signoff` (the sign-off command installed on the machine), ngspice, GNU make, Python 3 and the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until the open items are done it ends with `SIGNOFF OPEN`.
+
+| Command | Does |
+|---|---|
+| `make demo` | runs the tester's trim search on the typical die and prints the code, the centre error and the Q error |
+| `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
+| `make headroom` | least Vds - Vdsat of every OTA device at ss, 1.62 V, -20 C and 27 C, codes 0 and 31 (outside CI) |
+
+`bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with 8 cores it took about 3 minutes (wall time of the run recorded in doc/design_notes.md).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one hand-written SPICE subcircuit for each block, and the top cell `alfit` |
+| benches/ | ngspice decks of the sign-off benches and their shared includes; block benches used while sizing |
+| scripts/ | `open_loop.py`, which writes the copies with one gate broken out for the stability bench |
+| signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
+| tests/ | the tests of the measurements, their cases and the planted faults |
+| doc/ | datasheet, design notes and the design review table |
+
+## Open items
+
+`signoff/pending` lists what is not done: the real-number model and its two rows, the drawn core with its own configuration and the extracted-core figures, the planted faults that come with those parts, and the crossing runs.
