@@ -11,7 +11,7 @@ foreach trial_code 0 31
   set least = 10
   set least_device = none
   foreach ota xota1 xota2 xota3 xota4
-    foreach device xin_p1 xin_p2 xin_p3 xin_p4 xin_p5 xin_n1 xin_n2 xin_n3 xin_n4 xin_n5 xtail1 xtail2 xtail3 xtail4
+    foreach device xin_p1 xin_p2 xin_p3 xin_p4 xin_p5 xin_n1 xin_n2 xin_n3 xin_n4 xin_n5 xtail1 xtail2 xtail3 xtail4 xtail5 xtail6 xtail7 xtail8
       let margin = abs(@m.xdut.xcore.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       if margin < $least
         set least = "$&margin"

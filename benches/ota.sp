@@ -28,8 +28,8 @@ foreach trial_code 0 31
   set g_code$trial_code = "$&g_siemens"
   destroy all
 end
-* 47.5 is the DAC's base count, n_base plus its half unit
-let alpha_ota = ln($g_code31/$g_code0)/ln((47.5 + 31)/47.5)
+* 45 is the DAC's base count, n_base
+let alpha_ota = ln($g_code31/$g_code0)/ln((45 + 31)/45)
 let g_code0_us = $g_code0*1e6
 let g_code31_us = $g_code31*1e6
 print g_code0_us g_code31_us alpha_ota

@@ -15,12 +15,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R1
      - PMOS diode load at ss, 1.62 V, -20 C and 27 C: Vsg near 1.2 V puts the diode-side input device in triode at the planned 0.9 V drain.
      - High
-     - The pair now runs at Vgs near 0.75 V and vcm at 0.78 to 1.18 V. A plain diode of W/L = 16 (Vsg 1.16 V) was kept, because the planned level-shifting follower oscillated at 20 MHz in the filter. Still open: at code 31 the diode-side device has less than 50 mV at the signal peak (-15 mV at -20 C, -64 mV at 27 C).
+     - The pair now runs at a Vgs near 0.75 V. The planned level-shifting follower oscillated at 20 MHz in the filter, so the load is a plain diode of two short, wide units a side (W/L = 32), and the tail and vcm are sized so that every OTA device keeps at least 53 mV at the signal peak.
      - ``make headroom`` (recorded in the design notes); every signal row at ss.
    * - R2
      - Trim exponent: alpha of 0.45 to 0.49 leaves the span short of 1.353 or the step over 1.5 %.
      - High
-     - alpha measured on the degenerated OTA before N_base was set. It is not constant over the codes, so the pair was widened to five units a side (moderate inversion) and the base set to 47.5 units, with the bias resistor centring the range.
+     - alpha measured on the degenerated OTA before N_base was set. It is not constant over the codes, so the pair was widened to five units a side (moderate inversion) and the base set to 45 units, with the bias resistor centring the range.
      - ota bench (alpha at codes 0 and 31, every corner); trim_step, trim_range_low, trim_range_high.
    * - R3
      - Tail and vcm headroom fall as the code rises when vcm is fixed.
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Noise budget broken by flicker noise of 2 um devices and an unfiltered vcm.
      - High
      - Input pair at L = 4 um, vcm filtered by 500 kOhm and 5 MIM units. The noise bench prints the parts of the OTAs, vcm, DAC, bias and buffer.
-     - noise (67.5 uVrms at tt, 85 uVrms at ff).
+     - noise (67.4 uVrms at tt, 78.3 uVrms at ff).
    * - R5
      - The follower's phase margin read inside the running filter crosses unity twice.
      - Medium

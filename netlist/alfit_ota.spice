@@ -22,20 +22,27 @@ Xin_n5 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 Xrs_p sp tail vss sky130_fd_pr__res_high_po w=1 l=4.5
 Xrs_n sn tail vss sky130_fd_pr__res_high_po w=1 l=4.5
 
-* tail, four W = 5 / L = 1 units mirrored from vbn
-* Vdsat under 0.1 V at code 31 so it fits the 0.10 to 0.15 V under the pair
+* tail, eight W = 5 / L = 1 units mirrored from vbn
+* Wide for a Vdsat near 0.05 V, so the tail keeps 50 mV at the signal peak
+* at code 0 and -20 C, where vcm and the tail node are lowest.
 Xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PMOS mirror load, two W = 8 / L = 1 units a side
-* A plain diode: the pair runs at Vgs near 0.8 V and vcm near 0.9 V, so
-* Vsg of 1.16 V (ss, -20 C) still leaves the pair 0.2 V over Vdsat.
-* The level-shifting follower of the plan rang at 20 MHz in the filter.
-Xload_d1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_d2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_o1 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_o2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS mirror load, two W = 8 / L = 0.5 units a side
+* A plain diode. The pair runs at a Vgs near 0.75 V, so the low Vsg of
+* this short, wide load leaves the diode-side pair 50 mV at the signal peak
+* at ss, 1.62 V and code 31. Small gate area keeps the mirror pole high,
+* and the lower gain of L = 0.5 offsets the excess phase in Q. The
+* level-shifting follower of the plan rang at 20 MHz in the filter.
+Xload_d1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_d2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_o1 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_o2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends alfit_ota

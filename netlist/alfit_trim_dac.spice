@@ -1,9 +1,10 @@
 * ALFIT trim DAC: steered 5-bit current DAC, vbn replica diode, vcm generator
 .subckt alfit_trim_dac vdd vss idac trim0 trim1 trim2 trim3 trim4 vbn vcm
 
-* Tail current is I_u (n_base + 0.5 + code). The base count is set from the
-* OTA's measured alpha, here and in the half unit of the base leg.
-.param n_base=47
+* Tail current is I_u (n_base + code). The base count is set from the OTA's
+* measured alpha: 44 leaves the largest step at ff over 1.5 %, and 46 leaves
+* the typical range 0.1 % wide.
+.param n_base=45
 
 * DAC unit W = 0.42 / L = 16 at idac/80 (62.5 nA at tt)
 * Long narrow units keep the Vt sigma near 2 mV, so the code 16 carry stays
@@ -13,12 +14,7 @@
 Xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=80 mult=80
 
 * base leg, always on
-* The half unit (two units in series, since the model stops at L = 20 um)
-* puts the base between two counts: 47 leaves the largest step at ff over
-* 1.5 %, and 48 leaves the typical range 0.1 % wide.
 Xbase sum idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={n_base} mult={n_base}
-Xbase_half1 sum idac half vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xbase_half2 half idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Each leg is steered by its own pin: NMOS to sum when high, PMOS dump to vdd
 * when low. The legs never turn off, so a code change leaves the idac gate line
@@ -78,16 +74,20 @@ Xdump4 vdd trim4 leg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * summing mirror, W = 8 / L = 2 units
 * Wide units keep Vsg near 1.15 V at ss, -20 C, so sum stays above 0.44 V
 * at 1.62 V and the legs stay saturated. The tails get twice the summed
-* current (I_u = 0.125 uA at tt), the vcm diode half of the tail current.
+* current (I_u = 0.13 uA at tt), the vcm diode half of the tail current.
 Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 Xfeed vbn sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 Xvcm_feed vcm_raw sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
-* replica tail
+* replica tail, the OTA's eight units
 Xrtail1 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrtail2 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrtail3 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrtail4 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail5 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail6 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail7 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrtail8 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vbn compensation
 * One MIM unit halves the loop's unity-gain frequency (about 25 MHz) and
@@ -113,15 +113,15 @@ Xrs2 rsource rtail vss sky130_fd_pr__res_high_po w=1 l=4.5
 * vcm generator
 * One pair side (five W = 2 / L = 4 units) at half the tail current sits at
 * the pair's own density, so vcm = Vgs(pair) + I R and the tail keeps
-* I R less the Rs drop, 0.14 to 0.35 V over codes and corners. vcm then
-* spans 0.78 to 1.18 V, inside what both the pair (about 0.15 V of Vds at ss,
-* 27 C, code 31) and the output buffer allow.
+* I R less the Rs drop. R (about 65 kOhm) balances the headroom of the tail
+* at code 0 against that of the pair at code 31, 50 mV or more for both at
+* ss and 1.62 V.
 Xvgen1 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen2 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen3 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen4 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen5 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrvcm vcm_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+Xrvcm vcm_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=66
 
 * vcm filter, 500 kOhm and 5 pF (pole near 64 kHz)
 Xfilter1 vcm_raw filter1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5

@@ -82,7 +82,8 @@ def test_trim_finds_the_largest_code_not_above_1mhz(space):
     near(figures, "code", 14, 0)
     near(figures, "f0_error_pct", 100 * (1 - centre(14) / 1e6), 0.05)
     near(figures, "q_error_pct", 0, 0.3)
-    near(figures, "untrimmed_pct", 100 * (centre(14) / 1e6 - 1), 0.05)
+    nominal = int(re.search(r"(?m)^set code_nominal = (\d+)", (ROOT / "benches" / "nominal.inc").read_text())[1])
+    near(figures, "untrimmed_pct", 100 * (centre(nominal) / 1e6 - 1), 0.05)
 
 
 def test_searches_compare_against_the_centre_phase(space):

@@ -31,23 +31,23 @@ From `signoff run signoff/alfit.toml` of this commit, on the schematic (no figur
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.50 % | ff, 27 C | schematic |
-| Centre after trim, 40 mismatch samples | at most 3 % | 0.80 % | ss, 27 C | schematic |
-| Largest trim step | at most 1.5 % | 1.44 % | ff, 27 C | schematic |
-| Centre at code 0 | at most 850 kHz | 847.9 kHz | tt | schematic |
-| Centre at code 31 | at least 1150 kHz | 1152.0 kHz | tt | schematic |
-| Nominal trim code | 8 to 23 | 15 | tt | schematic |
-| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 3.50 % | ss | schematic |
-| Drift at -40 C (stretch) | at most 12 % | 7.92 % | ss | schematic |
-| Q after trim, distance from 2 (stretch) | at most 5 % | 3.60 % | ff | schematic |
-| Untrimmed centre at the nominal code (reported) | none | +0.87 % (tt), +3.21 % (ss), +1.50 % (ff) | 27 C | schematic |
-| HD3 at 100 mVpp out | at most -40 dBc | -46.6 dBc | ss | schematic |
-| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 85.1 uVrms | ff | schematic |
-| Supply current | at most 500 uA | 107.6 uA | tt | schematic |
-| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.76 dB | ss | schematic |
-| THD of a 100 mVpp tone | at most -35 dBc | -36.9 dBc | ss | schematic |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 97.8 deg | ff | schematic |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 55.6 deg | ff | schematic |
+| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.36 % | ff, 27 C | schematic |
+| Centre after trim, 40 mismatch samples | at most 3 % | 0.55 % | ss, 27 C | schematic |
+| Largest trim step | at most 1.5 % | 1.49 % | ff, 27 C | schematic |
+| Centre at code 0 | at most 850 kHz | 847.3 kHz | tt | schematic |
+| Centre at code 31 | at least 1150 kHz | 1154.2 kHz | tt | schematic |
+| Nominal trim code | 8 to 23 | 14 | tt | schematic |
+| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.07 % | ff | schematic |
+| Drift at -40 C (stretch) | at most 12 % | 3.40 % | tt | schematic |
+| Q after trim, distance from 2 (stretch) | at most 5 % | 2.12 % | ss | schematic |
+| Untrimmed centre at the nominal code (reported) | none | +0.12 % (tt), +3.22 % (ss), +0.31 % (ff) | 27 C | schematic |
+| HD3 at 100 mVpp out | at most -40 dBc | -46.5 dBc | ss | schematic |
+| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 78.3 uVrms | ff | schematic |
+| Supply current | at most 500 uA | 113.0 uA | tt | schematic |
+| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.44 dB | ss | schematic |
+| THD of a 100 mVpp tone | at most -35 dBc | -36.6 dBc | ss | schematic |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 97.5 deg | ff | schematic |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 60.4 deg | ff | schematic |
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | schematic |
 | Model against schematic | at most 2 % | not measured | | model not built |
 | Trim search on the model | at most 2 % | not measured | | model not built |

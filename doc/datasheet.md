@@ -19,7 +19,7 @@ so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in | input | IF input, biased at vcm by the driver, from a 1 kOhm source |
 | out | output | about vcm minus 0.65 V, drives a 2 pF sampling load |
-| vcm | output | common-mode reference for the driver of `in`, 0.78 to 1.18 V depending on code and corner, through 500 kOhm, so it must see gates only |
+| vcm | output | common-mode reference for the driver of `in`, 0.86 to 1.08 V depending on code and corner, through 500 kOhm, so it must see gates only |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels (0 V or vdd) |
 
 ## Trim procedure
@@ -39,25 +39,25 @@ Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Wors
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | 27 C, every corner | 1.004 | 1.009 | 1.015 | MHz | schematic, trim bench |
-| Centre after trim, 40 mismatch samples | ss, 1.62 V, 27 C | | | 0.8 | % from 1 MHz | schematic, trim bench |
-| Trim range | tt, codes 0 and 31 | 847.9 | | 1152.0 | kHz | schematic, trim_sweep bench |
-| Largest trim step | 27 C, every corner | | 1.38 | 1.44 | % | schematic, trim_sweep bench |
-| Nominal code | tt | | 15 | | | schematic, trim bench |
-| Untrimmed centre at code 15 | 27 C | +0.87 | | +3.21 | % | schematic, trim bench |
-| Drift from the trimmed 27 C centre | -20 to 85 C | | | 3.5 | % | schematic, drift bench |
-| Drift at -40 C | | | | 7.9 | % | schematic, drift bench |
-| Q after trim | 27 C, every corner | 2.03 | 2.05 | 2.07 | | schematic, trim bench |
-| HD3 | 100 mVpp at out, tone at the centre | | | -46.6 | dBc | schematic, hd3 bench |
-| THD to the fifth harmonic | 100 mVpp at out | | | -36.9 | dBc | schematic, bandpass bench |
-| Rejection at f0/4 and 4 f0 | | 17.76 | 17.8 | | dB | schematic, bandpass bench |
-| Input-referred noise | 0.5 to 1.5 MHz, from .noise | | 67.3 | 85.1 | uVrms | schematic, noise bench |
-| Supply current | tt, 1.8 V, trimmed, idle | | 107.6 | | uA | schematic, supply bench |
-| Buffer loop phase margin | 2 pF load | 97.8 | | | deg | schematic, stability bench |
-| OTA1 follower phase margin | in-filter load | 55.6 | | | deg | schematic, stability bench |
+| Centre frequency after trim | 27 C, every corner | 1.001 | 1.001 | 1.014 | MHz | schematic, trim bench |
+| Centre after trim, 40 mismatch samples | ss, 1.62 V, 27 C | | | 0.55 | % from 1 MHz | schematic, trim bench |
+| Trim range | tt, codes 0 and 31 | 847.3 | | 1154.2 | kHz | schematic, trim_sweep bench |
+| Largest trim step | 27 C, every corner | | 1.42 | 1.49 | % | schematic, trim_sweep bench |
+| Nominal code | tt | | 14 | | | schematic, trim bench |
+| Untrimmed centre at code 14 | 27 C | +0.12 | | +3.22 | % | schematic, trim bench |
+| Drift from the trimmed 27 C centre | -20 to 85 C | | | 2.1 | % | schematic, drift bench |
+| Drift at -40 C | | | | 3.4 | % | schematic, drift bench |
+| Q after trim | 27 C, every corner | 1.96 | 1.97 | 1.99 | | schematic, trim bench |
+| HD3 | 100 mVpp at out, tone at the centre | | | -46.5 | dBc | schematic, hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out | | -39.6 | -36.6 | dBc | schematic, bandpass bench |
+| Rejection at f0/4 and 4 f0 | | 17.44 | 17.47 | | dB | schematic, bandpass bench |
+| Input-referred noise | 0.5 to 1.5 MHz, from .noise | | 67.4 | 78.3 | uVrms | schematic, noise bench |
+| Supply current | tt, 1.8 V, trimmed, idle | | 113.0 | | uA | schematic, supply bench |
+| Buffer loop phase margin | 2 pF load | 97.5 | | | deg | schematic, stability bench |
+| OTA1 follower phase margin | in-filter load | 60.4 | | | deg | schematic, stability bench |
 | Bias start-up | ramps of 10 us and 1 ms from 0 V | | 0 | | us after the ramp | schematic, startup bench |
 
-The trimmed codes are 15 (tt), 12 (ss) and 15 (ff). The noise splits at tt into the OTAs (64.5 uVrms), the bias (10.3), the trim DAC (10.1), the buffer (10.6), the vcm generator and filter (6.5) and the 1 kOhm source (4.1), from the noise bench's parts.
+The trimmed codes are 14 (tt), 11 (ss) and 15 (ff). At tt the noise splits into the OTAs (64.5 uVrms), the bias (11.1), the trim DAC (9.9), the buffer (10.6), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts.
 
 ## Area
 
@@ -65,5 +65,5 @@ About 0.04 mm². This is an estimate from the netlists, not from a layout: 32 MI
 
 ## Known limits
 
-- The mismatch row is met at ss at 27 C. The range at ss runs from 878 kHz (code 0), so a slow die whose centre sits more than 12 % high cannot be trimmed.
-- At ss, 1.62 V, code 31, the diode-side input devices of OTA1 keep less than 50 mV of Vds - Vdsat at the signal peak (make headroom, design notes). A trimmed slow die sits near code 0, where the margin is 49 to 79 mV.
+- The trim range and the largest step are both within 0.7 % of their limits. The range is centred by the bias resistor, and it must be centred again once the core is drawn.
+- The output sits at vcm less about 0.65 V. At ss and code 0 that is 0.17 V, where the buffer's shunt device has little room for the signal. A trimmed slow die uses codes near 11.
