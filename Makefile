@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice
 
-.PHONY: all build test unit signoff demo headroom crossings clean
+.PHONY: all build test unit signoff demo headroom plots clean
 
 all: build
 
@@ -40,6 +40,11 @@ demo: build
 headroom: build
 	$(SIGNOFF) sim -j 2 --out build/headroom signoff/alfit.toml headroom --corner ss --at temp=-20,27
 	@grep -h "least margin\|headroom_mv" build/headroom/spec/headroom/*/run.log
+
+# the datasheet's response plot (needs matplotlib); writes doc/response.png
+plots: build
+	$(SIGNOFF) sim -j 1 --out build/plots signoff/alfit.toml response --corner tt
+	$(PYTHON) scripts/plot_response.py build/plots/spec/response/tt doc/response.png
 
 clean:
 	rm -rf build

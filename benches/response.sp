@@ -1,0 +1,15 @@
+* ALFIT response: gain from the source to out at codes 0, 14 and 31, for the datasheet plot
+.include fixture.inc
+
+.control
+foreach trial_code 0 14 31
+  set trial = $trial_code
+  .include set_code.inc
+  ac dec 100 100k 10meg
+  let gain_db = vdb(out) - vdb(source, reference)
+  wrdata response_code{$trial_code}.txt gain_db
+  destroy all
+end
+echo "response_files = 3"
+.endc
+.end

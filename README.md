@@ -67,8 +67,9 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | `make demo` | runs the tester's trim search on the typical die and prints the code, the centre error and the Q error |
 | `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | least Vds - Vdsat of every OTA device at ss, 1.62 V, -20 C and 27 C, codes 0 and 31 (outside CI) |
+| `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
 
-`bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with 8 cores it took about 3 minutes (wall time of the run recorded in doc/design_notes.md).
+`bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 3 min 9 s, and it ended with SIGNOFF OPEN (the open items below).
 
 ## Layout of the repository
 

@@ -12,6 +12,10 @@ The core is the four-OTA voltage-mode universal biquad with two grounded capacit
 
 so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is 4 (15.7 and 3.9 pF at tt), which gives Q = 2 and a centre gain of -4. The output buffer has a gain of about 0.83, so the gain from `in` to `out` at the centre is about 10.7 dB.
 
+![Gain from the source to out at codes 0, 14 and 31](response.png)
+
+The response at codes 0, 14 and 31, from the response bench at tt on the schematic (`make plots`).
+
 ## Pins
 
 | Pin | Direction | Description |

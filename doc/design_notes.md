@@ -81,4 +81,4 @@ The blocks were run at the crossings by their designers with block benches (ss a
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME, 8 cores: see the entry below, written after the run.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 3 min 9 s of wall time (21 CPU-minutes). The tests printed 19 passed, 0 failed, and `signoff run` ended with SIGNOFF OPEN: the two model rows failed and are on the pending list. That clone had no shared lock beside it, so its lock check was not applicable there.
