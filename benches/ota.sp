@@ -1,16 +1,12 @@
 * ALFIT OTA block bench: g at codes 0 and 31 from bias, DAC and one OTA, and the exponent alpha
 .include ../netlist/alfit_ota.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0
 Vsupply vdd 0 {vdd}
-Vtrim0 trim0 0 {b0*vdd}
-Vtrim1 trim1 0 {b1*vdd}
-Vtrim2 trim2 0 {b2*vdd}
-Vtrim3 trim3 0 {b3*vdd}
-Vtrim4 trim4 0 {b4*vdd}
+.include trim_pins.inc
 Xbias vdd 0 idac ibuf alfit_bias
 Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
-Rbuffer_load vdd ibuf 100k
+Xbuffer vdd 0 vcm buffer_out ibuf alfit_buffer
+Cbuffer_load buffer_out 0 2p
 
 * output held at vcm, so the source current is g times the input
 Ehold hold 0 vcm 0 1

@@ -3,13 +3,8 @@
 .include ../build/open_loop/alfit_core_open.spice
 .include ../build/open_loop/alfit_buffer_open.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0
 Vsupply vdd 0 {vdd}
-Vtrim0 trim0 0 {b0*vdd}
-Vtrim1 trim1 0 {b1*vdd}
-Vtrim2 trim2 0 {b2*vdd}
-Vtrim3 trim3 0 {b3*vdd}
-Vtrim4 trim4 0 {b4*vdd}
+.include trim_pins.inc
 
 Xbias vdd 0 idac ibuf alfit_bias
 Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
