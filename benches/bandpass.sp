@@ -2,7 +2,7 @@
 .include fixture.inc
 
 .control
-.include search_ac.inc
+.include search.inc
 .include centre.inc
 let quarter = f_centre/4
 let four = 4*f_centre

@@ -2,7 +2,7 @@
 .include fixture.inc
 
 .control
-.include search_ac.inc
+.include search.inc
 .include centre.inc
 set f_trimmed = "$&f_centre"
 set drift_max = 0

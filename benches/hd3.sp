@@ -2,7 +2,7 @@
 .include fixture.inc
 
 .control
-.include search_ac.inc
+.include search.inc
 .include centre.inc
 .include tone.inc
 let hd3_dbc = 20*log10(harmonic3/harmonic1)

@@ -2,7 +2,7 @@
 .include fixture.inc
 
 .control
-.include search_ac.inc
+.include search.inc
 noise v(out) Vtone lin 201 500k 1.5meg 1
 setplot noise2
 

@@ -2,7 +2,7 @@
 .include fixture.inc
 
 .control
-.include search_ac.inc
+.include search.inc
 tran 10n 20u
 meas tran idd_a avg i(Vsupply) from=10u to=20u
 let idd_ua = -idd_a*1e6

@@ -2,7 +2,7 @@
 .include ../../benches/fixture.inc
 
 .control
-.include ../../benches/search_ac.inc
+.include ../../benches/search.inc
 let code = $code
 print code
 .endc
