@@ -79,6 +79,13 @@ The blocks were run at the crossings by their designers with block benches (ss a
 
 `benches/bias_block.sp` and `benches/buffer_block.sp` are the design-time decks with which the bias and the buffer were sized, with the tt model files written in (three lines to change for another corner). The bias figures in them were taken with a one-unit reference and are out of date. The trim DAC was sized with a deck of stand-in OTAs that no longer matched the pair, so it is not kept; the DAC is covered by the trim_sweep bench on the whole macro. `benches/ota.sp` (g and alpha) and `benches/mim_unit.sp` (0.981 pF at tt, 1.104 pF at ss, 0.866 pF at ff) are sign-off benches without a row.
 
+## What the benches do not cover
+
+- The stability bench breaks each loop at one gate in copies of the core and the buffer that `scripts/open_loop.py` writes from their netlists at build time. signoff sees only the bias and the DAC there as listed cells, so once the core is drawn this bench will still simulate the schematic copy of the core.
+- The OTA block bench and the stability bench include `netlist/alfit_ota.spice` themselves, for the same reason.
+- The startup bench takes the working point from an operating point without a nodeset. With the start-up branch removed that operating point still lands on the working point, which is what the planted fault relies on.
+- No bench runs the macro at the crossings or at the passive extremes (pending row `crossings`).
+
 ## CI time
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 3 min 9 s of wall time (21 CPU-minutes). The tests printed 19 passed, 0 failed, and `signoff run` ended with SIGNOFF OPEN: the two model rows failed and are on the pending list. That clone had no shared lock beside it, so its lock check was not applicable there.
