@@ -34,7 +34,7 @@ signoff: build
 
 # trimmed filter at the typical corner: code, centre error and Q error
 demo: build
-	$(SIGNOFF) sim -j 1 signoff/alfit.toml trim --corner tt
+	$(SIGNOFF) sim -j 1 --samples 0 signoff/alfit.toml trim --corner tt
 
 # least Vds - Vdsat of the OTA devices at ss, 1.62 V, -20 C and 27 C, codes 0 and 31
 headroom: build

@@ -21,6 +21,8 @@ set trial = $code
 let code = $code
 let f0_error_pct = 100*abs(f_centre/1meg - 1)
 let q_error_pct = 100*abs(q_value/2 - 1)
-print code f0_error_pct q_error_pct
+let centre_khz = f_centre/1k
+let q_trimmed = q_value
+print code f0_error_pct q_error_pct centre_khz q_trimmed
 .endc
 .end
