@@ -69,7 +69,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | `make headroom` | least Vds - Vdsat of every OTA device at ss, 1.62 V, -20 C and 27 C, codes 0 and 31 (outside CI) |
 | `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
 
-`bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 3 min 9 s, and it ended with SIGNOFF OPEN (the open items below).
+`bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 2 min 43 s, and it ended with SIGNOFF OPEN (the open items below).
 
 ## Layout of the repository
 

@@ -88,4 +88,4 @@ The blocks were run at the crossings by their designers with block benches (ss a
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 3 min 9 s of wall time (21 CPU-minutes). The tests printed 19 passed, 0 failed, and `signoff run` ended with SIGNOFF OPEN: the two model rows failed and are on the pending list. That clone had no shared lock beside it, so its lock check was not applicable there.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores, with the shared lock beside it, took 2 min 43 s of wall time (18 CPU-minutes). The tests printed 19 passed, 0 failed, and `signoff run` ended with SIGNOFF OPEN: the lock passed, the planted fault was caught, and the two model rows failed and are on the pending list.
