@@ -32,7 +32,7 @@ The tester trims each die at 27 C, at the die's own supply.
 
 1. Apply vdd, set every trim pin low and wait 50 us.
 2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of about 12.5 mV peak about vcm, wait at least 8 us, and compare the phase of `out` with the tone over a whole number of periods (4 us or more).
-3. Keep the bit high if the phase of `out` against the tone is greater than the centre phase (175.5 degrees), that is, if the output lags the inverted input by less than 4.5 degrees. The centre is then still below 1 MHz. Otherwise set the bit low again.
+3. Keep the bit high if the phase of `out` against the tone is below the centre phase (175.5 degrees), that is, if `out` lags the inverted tone by more than 4.5 degrees. The centre is then still below 1 MHz. Otherwise set the bit low again.
 4. Store the five bits. The result is the largest code whose centre is not above 1 MHz, within one step.
 
 The centre phase is 175.5 degrees rather than 180 because the gate load on the core output adds a lag of about 4.5 degrees at the centre. This constant comes from the schematic at tt and will be taken again from the extracted core.
