@@ -47,7 +47,7 @@ From `signoff run signoff/alfit.toml` of this commit, on the schematic (no figur
 | Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.44 dB | ss | schematic |
 | THD of a 100 mVpp tone | at most -35 dBc | -36.6 dBc | ss | schematic |
 | Buffer loop phase margin, 2 pF | at least 45 deg | 97.5 deg | ff | schematic |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 60.4 deg | ff | schematic |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 60.45 deg | ff | schematic |
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | schematic |
 | Model against schematic | at most 2 % | not measured | | model not built |
 | Trim search on the model | at most 2 % | not measured | | model not built |
@@ -64,7 +64,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 
 | Command | Does |
 |---|---|
-| `make demo` | runs the tester's trim search on the typical die and prints the code, the centre error and the Q error |
+| `make demo` | runs the tester's trim search on the typical die and prints the code, the centre (centre_khz) and Q (q_trimmed) |
 | `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | least Vds - Vdsat of every OTA device at ss, 1.62 V, -20 C and 27 C, codes 0 and 31 (outside CI) |
 | `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
