@@ -19,13 +19,16 @@ Xota vdd 0 inp vcm out vbn alfit_ota
 foreach trial_code 0 31
   set trial = $trial_code
   .include set_code.inc
+  op
+  let tail_amps = @m.xota.xtail1.msky130_fd_pr__nfet_01v8[id]
+  set tail_code{$trial_code} = "$&tail_amps"
   ac lin 1 100k 100k
   let g_siemens = mag(i(Vout))
-  set g_code$trial_code = "$&g_siemens"
+  set g_code{$trial_code} = "$&g_siemens"
   destroy all
 end
-* 45 is the DAC's base count, n_base
-let alpha_ota = ln($g_code31/$g_code0)/ln((45 + 31)/45)
+* alpha against the tail current that the DAC really gives, not the code
+let alpha_ota = ln($g_code31/$g_code0)/ln($tail_code31/$tail_code0)
 let g_code0_us = $g_code0*1e6
 let g_code31_us = $g_code31*1e6
 print g_code0_us g_code31_us alpha_ota

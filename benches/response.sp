@@ -10,6 +10,5 @@ foreach trial_code 0 14 31
   wrdata response_code{$trial_code}.txt gain_db
   destroy all
 end
-echo "response_files = 3"
 .endc
 .end

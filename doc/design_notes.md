@@ -26,7 +26,7 @@ The OTA bench measured alpha = dln(g)/dln(I) with the source resistors in place.
 
 The figure that matters is the largest step against the logarithmic span. It falls slowly as the pair widens: an optimisation over N_base and the unit current with the OTA bench's g(I) at tt gave a least largest step of 1.61 % (two units), 1.48 % (three), 1.42 % (four) and 1.37 % (five) for a span of at least 1.353. We took five units a side. HD3 of one OTA at 57 mV peak went from -61 dBc (two units) to about -45 dBc (four units), and the filter's HD3 is -46.5 dBc or better (hd3 bench).
 
-Measured on the final cut at 27 C: alpha from codes 0 and 31 (ota bench, base 45) is 0.59 at tt, 0.53 at ss and 0.62 at ff. The local alpha from the trim sweep is 0.64 at code 0 and 0.54 at code 31 at tt, 0.60 and 0.46 at ss, and 0.67 and 0.57 at ff.
+Measured on the final cut at 27 C: alpha from codes 0 and 31 against the tail current that the DAC gives (ota bench) is 0.59 at tt, 0.53 at ss and 0.63 at ff. The local alpha from the trim sweep is 0.64 at code 0 and 0.54 at code 31 at tt, 0.60 and 0.46 at ss, and 0.67 and 0.57 at ff.
 
 ### Trim step against trim range
 
