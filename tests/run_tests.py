@@ -4,6 +4,7 @@
 The decks run on a behavioural stand-in of the macro (tests/cases/fake_alfit.spice) whose
 answers are known in closed form. Each test prints a line, and the last line counts them.
 """
+import cmath
 import math
 import os
 import re
@@ -206,16 +207,60 @@ def test_loop_margin_at_the_highest_of_two_crossings(_space):
     figures, log, code = run_case("loop_two_crossings.sp")
     assert not failed(log, code), log[-2000:]
     near(figures, "phase_margin", 39.52, 0.2)
+
+
+def test_loop_margin_of_a_sign_swapped_loop(_space):
+    # the two-crossing loop with its sign swapped is positive feedback
+    expected = margin(lambda s: -1e-4 * s / ((1 + s / pole(100e3)) * (1 + s / pole(1e6)) * (1 + s / pole(30e6))))
+    assert expected < 45
     figures, log, code = run_case("loop_two_crossings.sp", ".param loop_sign=-1")
     assert not failed(log, code), log[-2000:]
-    near(figures, "phase_margin", 219.52, 0.2)
+    near(figures, "phase_margin", expected, 0.2)
+    assert figures["phase_margin"] < 45
 
 
-def run_case(name, extra=""):
+def test_loop_margin_of_an_unstable_loop(_space):
+    expected = margin(lambda s: 100 / (1 + s / pole(1e6)) ** 3)
+    assert abs(expected + 52.7) < 0.1, expected
+    figures, log, code = run_case("loop_three_pole.sp")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "phase_margin", expected, 0.3)
+
+
+def test_loop_margin_needs_a_crossing(_space):
+    figures, log, code = run_case("loop_two_pole.sp", ".param loop_a0=0.5")
+    assert failed(log, code) and "phase_margin" not in figures, "a loop below unity gain printed a margin"
+    figures, log, code = run_case("loop_two_pole.sp", edit=lambda text: text.replace("v(return)", "v(retrun)"))
+    assert failed(log, code) and "phase_margin" not in figures, "a loop on a missing node printed a margin"
+    second = "print phase_margin\nlet loop_gain = 1e-4*loop_gain\n.include ../../benches/loop_margin.inc\nprint phase_margin\n"
+    figures, log, code = run_case("loop_two_pole.sp", edit=lambda text: text.replace("print phase_margin\n", second))
+    assert failed(log, code) and len(re.findall(r"(?m)^phase_margin\s*=", log)) == 1, "a second loop kept the first one's margin"
+
+
+def pole(hertz):
+    return 2 * math.pi * hertz
+
+
+def margin(response):
+    """Phase margin of a return ratio at its highest unity crossing, folded as loop_margin.inc does."""
+    frequencies = [10 ** (2 + n / 1000) for n in range(8001)]
+    above = [f for f in frequencies if abs(response(2j * math.pi * f)) >= 1]
+    low, high = max(above), max(above) * 10 ** 0.001
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(response(2j * math.pi * middle)) >= 1 else (low, middle)
+    phase = math.degrees(cmath.phase(response(2j * math.pi * low)))
+    return 180 + phase + 360 * math.floor(-phase / 360)
+
+
+def run_case(name, extra="", edit=None):
     folder = Path(tempfile.mkdtemp(prefix="alfit_case_"))
     try:
         (folder / ".spiceinit").write_text(SPICEINIT)
-        text = (CASES / name).read_text().replace("../../benches/", f"{ROOT}/benches/")
+        text = (CASES / name).read_text()
+        if edit:
+            text = edit(text)
+        text = text.replace("../../benches/", f"{ROOT}/benches/")
         if extra:
             text = text.replace("\n.control", f"\n{extra}\n.control", 1)
         (folder / name).write_text(text)
