@@ -4,7 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice
+OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice \
+	build/open_loop/alfit_trim_dac_open.spice
 
 .PHONY: all build test unit signoff demo headroom plots clean
 
@@ -12,7 +13,8 @@ all: build
 
 build: $(OPEN_LOOP)
 
-# the stability bench breaks OTA1 at its inn gates and the buffer at its shunt gate
+# the stability bench breaks OTA1 at its inn gates, the buffer at its shunt gate
+# and the replica-tail loop at the gates of its eight tail units
 build/open_loop/alfit_core_open.spice: netlist/alfit_core.spice scripts/open_loop.py
 	mkdir -p $(@D)
 	$(PYTHON) scripts/open_loop.py $< alfit_core Xota1 --gate-index 4 --output $@
@@ -20,6 +22,10 @@ build/open_loop/alfit_core_open.spice: netlist/alfit_core.spice scripts/open_loo
 build/open_loop/alfit_buffer_open.spice: netlist/alfit_buffer.spice scripts/open_loop.py
 	mkdir -p $(@D)
 	$(PYTHON) scripts/open_loop.py $< alfit_buffer Xshunt --output $@
+
+build/open_loop/alfit_trim_dac_open.spice: netlist/alfit_trim_dac.spice scripts/open_loop.py
+	mkdir -p $(@D)
+	$(PYTHON) scripts/open_loop.py $< alfit_trim_dac $(addprefix Xrtail,1 2 3 4 5 6 7 8) --output $@
 
 test: unit signoff
 

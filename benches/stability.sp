@@ -1,16 +1,27 @@
-* ALFIT stability: output buffer loop and OTA1 as a follower, each broken at one gate
+* ALFIT stability: buffer loop, OTA1 as a follower and the replica-tail loop on vbn, each broken at its gates
 .include ../netlist/alfit_ota.spice
 .include ../build/open_loop/alfit_core_open.spice
 .include ../build/open_loop/alfit_buffer_open.spice
+.include ../build/open_loop/alfit_trim_dac_open.spice
 
 Vsupply vdd 0 {vdd}
 .include trim_pins.inc
 
+* Each break is closed at DC through its inductor, and its source drives the
+* gates through the capacitor at AC. A break that is not being measured gets
+* 1 pH and 1 aF. With the 1 F left in, the gates would sit at AC ground above
+* 160 kHz and that loop would stay open.
+
 Xbias vdd 0 idac ibuf alfit_bias
-Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
+
+* DAC with the gates of its eight replica tail units on their own node
+* The core's tails stay on vbn as load.
+Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm replica_gate alfit_trim_dac_open
+Lreplica vbn replica_gate 1G
+Creplica replica_gate replica_inject 1
+Vreplica replica_inject 0 dc 0 ac 0
 
 * filter with OTA1's inn gates on their own node
-* Closed at DC through the inductor; the source drives the gates at AC.
 Xcore vdd 0 vcm vcm vcm vo vbn follower_gate alfit_core_open
 Lfollower vo follower_gate 1G
 Cfollower follower_gate follower_inject 1
@@ -20,7 +31,7 @@ Vfollower follower_inject 0 dc 0 ac 0
 Xbuffer vdd 0 vo out ibuf buffer_drive buffer_gate alfit_buffer_open
 Lbuffer buffer_drive buffer_gate 1G
 Cbuffer buffer_gate buffer_inject 1
-Vbuffer buffer_inject 0 dc 0 ac 1
+Vbuffer buffer_inject 0 dc 0 ac 0
 Cload out 0 2p
 
 .control
@@ -28,8 +39,12 @@ Cload out 0 2p
 set trial = $code_nominal
 .include set_code.inc
 
-* buffer loop, with the follower closed
+* buffer loop
 alter lfollower 1e-12
+alter cfollower 1e-18
+alter lreplica 1e-12
+alter creplica 1e-18
+alter vbuffer acmag=1
 ac dec 50 10k 2g
 let loop_gain = -v(buffer_drive)/v(buffer_gate)
 .include loop_margin.inc
@@ -37,15 +52,31 @@ let buffer_pm_deg = phase_margin
 print buffer_pm_deg
 destroy all
 
-* follower loop, with the buffer closed
-alter lfollower 1g
+* follower loop
 alter lbuffer 1e-12
+alter cbuffer 1e-18
 alter vbuffer acmag=0
+alter lfollower 1g
+alter cfollower 1
 alter vfollower acmag=1
 ac dec 50 10k 2g
 let loop_gain = -v(vo)/v(follower_gate)
 .include loop_margin.inc
 let follower_pm_deg = phase_margin
 print follower_pm_deg
+destroy all
+
+* replica-tail loop
+alter lfollower 1e-12
+alter cfollower 1e-18
+alter vfollower acmag=0
+alter lreplica 1g
+alter creplica 1
+alter vreplica acmag=1
+ac dec 50 10k 2g
+let loop_gain = -v(vbn)/v(replica_gate)
+.include loop_margin.inc
+let replica_pm_deg = phase_margin
+print replica_pm_deg
 .endc
 .end

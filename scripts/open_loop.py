@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Write a copy of one subcircuit with the gate of one device moved to a new port.
+"""Write a copy of one subcircuit with the gates of one or more devices moved to a new port.
 
 The stability bench breaks a local loop at a gate with this copy, since the loop
-has no port of its own. The copy is named CELL_open. It gets the port `loop_gate` (the gate alone)
-and, where the gate was on an inner net, `loop_drive` (that net) before it.
+has no port of its own. The copy is named CELL_open. It gets the port `loop_gate` (the gates alone)
+and, where the gates were on an inner net, `loop_drive` (that net) before it. Devices that are
+broken together must share their gate net, as the eight units of a tail mirror do.
 """
 import argparse
 import re
@@ -26,8 +27,14 @@ def rename(line, net):
     return re.sub(rf"(?<![\w.=]){re.escape(net)}(?![\w.=])", "loop_drive", code)
 
 
-def open_loop(text, cell, device, gate_index):
-    """Return the text of CELL_open, or raise ValueError."""
+def open_loop(text, cell, devices, gate_index):
+    """Return the text of CELL_open, or raise ValueError. devices is one name or a list of names."""
+    if isinstance(devices, str):
+        devices = [devices]
+    if not devices:
+        raise ValueError("no device to open")
+    if len({device.lower() for device in devices}) != len(devices):
+        raise ValueError(f"a device is named twice in {' '.join(devices)}")
     lines = logical_lines(text)
     start = next((n for n, line in enumerate(lines)
                   if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}(\s|$)", line)), None)
@@ -38,17 +45,22 @@ def open_loop(text, cell, device, gate_index):
         raise ValueError(f"subcircuit {cell} has no .ends")
 
     body = lines[start + 1:end]
-    found = [n for n, line in enumerate(body) if line.split() and line.split()[0].lower() == device.lower()]
-    if len(found) != 1:
-        raise ValueError(f"{cell} has {len(found)} devices named {device}")
-    words = body[found[0]].split()
-    if gate_index < 1 or gate_index >= len(words) or "=" in words[gate_index]:
-        raise ValueError(f"{device} has no node {gate_index}")
-    drive = words[gate_index]
-    if drive in ("loop_drive", "loop_gate"):
-        raise ValueError(f"{device} is already open")
-    words[gate_index] = "loop_gate"
-    body[found[0]] = " ".join(words)
+    drives = set()
+    for device in devices:
+        found = [n for n, line in enumerate(body) if line.split() and line.split()[0].lower() == device.lower()]
+        if len(found) != 1:
+            raise ValueError(f"{cell} has {len(found)} devices named {device}")
+        words = body[found[0]].split()
+        if gate_index < 1 or gate_index >= len(words) or "=" in words[gate_index]:
+            raise ValueError(f"{device} has no node {gate_index}")
+        if words[gate_index] in ("loop_drive", "loop_gate"):
+            raise ValueError(f"{device} is already open")
+        drives.add(words[gate_index])
+        words[gate_index] = "loop_gate"
+        body[found[0]] = " ".join(words)
+    if len(drives) != 1:
+        raise ValueError(f"the gates of {' '.join(devices)} are on {len(drives)} nets ({' '.join(sorted(drives))})")
+    drive = drives.pop()
 
     head = lines[start].split()
     head[1] = f"{cell}_open"
@@ -67,14 +79,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("netlist")
     parser.add_argument("cell")
-    parser.add_argument("device")
+    parser.add_argument("devices", nargs="+", metavar="device", help="one or more devices whose gates share a net")
     parser.add_argument("--gate-index", type=int, default=2, help="position of the gate among the words (MOS: 2)")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args()
     with open(arguments.netlist) as source:
         text = source.read()
     try:
-        opened = open_loop(text, arguments.cell, arguments.device, arguments.gate_index)
+        opened = open_loop(text, arguments.cell, arguments.devices, arguments.gate_index)
     except ValueError as error:
         sys.exit(f"open_loop: {arguments.netlist}: {error}")
     with open(arguments.output, "w") as target:

@@ -284,6 +284,33 @@ def test_open_loop_moves_one_gate(_space):
     assert "Xfollow x loop_gate out vss" in at_port
 
 
+def test_open_loop_moves_several_gates_together(_space):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from open_loop import open_loop
+    text = (CASES / "open_loop_mirror.spice").read_text()
+    at_port = open_loop(text, "mirror", ["Xunit1", "Xunit2"], 2)
+    assert at_port.split("\n")[0] == ".subckt mirror_open vdd vss in out loop_gate", at_port
+    assert "Xunit1 mid loop_gate vss vss" in at_port and "Xunit2 mid loop_gate vss vss" in at_port, at_port
+    assert "Xdiode in in vss vss" in at_port
+    inner = open_loop(text, "mirror", ["Xpunit2", "Xpunit1"], 2)
+    assert inner.split("\n")[0] == ".subckt mirror_open vdd vss in out loop_drive loop_gate", inner
+    assert "Xpunit1 out loop_gate vdd vdd" in inner and "Xpunit2 out loop_gate vdd vdd" in inner, inner
+    assert "Xpdiode loop_drive loop_drive vdd vdd" in inner and "Xunit1 loop_drive in vss vss" in inner, inner
+
+    # the Makefile repeats the device argument
+    folder = Path(tempfile.mkdtemp(prefix="alfit_open_"))
+    try:
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "open_loop.py"), str(CASES / "open_loop_mirror.spice"),
+                               "mirror", "Xunit1", "Xunit2", "--output", str(folder / "open.spice")], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        assert at_port in (folder / "open.spice").read_text()
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "open_loop.py"), str(CASES / "open_loop_mirror.spice"),
+                               "mirror", "Xunit1", "Xpunit1", "--output", str(folder / "mixed.spice")], capture_output=True, text=True)
+        assert done.returncode != 0 and not (folder / "mixed.spice").exists(), "open_loop wrote gates on two nets"
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def test_open_loop_refuses_garbled_input(_space):
     sys.path.insert(0, str(ROOT / "scripts"))
     from open_loop import open_loop
@@ -294,6 +321,13 @@ def test_open_loop_refuses_garbled_input(_space):
         except ValueError:
             continue
         raise AssertionError(f"open_loop took {cell} {device} {index}")
+    mirror = (CASES / "open_loop_mirror.spice").read_text()
+    for devices in (["Xunit1", "Xpunit1"], ["Xunit1", "Xunit1"], ["Xunit1", "Xmissing"], []):
+        try:
+            open_loop(mirror, "mirror", devices, 2)
+        except ValueError:
+            continue
+        raise AssertionError(f"open_loop took mirror {devices}")
     try:
         open_loop(text.replace(".ends follower", ""), "follower", "Xshunt", 2)
     except ValueError:
