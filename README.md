@@ -46,13 +46,14 @@ From `signoff run signoff/alfit.toml` of this commit, on the schematic (no figur
 | Supply current | at most 500 uA | 113.0 uA | tt | schematic |
 | Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.44 dB | ss | schematic |
 | THD of a 100 mVpp tone | at most -35 dBc | -36.6 dBc | ss | schematic |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 97.5 deg | ff | schematic |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 60.45 deg | ff | schematic |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 86.93 deg | ff | schematic |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 62.08 deg | ff | schematic |
+| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 72.12 deg | tt | schematic |
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | schematic |
 | Model against schematic | at most 2 % | not measured | | model not built |
 | Trim search on the model | at most 2 % | not measured | | model not built |
 
-Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`. The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero, and the start-up bench also checks that the final idac equals the working operating point.
+Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`. The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero, and the start-up bench also checks that idac (within 5 %) and vbn, vcm and out (within 10 mV) end each ramp at their working operating point.
 
 ## Using it
 
@@ -77,7 +78,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit for each block, and the top cell `alfit` |
 | benches/ | ngspice decks of the sign-off benches and their shared includes; block benches used while sizing |
-| scripts/ | `open_loop.py`, which writes the copies with one gate broken out for the stability bench |
+| scripts/ | `open_loop.py`, which writes the copies with a loop broken at its gates for the stability bench |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | the tests of the measurements, their cases and the planted faults |
 | doc/ | datasheet, design notes and the design review table |

@@ -57,8 +57,9 @@ Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Wors
 | Rejection at f0/4 and 4 f0 | | 17.44 | 17.47 | | dB | schematic, bandpass bench |
 | Input-referred noise | 0.5 to 1.5 MHz, from .noise | | 67.4 | 78.3 | uVrms | schematic, noise bench |
 | Supply current | tt, 1.8 V, trimmed, idle | | 113.0 | | uA | schematic, supply bench |
-| Buffer loop phase margin | 2 pF load | 97.5 | | | deg | schematic, stability bench |
-| OTA1 follower phase margin | in-filter load | 60.45 | | | deg | schematic, stability bench |
+| Buffer loop phase margin | 2 pF load | 86.9 | | | deg | schematic, stability bench |
+| OTA1 follower phase margin | in-filter load | 62.08 | | | deg | schematic, stability bench |
+| Replica-tail loop phase margin | vbn, nominal code | 72.1 | | | deg | schematic, stability bench |
 | Bias start-up | ramps of 10 us and 1 ms from 0 V | | 0 | | us after the ramp | schematic, startup bench |
 
 The trimmed codes are 14 (tt), 11 (ss) and 15 (ff). At tt the noise splits into the OTAs (64.5 uVrms), the bias (11.1), the trim DAC (9.9), the buffer (10.6), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts.

@@ -18,7 +18,7 @@ The three corners are at their own temperatures except the g row. The input pair
 
 ### Level-shifted load rang at 20 MHz
 
-The first OTA had the planned level-shifted PMOS load: the load gates were driven from the diode-side drain through an NMOS follower with a sink from vbn. In the filter, with an ideal bias, a 1 MHz tone gave a 20 MHz oscillation of about 1 Vpp at vo. The follower and the PMOS gate node put a second pole into the diode's local loop, whose gain is gm_p times the drain resistance, so that loop had little phase margin. The pair now runs at a Vgs near 0.75 V, and a plain diode load (two W = 8 / L = 0.5 units a side) leaves the diode-side input devices 50 mV or more at the signal peak at ss (headroom run below). The level shift was dropped. OTA1 as a follower has 60.4 to 61.6 degrees (stability bench).
+The first OTA had the planned level-shifted PMOS load: the load gates were driven from the diode-side drain through an NMOS follower with a sink from vbn. In the filter, with an ideal bias, a 1 MHz tone gave a 20 MHz oscillation of about 1 Vpp at vo. The follower and the PMOS gate node put a second pole into the diode's local loop, whose gain is gm_p times the drain resistance, so that loop had little phase margin. The pair now runs at a Vgs near 0.75 V, and a plain diode load (two W = 8 / L = 0.5 units a side) leaves the diode-side input devices 50 mV or more at the signal peak at ss (headroom run below). The level shift was dropped. OTA1 as a follower has 62.1 to 63.1 degrees (stability bench).
 
 ### The trim exponent left no base count
 
@@ -52,6 +52,14 @@ The seven-unit reference left the cascode-bias branch (a stack of four units at 
 
 The first plain diode load (two W = 8 / L = 1 units a side) missed the 50 mV headroom rule at code 31 by up to 64 mV. Six such units a side met it, but their gate area moved the mirror pole down, Q rose to 2.21 (10.5 % over, q_after_trim) and the THD at ss fell to -35.6 dBc. Two W = 8 / L = 0.5 units a side give the same Vsg with a quarter of the gate area. Their lower output resistance damps Q a little, so Q after trim is now 1.96 to 1.99.
 
+### The stability rows could not fail
+
+`benches/loop_margin.inc` folded the phase at the unity crossing into -180 to 180 degrees and then added 180, so every margin came out between 0 and 360 degrees and no stability row could fail. A three-pole loop (A0 = 100, three poles at 1 MHz) has a true margin of -52.7 degrees and read 307.3. The two-crossing test loop with its sign swapped read 219.5 degrees, and the test expected exactly that.
+
+Every bench hands the include the return ratio of a negative-feedback loop, whose phase is 0 at DC when the loop is wired correctly. The include now folds the phase into -360 to 0 degrees before it adds 180. The three-pole loop reads -52.7 degrees and the sign-swapped loop -140.5, both far below the 45 degree limit. Note that a loop whose phase leads (above 0) at its highest crossing would read 360 degrees low. None of our loops does. The include also removes its old results before it measures, because a `meas` that finds no crossing keeps the previous loop's value in the same plot. A loop with no unity crossing now prints no margin.
+
+The stability bench had a second fault. A break that was not being measured got 1 pH but kept its 1 F to the source, so its gates sat at AC ground above 160 kHz and that loop was open while the other one was measured. Such a break now gets 1 pH and 1 aF. With every other loop closed, the buffer's worst margin went from 97.5 to 86.9 degrees (ff) and the follower's from 60.45 to 62.1 degrees.
+
 ### Smaller items
 
 - ngspice's `mult=` does not multiply the kit's nfet, which uses it only in the mismatch term. The DAC gives `m=` for the count and `mult=` for the mismatch area.
@@ -71,6 +79,18 @@ The first plain diode load (two W = 8 / L = 1 units a side) missed the 50 mV hea
 
 Every device keeps at least 50 mV. The earlier cut with the W = 8 / L = 1 load and four tail units had -14.9 and -64.0 mV at code 31 (diode-side input device) and 48.8 mV at code 0 and -20 C (tail).
 
+## Replica-tail loop
+
+The replica tail holds the DAC's vbn diode at the tails' drain voltage, and it closes a loop of its own. Xfeed drives vbn, vbn drives the eight replica tail units (Xrtail1 to Xrtail8), and the replica input pair (Xrin1 to Xrin10, gates on vcm) returns their current to vbn through its drains. The core's 32 tail units hang on vbn as load, and one MIM unit (Xcvbn) compensates the loop. The stability bench breaks it at the gates of the eight replica units in a copy of the DAC written by `scripts/open_loop.py`, with the real bias, core and buffer around it and every other loop closed. The row is taken at the nominal code. Codes 0 and 31 come from a copy of the bench with the code changed.
+
+| Corner | Code 0 | Code 14 | Code 31 | Unity gain, code 14 |
+|---|---|---|---|---|
+| tt | 73.1 deg | 72.1 deg | 71.3 deg | 13.1 MHz |
+| ss | 73.3 deg | 72.2 deg | 71.2 deg | 14.6 MHz |
+| ff | 73.2 deg | 72.9 deg | 75.1 deg | 11.7 MHz |
+
+The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 dB. In the broken copy the replica gates are driven by the source, not by vbn. Their capacitance is small next to the core's 32 tail gates and Xcvbn.
+
 ## Crossings
 
 The blocks were run at the crossings by their designers with block benches (ss at 27 C, ss fets at -20 C and 1.62 V, ff at 85 C and 1.62 V), before the OTA took its final size. The whole macro's benches have not yet been run at the crossings or at the passive extremes, so this stays on the pending list.
@@ -81,9 +101,9 @@ The blocks were run at the crossings by their designers with block benches (ss a
 
 ## What the benches do not cover
 
-- The stability bench breaks each loop at one gate in copies of the core and the buffer that `scripts/open_loop.py` writes from their netlists at build time. signoff sees only the bias and the DAC there as listed cells, so once the core is drawn this bench will still simulate the schematic copy of the core.
+- The stability bench breaks each loop at its gates in copies of the core, the buffer and the trim DAC that `scripts/open_loop.py` writes from their netlists at build time. signoff sees only the bias there as a listed cell, so once the core is drawn this bench will still simulate the schematic copy of the core.
 - The OTA block bench and the stability bench include `netlist/alfit_ota.spice` themselves, for the same reason.
-- The startup bench takes the working point from an operating point without a nodeset. With the start-up branch removed that operating point still lands on the working point, which is what the planted fault relies on.
+- The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
 - No bench runs the macro at the crossings or at the passive extremes (pending row `crossings`).
 
 ## CI time
