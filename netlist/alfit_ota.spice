@@ -19,8 +19,8 @@ Xin_n4 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 Xin_n5 out inn sn vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degeneration, g Rs about 0.1
-Xrs_p sp tail vss sky130_fd_pr__res_high_po w=1 l=4.5
-Xrs_n sn tail vss sky130_fd_pr__res_high_po w=1 l=4.5
+Xrs_p sp tail vss sky130_fd_pr__res_high_po w=1.41 l=6.4
+Xrs_n sn tail vss sky130_fd_pr__res_high_po w=1.41 l=6.4
 
 * tail, eight W = 5 / L = 1 units mirrored from vbn
 * Wide for a Vdsat near 0.05 V, so the tail keeps 50 mV at the signal peak

@@ -107,8 +107,8 @@ Xrin7 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 Xrin8 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrin9 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrin10 vbn vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrs1 rsource rtail vss sky130_fd_pr__res_high_po w=1 l=4.5
-Xrs2 rsource rtail vss sky130_fd_pr__res_high_po w=1 l=4.5
+Xrs1 rsource rtail vss sky130_fd_pr__res_high_po w=1.41 l=6.4
+Xrs2 rsource rtail vss sky130_fd_pr__res_high_po w=1.41 l=6.4
 
 * vcm generator
 * One pair side (five W = 2 / L = 4 units) at half the tail current sits at
