@@ -42,10 +42,19 @@ signoff: build
 demo: build
 	$(SIGNOFF) sim -j 1 --samples 0 signoff/alfit.toml trim --corner tt
 
-# least Vds - Vdsat of the OTA devices at ss, 1.62 V, -20 C and 27 C, codes 0 and 31
+# least Vds - Vdsat of every MOS device at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, ff at 85 C
+# A run that printed no figure fails the target.
 headroom: build
-	$(SIGNOFF) sim -j 2 --out build/headroom signoff/alfit.toml headroom --corner ss --at temp=-20,27
-	@grep -h "least margin\|headroom_mv" build/headroom/spec/headroom/*/run.log
+	rm -rf build/headroom
+	$(SIGNOFF) sim -j 2 --out build/headroom/ss signoff/alfit.toml headroom --corner ss --at temp=-20,27
+	$(SIGNOFF) sim -j 1 --out build/headroom/ff signoff/alfit.toml headroom --corner ff --at vdd=1.62
+	@logs="$$(ls build/headroom/*/spec/headroom/*/run.log)"; \
+	test "$$(echo $$logs | wc -w)" = 3 || { echo "headroom: expected 3 runs"; exit 1; }; \
+	for log in $$logs; do \
+	  echo "== $$log"; \
+	  grep -h "least margin\|headroom_.*mv =" $$log || exit 1; \
+	  test "$$(grep -c '^headroom_mv =' $$log)" = 2 || { echo "headroom not measured"; exit 1; }; \
+	done
 
 # the datasheet's response plot (needs matplotlib); writes doc/response.png
 plots: build

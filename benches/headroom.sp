@@ -1,34 +1,118 @@
-* ALFIT headroom: least Vds - Vdsat of every OTA device at codes 0 and 31
+* ALFIT headroom: least Vds - Vdsat of every MOS device of every block at codes 0 and 31
 .include fixture.inc
 
 .control
-* The operating point is taken less 57 mV, the largest signal peak on any
-* core node (V2 at 100 mVpp out), so the figure holds at the signal peak.
+* device list
+* The names come from the expanded netlist, so a device added to any block is
+* checked without touching this bench.
+listing expand > headroom_listing.txt
+set devices = ( `grep -o "m[.]xdut[.][a-z0-9_.]*" headroom_listing.txt` )
+set device_count = $#devices
+echo "devices found: $device_count"
+
 foreach trial_code 0 31
   set trial = $trial_code
   .include set_code.inc
   op
-  set least = 10
-  set least_device = none
-  foreach ota xota1 xota2 xota3 xota4
-    foreach device xin_p1 xin_p2 xin_p3 xin_p4 xin_p5 xin_n1 xin_n2 xin_n3 xin_n4 xin_n5 xtail1 xtail2 xtail3 xtail4 xtail5 xtail6 xtail7 xtail8
-      let margin = abs(@m.xdut.xcore.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-      if margin < $least
-        set least = "$&margin"
-        set least_device = "{$ota}.{$device}"
+  let rail = v(vdd)
+  set checked_all = 0
+  set broken = 0
+  set least_all = 10
+  set least_all_device = none
+
+  foreach block xcore xbuffer xbias xdac
+    * The core and the buffer carry the signal, so their devices lose 57 mV,
+    * the largest signal peak on a core node (V2 at 100 mVpp out). The bias
+    * and the DAC carry only DC and get no allowance.
+    let allowance = 0
+    strcmp not_core $block "xcore"
+    strcmp not_buffer $block "xbuffer"
+    if $not_core = 0 | $not_buffer = 0
+      let allowance = 0.057
+    end
+
+    set least = 10
+    set least_device = none
+    set checked = 0
+    set excluded = 0
+    foreach device $devices
+      strstr in_block $device ".{$block}."
+      if $in_block >= 0
+        let checked_all = $checked_all + 1
+        set checked_all = "$&checked_all"
+        let vgs = @{$device}[vgs]
+        let vbs = @{$device}[vbs]
+        let vth = @{$device}[vth]
+        let vds = abs(@{$device}[vds])
+        let vdsat = abs(@{$device}[vdsat])
+
+        * Devices meant to run out of saturation are left out by these rules,
+        * each logged with its reason. The model gives PMOS values with the
+        * sign turned, so one set of tests serves both types.
+        if vgs < vth - 0.2
+          * off: start-up injectors, steering and dump switches on their off side
+          echo "code $trial_code: $device left out, off"
+          let excluded = $excluded + 1
+          set excluded = "$&excluded"
+        else
+          if vgs - vbs > rail - 0.05
+            * gate at the far rail: switches on their on side, start-up pull-ups
+            echo "code $trial_code: $device left out, gate at the far rail"
+            let excluded = $excluded + 1
+            set excluded = "$&excluded"
+          else
+            if vds < 0.25*vdsat
+              * A closed switch carries a current set elsewhere, such as the
+              * start-up sense device holding its pull-up low.
+              echo "code $trial_code: $device left out, closed switch"
+              let excluded = $excluded + 1
+              set excluded = "$&excluded"
+            else
+              let margin = vds - vdsat - allowance
+              if margin < $least
+                set least = "$&margin"
+                set least_device = $device
+              end
+              let checked = $checked + 1
+              set checked = "$&checked"
+            end
+          end
+        end
       end
     end
-    foreach device xload_d1 xload_d2 xload_o1 xload_o2
-      let margin = abs(@m.xdut.xcore.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-      if margin < $least
-        set least = "$&margin"
-        set least_device = "{$ota}.{$device}"
+
+    * A block with no device in saturation means the list or the bias is
+    * broken, and the run must not pass.
+    if $checked eq 0
+      echo "code $trial_code: no device of $block checked"
+      set broken = 1
+    else
+      let headroom_{$block}_mv = 1000*$least
+      echo "code $trial_code: $block least margin at $least_device, $checked devices checked, $excluded left out"
+      print headroom_{$block}_mv
+      if $least < $least_all
+        set least_all = $least
+        set least_all_device = $least_device
       end
     end
   end
-  let headroom_mv = 1000*($least - 0.057)
-  echo "code $trial_code: least margin at $least_device"
-  print headroom_mv
+
+  * every device must belong to one block
+  if $checked_all ne $device_count
+    echo "code $trial_code: $checked_all of $device_count devices lie in a listed block"
+    set broken = 1
+  end
+  if $device_count eq 0
+    set broken = 1
+  end
+
+  if $broken eq 0
+    let headroom_mv = 1000*$least_all
+    echo "code $trial_code: least margin at $least_all_device"
+    print headroom_mv
+  else
+    echo "code $trial_code: headroom not measured"
+  end
 end
 .endc
 .end

@@ -43,15 +43,19 @@ xn2_26 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xn2_27 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2_28 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* R sets 4.8 uA at tt (about 10 kOhm), which centres the trim range
-xrdegen kdegen vss vss sky130_fd_pr__res_high_po w=0.35 l=8.69
+* R sets 5.05 uA at tt, which centres the trim range
+xrdegen kdegen vss vss sky130_fd_pr__res_high_po w=0.35 l=10.92
 
 * K side cascode
 * Without it the DIBL of the L = 4 units moves the current by 2 % from 1.62 to
-* 1.98 V. Its gate sits one I*R above ngate, so the K side keeps about 0.2 V of
-* Vds. Wide and short so that its own Vgs costs little headroom.
+* 1.98 V. Wide and short so that its own Vgs costs little headroom.
 xn2cas pgate ntop kdrain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrtop ntop ngate vss sky130_fd_pr__res_high_po w=0.35 l=8.69
+
+* cascode gate, four times xrdegen
+* With xrtop equal to xrdegen the two drops cancelled and the K side sat in
+* triode (Vds 43 to 59 mV). Now the K side gets 3 I R more than the gap
+* between Vgs(xn1) and Vgs(xn2cas).
+xrtop ntop ngate vss sky130_fd_pr__res_high_po w=0.35 l=43.5
 
 * pmos mirror, diode on the resistor branch
 * W/L = 30 keeps Vsg near 1.16 V at ss and -20 C, so the resistor branch
