@@ -7,11 +7,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice \
 	build/open_loop/alfit_trim_dac_open.spice
 
-.PHONY: all build test unit signoff demo headroom plots clean
+.PHONY: all build layout test unit signoff demo headroom plots clean
 
 all: build
 
 build: $(OPEN_LOOP)
+
+# the drawn core, from the kit's device generators; Magic's log in build/layout
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+layout: build/layout/alfit_core.gds
+
+build/layout/alfit_core.gds: layout/alfit_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	  </dev/null >$(@D)/magic.log 2>&1; test -s $@ || { tail -n 20 $(@D)/magic.log; exit 1; }
+	@grep "^alfit_core:" $(@D)/magic.log
 
 # the stability bench breaks OTA1 at its inn gates, the buffer at its shunt gate
 # and the replica-tail loop at the gates of its eight tail units
@@ -32,7 +44,7 @@ test: unit signoff
 unit: build
 	$(PYTHON) tests/run_tests.py
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
