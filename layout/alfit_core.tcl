@@ -337,15 +337,18 @@ set mim_columns 4
 set mim_rows 5
 set mim_pitch 24.8
 set c2_units {{1 1} {1 2} {2 2} {2 3}}
+set v2_row 2
+set plate_contact 20
 set plate_inset 0.195
 set sheet_margin 0.2
-set link_width 6
+set sheet_inset 0.4
+set link_width 4
 set ring_gap 2.8
 set ring_width 3
 set ota_gap 2
 set track_width 0.8
 set left_channel {v1 1.2 vdd 3.2 vbn 5.5 edge 7}
-set right_channel {vo 2 v2 4 v1 6 ring 7 sheet 7.6 vss 8.1}
+set right_channel {vo 2 v2 4 v1 6 ring 7}
 
 # OTA nets, top to bottom: instance, inp, inn, out
 set ota_nets {
@@ -401,7 +404,12 @@ foreach name {vdd vss inp inn out vbn} {
 }
 
 # MIM unit cell, placed by the centre of its plate
-set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_size l $mim_size]
+# Its top-plate contact is a stripe down the middle of the plate. Magic does
+# not let capm shield metal4 from metal3, so a contact over the whole plate
+# would add some 40 fF of wiring capacitance to each unit that is not there
+# in silicon; the stripe leaves about 10 fF.
+set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+                  w $mim_size l $mim_size ccov $plate_contact]
 lassign [measure $mim_cell capm] plate_x plate_y
 
 cellname create alfit_core
@@ -467,30 +475,25 @@ for {set row 0} {$row < $mim_rows} {incr row} {
 }
 select clear
 
-# bottom plates and OTA grounds on one metal3 sheet
-set sheet_left [expr {$ota_width + [dict get $right_channel sheet]}]
+# bottom plates and OTA grounds on one metal3 sheet, its left margin inside the ring
+set sheet_left [expr {$ring_left + $sheet_inset}]
 set sheet_right [expr {[unit_x $last_column] + $mim_size/2 + $sheet_margin}]
 set sheet_bottom [expr {min(0, [unit_y 0] - $mim_size/2 - $sheet_margin)}]
 set sheet_top [expr {max($column_height, [unit_y $last_row] + $mim_size/2 + $sheet_margin)}]
 rect m3 $sheet_left $sheet_bottom $sheet_right $sheet_top
 
-# top-plate links inside the array
-for {set row 0} {$row < $mim_rows} {incr row} {
-    for {set column 1} {$column < $last_column} {incr column} {
-        set x [unit_x $column]
-        set y [unit_y $row]
+# top-plate links between units of one net, up the columns
+for {set column 0} {$column < $mim_columns} {incr column} {
+    for {set row 0} {$row < $last_row} {incr row} {
         set above [expr {$row + 1}]
-        if {$row < $last_row && $net($column,$row) eq $net($column,$above)} {
-            vertical m4 $x [expr {$y + $plate_half}] [expr {[unit_y $above] - $plate_half}] $link_width
-        }
-        set beside [expr {$column + 1}]
-        if {$column % 2 && $row > 0 && $row < $last_row && $net($column,$row) eq $net($beside,$row)} {
-            horizontal m4 [expr {$x + $plate_half}] [expr {[unit_x $beside] - $plate_half}] $y $link_width
+        if {$net($column,$row) eq $net($column,$above)} {
+            vertical m4 [unit_x $column] [expr {[unit_y $row] + $plate_half}] \
+                [expr {[unit_y $above] - $plate_half}] $link_width
         }
     }
 }
 
-# C1 ring, joined to every outer unit
+# C1 ring, joined to the top and bottom rows
 rect m4 [expr {$ring_left - $ring_width}] [expr {$ring_bottom - $ring_width}] \
     [expr {$ring_right + $ring_width}] $ring_bottom
 rect m4 [expr {$ring_left - $ring_width}] $ring_top \
@@ -502,15 +505,10 @@ for {set column 0} {$column < $mim_columns} {incr column} {
     vertical m4 $x $ring_bottom [expr {[unit_y 0] - $plate_half}] $link_width
     vertical m4 $x [expr {[unit_y $last_row] + $plate_half}] $ring_top $link_width
 }
-for {set row 0} {$row < $mim_rows} {incr row} {
-    set y [unit_y $row]
-    horizontal m4 $ring_left [expr {[unit_x 0] - $plate_half}] $y $link_width
-    horizontal m4 [expr {[unit_x $last_column] + $plate_half}] $ring_right $y $link_width
-}
 
 # supplies: vdd rails to a strap on the left, vss rails into the sheet
 set vdd_x [expr {-[dict get $left_channel vdd]}]
-set vss_x [expr {$ota_width + [dict get $right_channel vss]}]
+set vss_x [expr {$sheet_left + 0.6}]
 vertical m1 $vdd_x $core_bottom $core_top 1.6
 foreach {name inp inn out} $ota_nets {
     lassign [ota_pin $name vdd] x1 y1 x2 y2
@@ -567,26 +565,29 @@ foreach {name inp inn out} $ota_nets {
     }
 }
 
-# v2 over the ring in metal5, down onto a C2 unit of column 1
+# v2 over the ring in metal5, down onto the C2 units of one row
 # The metal4 pad of the v2 stack lies on the path of OTA3's v1 crossing, so
-# we take the unit whose row is farther from that crossing.
-set drop_clearance 0
-foreach place $c2_units {
-    lassign $place column row
-    if {$column != 1} continue
-    set clearance [tcl::mathfunc::min {*}[lmap y $cross_ys {expr {abs([unit_y $row] - $y)}}]]
-    if {$clearance > $drop_clearance} {
-        set drop_y [unit_y $row]
-        set drop_clearance $clearance
+# the strap moves along the plate stripes to stay 3 um clear of it.
+set drop_y [unit_y $v2_row]
+foreach y $cross_ys {
+    if {abs($drop_y - $y) < 3} {
+        set drop_y [expr {$drop_y >= $y ? $y + 3 : $y - 3}]
     }
 }
-if {$drop_clearance < 2} {
-    error "the v2 drop is $drop_clearance um from a v1 crossing"
+if {abs($drop_y - [unit_y $v2_row]) > $plate_half - 1} {
+    error "the v2 strap at $drop_y um is off the plates of row $v2_row"
+}
+set drop_xs {}
+foreach place $c2_units {
+    lassign $place column row
+    if {$row == $v2_row} {
+        stack [unit_x $column] $drop_y 4 5
+        lappend drop_xs [unit_x $column]
+    }
 }
 lappend track_ys(v2) $drop_y
 stack $track_x(v2) $drop_y 3 5
-stack [unit_x 1] $drop_y 4 5
-horizontal m5 $track_x(v2) [unit_x 1] $drop_y 1.6
+horizontal m5 $track_x(v2) [tcl::mathfunc::max {*}$drop_xs] $drop_y 1.6
 
 vertical m3 $track_x(vo) [tcl::mathfunc::min {*}$track_ys(vo)] $core_top $track_width
 foreach track {v2 v1} {
