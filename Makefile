@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice \
 	build/open_loop/alfit_trim_dac_open.spice
 
-.PHONY: all build layout test unit signoff demo headroom plots clean
+.PHONY: all build layout layout-png test unit signoff demo headroom plots clean
 
 all: build
 
@@ -24,6 +24,11 @@ build/layout/alfit_core.gds: layout/alfit_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
 	  </dev/null >$(@D)/magic.log 2>&1; test -s $@ || { tail -n 20 $(@D)/magic.log; exit 1; }
 	@grep "^alfit_core:" $(@D)/magic.log
+
+# picture of the drawn core for the docs (KLayout's Python); writes doc/layout.png
+PYTHON_EXE ?= $(PYTHON)
+layout-png: build/layout/alfit_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/layout.png
 
 # the stability bench breaks OTA1 at its inn gates, the buffer at its shunt gate
 # and the replica-tail loop at the gates of its eight tail units
