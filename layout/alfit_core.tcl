@@ -13,9 +13,9 @@ set load_units 2
 set res_w 1.41
 set res_l 6.4
 
-# drawing helpers, lengths in um
+# drawing helpers, lengths in um, every one rounded to the 0.005 um grid
 proc um {value} {
-    return [format %.3fum $value]
+    return [format %.3fum [expr {round($value*200)/200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -77,6 +77,11 @@ proc place {device x y} {
 proc draw_ota {} {
     global pair_w pair_l pair_units tail_w tail_l tail_units
     global load_w load_l load_units res_w res_l
+
+    # Tcl divides integers as integers, so a length written as 5 is made 5.0 here.
+    foreach name {pair_w pair_l tail_w tail_l load_w load_l res_w res_l} {
+        set $name [expr {double([set $name])}]
+    }
 
     # A generated MOS has its contact columns 0.145 um outside the gate edges,
     # a finger pitch of l + 0.29 and its gate contacts (li) from 0.19 to 0.36 um
@@ -313,25 +318,28 @@ proc draw_ota {} {
     pin out m2 [expr {$width - 0.3}] [expr {$load_out - 0.15}] $width [expr {$load_out + 0.15}]
 
     # substrate ring and vss rail
-    tap psd psc 0.1 0.1 [expr {$width - 0.1}] 0.9 1
-    tap psd psc 0.1 0.1 0.7 $ring_top
-    tap psd psc [expr {$width - 0.7}] 0.1 [expr {$width - 0.1}] $ring_top
-    tap psd psc 0.1 [expr {$ring_top - 0.6}] [expr {$width - 0.1}] $ring_top
+    # The taps stand 0.125 um inside the cell, so that their implant ends on its edge.
+    set edge 0.125
+    set post [expr {$edge + 0.6}]
+    tap psd psc $edge $edge [expr {$width - $edge}] 0.875 1
+    tap psd psc $edge $edge $post [expr {$height - $edge}]
+    tap psd psc [expr {$width - $post}] $edge [expr {$width - $edge}] [expr {$height - $edge}]
+    tap psd psc $edge [expr {$ring_top - 0.6}] [expr {$width - $edge}] $ring_top
     rect m1 0 0 $width 1.0
     pin vss m1 0 0 $width 1.0
 
-    # nwell, its taps and the vdd rail
-    rect nwell 0 $well $width $height
-    tap nsd nsc 0.3 [expr {$height - 0.8}] [expr {$width - 0.3}] [expr {$height - 0.2}] 1
+    # nwell inside the ring, its taps and the vdd rail
+    set well_side [expr {$post + 0.175}]
+    rect nwell $well_side $well [expr {$width - $well_side}] $height
+    tap nsd nsc [expr {$well_side + 0.2}] [expr {$height - 0.8}] \
+        [expr {$width - $well_side - 0.2}] [expr {$height - 0.2}] 1
     rect m1 0 [expr {$height - 1.0}] $width $height
     pin vdd m1 0 [expr {$height - 1.0}] $width $height
 }
 
-
 # core floor plan, lengths in um
 # The MIM units stand on a square pitch with odd columns mirrored, so the
-# bottom-plate contacts of columns 0 and 1 (and of 2 and 3) share one strip
-# and the top plates of columns 1 and 2 face each other.
+# bottom-plate contacts of columns 0 and 1 (and of 2 and 3) share one strip.
 set mim_size 22
 set mim_columns 4
 set mim_rows 5
@@ -405,9 +413,9 @@ foreach name {vdd vss inp inn out vbn} {
 
 # MIM unit cell, placed by the centre of its plate
 # Its top-plate contact is a stripe down the middle of the plate. Magic does
-# not let capm shield metal4 from metal3, so a contact over the whole plate
-# would add some 40 fF of wiring capacitance to each unit that is not there
-# in silicon; the stripe leaves about 10 fF.
+# not let capm shield metal4 from metal3, so with a contact over the whole
+# plate the extraction gave each unit about 50 fF to vss that silicon does
+# not have. With the stripe it gives under 20 fF.
 set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w $mim_size l $mim_size ccov $plate_contact]
 lassign [measure $mim_cell capm] plate_x plate_y
