@@ -34,10 +34,4 @@ Xc2_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xc2_3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xc2_4 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* estimated wire load
-* Ideal capacitors stand in for the routing until the core is drawn.
-Cwire_vo vo vss 40f
-Cwire_v1 v1 vss 30f
-Cwire_v2 v2 vss 30f
-
 .ends alfit_core
