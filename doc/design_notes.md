@@ -97,7 +97,7 @@ The blocks were run at the crossings by their designers with block benches (ss a
 
 ## Block benches
 
-`benches/bias_block.sp` and `benches/buffer_block.sp` are the design-time decks with which the bias and the buffer were sized, with the tt model files written in (three lines to change for another corner). The bias figures in them were taken with a one-unit reference and are out of date. The trim DAC was sized with a deck of stand-in OTAs that no longer matched the pair, so it is not kept; the DAC is covered by the trim_sweep bench on the whole macro. `benches/ota.sp` (g and alpha) and `benches/mim_unit.sp` (0.981 pF at tt, 1.104 pF at ss, 0.866 pF at ff) are sign-off benches without a row.
+The bias and the buffer were sized with design-time block decks that carried the tt model files and a one-unit bias reference. They went out of date when the reference and the buffer shunt changed, and were removed; the bias is covered by the startup bench and `make headroom`, the buffer by the stability, hd3 and headroom runs. The trim DAC was sized with a deck of stand-in OTAs that no longer matched the pair, so it is not kept; the DAC is covered by the trim_sweep bench on the whole macro. `benches/ota.sp` (g and alpha) and `benches/mim_unit.sp` (0.981 pF at tt, 1.104 pF at ss, 0.866 pF at ff) are sign-off benches without a row.
 
 ## What the benches do not cover
 
