@@ -2,6 +2,7 @@
 .include ../netlist/alfit_bias.spice
 .include ../netlist/alfit_trim_dac.spice
 .include ../netlist/alfit_buffer.spice
+.include ../netlist/alfit_wires.spice
 
 Vsupply vdd 0 {vdd}
 .include trim_pins.inc
@@ -19,6 +20,7 @@ Xdut vdd 0 vcm vcm in vo vbn alfit_core
 * vo loaded by the buffer and its sampling load
 Xbuffer vdd 0 vo out ibuf alfit_buffer
 Cload out 0 2p
+Xwires 0 vbn vcm vo alfit_wires
 
 .control
 .include nominal.inc

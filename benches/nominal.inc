@@ -1,7 +1,16 @@
 * tester constants
 * The nominal code is the code that the typical die trims to. The centre
-* phase is the phase of out against the source at the centre of the
-* schematic at tt. It is 4.5 degrees short of 180 because of the gate load
-* on vo, and the search compares against it, not against 180.
+* phase is the phase of out against the source at the small-signal centre,
+* from the trim bench on the extracted core at tt. It is short of 180 degrees
+* because of the gate and wire load on vo. The tester's tone of 12.5 mV reads
+* a further 2.6 degrees less there (tone_phase_at_centre_deg), and the tone
+* search compares against that.
 set code_nominal = 14
-set centre_phase_deg = 175.5
+set centre_phase_deg = 175.3
+set tone_phase_deg = 172.7
+
+* The search compares against a reference half a step above the centre, so
+* the trimmed centre lands within half a step of 1 MHz rather than up to one
+* step below it. Half of the 1.0 % step near the nominal code, at Q = 2,
+* moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees.
+set reference_offset_deg = 1.15

@@ -3,10 +3,14 @@
 * by AC analysis, or, with the variable search_tone set, by correlating the
 * last 4 us of a 1 MHz tone from a settled operating point with sin(wt) and
 * cos(wt). Above the centre the phase falls below the centre phase, so a
-* positive sin(centre phase - phase) means the centre is still under 1 MHz
-* and the bit is kept.
+* positive sin(reference - phase) means the centre is still under 1 MHz plus
+* half a step, and the bit is kept.
 .include nominal.inc
-let centre_rad = $centre_phase_deg*pi/180
+if $?search_tone
+  let centre_rad = ($tone_phase_deg + $reference_offset_deg)*pi/180
+else
+  let centre_rad = ($centre_phase_deg + $reference_offset_deg)*pi/180
+end
 let centre_sin = sin(centre_rad)
 let centre_cos = cos(centre_rad)
 set centre_sin = "$&centre_sin"

@@ -3,6 +3,7 @@
 .include ../build/open_loop/alfit_core_open.spice
 .include ../build/open_loop/alfit_buffer_open.spice
 .include ../build/open_loop/alfit_trim_dac_open.spice
+.include ../netlist/alfit_wires.spice
 
 Vsupply vdd 0 {vdd}
 .include trim_pins.inc
@@ -33,6 +34,7 @@ Lbuffer buffer_drive buffer_gate 1G
 Cbuffer buffer_gate buffer_inject 1
 Vbuffer buffer_inject 0 dc 0 ac 0
 Cload out 0 2p
+Xwires 0 vbn vcm vo alfit_wires
 
 .control
 .include nominal.inc

@@ -20,6 +20,9 @@ Xsource8 x pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 Xfollow x in out vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide for a small Vdsat, gate near 0.1 pF bootstrapped
 Xshunt out x vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sets x; at w = 16 it lost 6 mV to triode at the out trough (ss, -20 C, code 0)
 
+* estimated wire load, 100 um of metal 2 from the sources to the shunt gate
+Cwire_x x vss 10f
+
 * loop compensation at x
 * The series resistor puts a zero near the output pole (gm of Xfollow over
 * 2 pF), so two MIM units hold about 60 degrees where four would be needed alone.

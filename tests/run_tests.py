@@ -32,11 +32,14 @@ class Workspace:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.centre_phase(180)
 
-    def centre_phase(self, degrees):
-        """The stand-in is an ideal biquad, whose phase at the centre is exactly 180 degrees."""
+    def centre_phase(self, degrees, offset=None):
+        """The stand-in is a linear, ideal biquad, whose phase at the centre is exactly 180 degrees to AC and tone alike."""
         path = self.folder / "benches" / "nominal.inc"
         text = (ROOT / "benches" / "nominal.inc").read_text()
-        path.write_text(re.sub(r"(?m)^set centre_phase_deg = .*$", f"set centre_phase_deg = {degrees}", text))
+        text = re.sub(r"(?m)^set (centre|tone)_phase_deg = .*$", rf"set \1_phase_deg = {degrees}", text)
+        if offset is not None:
+            text = re.sub(r"(?m)^set reference_offset_deg = .*$", f"set reference_offset_deg = {offset}", text)
+        path.write_text(text)
 
     def run(self, bench, params="", edit=None):
         """Run benches/BENCH.sp with vdd = 1.8 V and the stand-in's parameters; return (figures, log, code)."""
@@ -77,24 +80,48 @@ def centre(code, jump_code=16):
     return 853e3 + 10e3 * code + 6e3 * (code >= jump_code)
 
 
-def test_trim_finds_the_largest_code_not_above_1mhz(space):
+def nominal_constant(name):
+    return float(re.search(rf"(?m)^set {name} = (\S+)", (ROOT / "benches" / "nominal.inc").read_text())[1])
+
+
+def kept_below(reference_deg):
+    """Centre under which an ideal Q = 2 biquad keeps a bit: 2 (x - 1/x) = tan(reference - 180 degrees)."""
+    half_tan = math.tan(math.radians(reference_deg - 180)) / 2
+    return (half_tan + math.sqrt(half_tan**2 + 4)) / 2 * 1e6
+
+
+def test_trim_lands_within_half_a_step_of_1mhz(space):
+    # The reference lies half a step above the centre, so 1003 kHz (code 15) is kept
+    # and 1013 kHz is not. Without the offset the search would stop at code 14.
+    limit = kept_below(180 + nominal_constant("reference_offset_deg"))
+    assert centre(15) < limit < centre(16), limit
     figures, log, code = space.run("trim", "fake_f_low=853k")
     assert not failed(log, code), log[-2000:]
-    near(figures, "code", 14, 0)
-    near(figures, "f0_error_pct", 100 * (1 - centre(14) / 1e6), 0.05)
+    near(figures, "code", 15, 0)
+    near(figures, "f0_error_pct", 100 * (centre(15) / 1e6 - 1), 0.05)
     near(figures, "q_error_pct", 0, 0.3)
-    nominal = int(re.search(r"(?m)^set code_nominal = (\d+)", (ROOT / "benches" / "nominal.inc").read_text())[1])
+    nominal = int(nominal_constant("code_nominal"))
     near(figures, "untrimmed_pct", 100 * (centre(nominal) / 1e6 - 1), 0.05)
 
 
+def test_trim_prints_the_phase_at_the_centre(space):
+    # a lag of 28 ns at the output takes about 10 degrees off the biquad's 180 at 1 MHz
+    lag = 28e-9
+    figures, log, code = space.run("trim", f"fake_f_low=853k fake_lag={lag}")
+    assert not failed(log, code), log[-2000:]
+    # the lag tilts the -3 dB points, so the biquad's own phase at the measured centre counts too
+    f, f0 = figures["centre_khz"] * 1e3, centre(int(figures["code"]))
+    expected = 180 - math.degrees(math.atan(2 * (f / f0 - f0 / f)) + math.atan(2 * math.pi * f * lag))
+    near(figures, "phase_at_centre_deg", expected, 0.5)
+    near(figures, "tone_phase_at_centre_deg", expected, 0.5)
+
+
 def test_searches_compare_against_the_centre_phase(space):
-    # With the centre phase 4.5 degrees short of 180, an ideal Q = 2 filter keeps
-    # a bit while its centre is below 1 MHz times x, where 2 (x - 1/x) = -tan(4.5 deg).
-    slope = math.tan(math.radians(4.5)) / 2
-    limit = (-slope + math.sqrt(slope**2 + 4)) / 2 * 1e6
-    expected = max(code for code in range(32) if centre(code) < limit)
+    # With the centre phase 4.5 degrees short of 180 and no offset, an ideal Q = 2
+    # filter keeps a bit while its centre is below 1 MHz times x, where 2 (x - 1/x) = -tan(4.5 deg).
+    expected = max(code for code in range(32) if centre(code) < kept_below(175.5))
     try:
-        space.centre_phase(175.5)
+        space.centre_phase(175.5, offset=0)
         figures, log, code = space.run("trim", "fake_f_low=853k")
         assert not failed(log, code), log[-2000:]
         near(figures, "code", expected, 0)
@@ -105,7 +132,7 @@ def test_searches_compare_against_the_centre_phase(space):
         assert not failed(log, code), log[-2000:]
         near(figures, "code", expected, 0)
     finally:
-        space.centre_phase(180)
+        space.centre_phase(180, offset=nominal_constant("reference_offset_deg"))
 
 
 def test_trim_saturates_at_both_ends(space):
