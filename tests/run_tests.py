@@ -392,6 +392,43 @@ def test_noise_parts_refuse_a_wrong_sum_or_no_total(_space):
         shutil.rmtree(folder, ignore_errors=True)
 
 
+def run_core_nodes(netlist):
+    folder = Path(tempfile.mkdtemp(prefix="alfit_core_nodes_"))
+    try:
+        (folder / "header.spice").write_text(".param vdd=1.8\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        shutil.copy(netlist, folder / "cells.spice")
+        env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                   SIGNOFF_HEADER=str(folder / "header.spice"), SPICE_USERINIT_DIR=str(folder))
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "core_nodes.py")], capture_output=True,
+                              text=True, timeout=600, env=env)
+        return {name.lower(): float(value) for name, value in FIGURE.findall(done.stdout)}, done
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_core_nodes_of_known_nodes(_space):
+    figures, done = run_core_nodes(CASES / "fake_core_nodes.spice")
+    assert done.returncode == 0, done.stdout + done.stderr
+    # vo also carries the 15 fF wire load of netlist/alfit_wires.spice
+    for net, picofarads, microsiemens in (("v1", 16, 0.05), ("v2", 4, 1), ("vo", 0.365, 50)):
+        near(figures, f"c_{net}_pf", picofarads, 0.01 * picofarads)
+        near(figures, f"g_{net}_us", microsiemens, 0.01 * microsiemens)
+
+
+def test_core_nodes_refuse_a_core_without_the_nets(_space):
+    text = (CASES / "fake_core_nodes.spice").read_text()
+    folder = Path(tempfile.mkdtemp(prefix="alfit_core_nodes_case_"))
+    try:
+        for broken in (text.replace("v2", "w2"), text.replace("alfit_core ", "other_core "),
+                       text.replace("in3 vo vbn", "in3 vo vbn v1")):
+            (folder / "broken.spice").write_text(broken)
+            figures, done = run_core_nodes(folder / "broken.spice")
+            assert done.returncode != 0 and not figures, done.stdout
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def main():
     tests = [(name, function) for name, function in globals().items() if name.startswith("test_")]
     if len(sys.argv) > 1:
