@@ -1,17 +1,15 @@
-# ALFIT: build the generated netlists, run the tests and the sign-off
+# ALFIT: draw the core, run the tests and the sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OPEN_LOOP := build/open_loop/alfit_core_open.spice build/open_loop/alfit_buffer_open.spice \
-	build/open_loop/alfit_trim_dac_open.spice
 
 .PHONY: all build layout layout-png test unit signoff demo headroom plots clean
 
 all: build
 
-build: $(OPEN_LOOP)
+build: layout
 
 # the drawn core, from the kit's device generators; Magic's log in build/layout
 MAGIC ?= magic
@@ -30,26 +28,12 @@ PYTHON_EXE ?= $(PYTHON)
 layout-png: build/layout/alfit_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/layout.png
 
-# the stability bench breaks OTA1 at its inn gates, the buffer at its shunt gate
-# and the replica-tail loop at the gates of its eight tail units
-build/open_loop/alfit_core_open.spice: netlist/alfit_core.spice scripts/open_loop.py
-	mkdir -p $(@D)
-	$(PYTHON) scripts/open_loop.py $< alfit_core Xota1 --gate-index 4 --output $@
-
-build/open_loop/alfit_buffer_open.spice: netlist/alfit_buffer.spice scripts/open_loop.py
-	mkdir -p $(@D)
-	$(PYTHON) scripts/open_loop.py $< alfit_buffer Xshunt --output $@
-
-build/open_loop/alfit_trim_dac_open.spice: netlist/alfit_trim_dac.spice scripts/open_loop.py
-	mkdir -p $(@D)
-	$(PYTHON) scripts/open_loop.py $< alfit_trim_dac $(addprefix Xrtail,1 2 3 4 5 6 7 8) --output $@
-
 test: unit signoff
 
-unit: build
+unit:
 	$(PYTHON) tests/run_tests.py
 
-signoff: build layout
+signoff: build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \

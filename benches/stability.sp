@@ -1,9 +1,5 @@
 * ALFIT stability: buffer loop, OTA1 as a follower and the replica-tail loop on vbn, each broken at its gates
-.include ../netlist/alfit_ota.spice
-.include ../build/open_loop/alfit_core_open.spice
-.include ../build/open_loop/alfit_buffer_open.spice
-.include ../build/open_loop/alfit_trim_dac_open.spice
-.include ../netlist/alfit_wires.spice
+* scripts/stability.py runs this with the open copies of the core, the buffer and the DAC.
 
 Vsupply vdd 0 {vdd}
 .include trim_pins.inc

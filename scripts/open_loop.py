@@ -1,14 +1,12 @@
-#!/usr/bin/env python3
-"""Write a copy of one subcircuit with the gates of one or more devices moved to a new port.
+"""Copies of one subcircuit with some of its nets moved to new ports.
 
-The stability bench breaks a local loop at a gate with this copy, since the loop
-has no port of its own. The copy is named CELL_open. It gets the port `loop_gate` (the gates alone)
-and, where the gates were on an inner net, `loop_drive` (that net) before it. Devices that are
-broken together must share their gate net, as the eight units of a tail mirror do.
+The stability bench breaks a local loop at a gate with open_loop(), since the loop has no port
+of its own. The copy is named CELL_open. It gets the port `loop_gate` (the gates alone) and,
+where the gates were on an inner net, `loop_drive` (that net) before it. Devices that are broken
+together must share their gate net, as the eight units of a tail mirror do. The core-node bench
+makes inner nets ports with expose().
 """
-import argparse
 import re
-import sys
 
 
 def logical_lines(text):
@@ -27,6 +25,51 @@ def rename(line, net):
     return re.sub(rf"(?<![\w.=]){re.escape(net)}(?![\w.=])", "loop_drive", code)
 
 
+def find_subckt(lines, cell):
+    """Index of the .subckt line of CELL and of its .ends; ValueError if either is missing or CELL is twice."""
+    starts = [n for n, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}(\s|$)", line)]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} subcircuits named {cell}" if starts else f"no subcircuit {cell}")
+    start = starts[0]
+    end = next((n for n in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[n])), None)
+    if end is None:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    return start, end
+
+
+def expose(text, cell, nets, name):
+    """Return a copy of subcircuit CELL, named NAME, with the inner NETS added to its ports."""
+    lines = logical_lines(text)
+    start, end = find_subckt(lines, cell)
+    head = lines[start].split()
+    body = lines[start + 1:end]
+    for net in nets:
+        if net in head[2:]:
+            raise ValueError(f"{net} is already a port of {cell}")
+        if not any(net in line.split()[1:] for line in body if not line.lstrip().startswith("*")):
+            raise ValueError(f"{cell} has no net {net}")
+    return "\n".join([" ".join([head[0], name, *head[2:], *nets]), *body, f".ends {name}", ""])
+
+
+def gates_between(text, cell, gate, terminal):
+    """Names of the MOS devices of CELL whose gate is on GATE and whose drain or source is on TERMINAL.
+
+    In a flat, extracted cell this finds the input units of one OTA, such as OTA1's inn gates
+    (gate vo, source xota1_sn), which have no instance name of their own there.
+    """
+    lines = logical_lines(text)
+    start, end = find_subckt(lines, cell)
+    found = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and re.search(r"(?i)fet", line) \
+                and words[2] == gate and terminal in (words[1], words[3]):
+            found.append(words[0])
+    if not found:
+        raise ValueError(f"{cell} has no device with its gate on {gate} and a drain or source on {terminal}")
+    return found
+
+
 def open_loop(text, cell, devices, gate_index):
     """Return the text of CELL_open, or raise ValueError. devices is one name or a list of names."""
     if isinstance(devices, str):
@@ -36,13 +79,7 @@ def open_loop(text, cell, devices, gate_index):
     if len({device.lower() for device in devices}) != len(devices):
         raise ValueError(f"a device is named twice in {' '.join(devices)}")
     lines = logical_lines(text)
-    start = next((n for n, line in enumerate(lines)
-                  if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}(\s|$)", line)), None)
-    if start is None:
-        raise ValueError(f"no subcircuit {cell}")
-    end = next((n for n in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[n])), None)
-    if end is None:
-        raise ValueError(f"subcircuit {cell} has no .ends")
+    start, end = find_subckt(lines, cell)
 
     body = lines[start + 1:end]
     drives = set()
@@ -74,24 +111,3 @@ def open_loop(text, cell, devices, gate_index):
     header = " ".join(head[:2] + ports + added)
     return "\n".join([header, *renamed, f".ends {cell}_open", ""])
 
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("netlist")
-    parser.add_argument("cell")
-    parser.add_argument("devices", nargs="+", metavar="device", help="one or more devices whose gates share a net")
-    parser.add_argument("--gate-index", type=int, default=2, help="position of the gate among the words (MOS: 2)")
-    parser.add_argument("--output", required=True)
-    arguments = parser.parse_args()
-    with open(arguments.netlist) as source:
-        text = source.read()
-    try:
-        opened = open_loop(text, arguments.cell, arguments.devices, arguments.gate_index)
-    except ValueError as error:
-        sys.exit(f"open_loop: {arguments.netlist}: {error}")
-    with open(arguments.output, "w") as target:
-        target.write(f"* Generated by scripts/open_loop.py from {arguments.netlist}; do not edit\n" + opened)
-
-
-if __name__ == "__main__":
-    main()

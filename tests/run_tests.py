@@ -324,19 +324,6 @@ def test_open_loop_moves_several_gates_together(_space):
     assert "Xpunit1 out loop_gate vdd vdd" in inner and "Xpunit2 out loop_gate vdd vdd" in inner, inner
     assert "Xpdiode loop_drive loop_drive vdd vdd" in inner and "Xunit1 loop_drive in vss vss" in inner, inner
 
-    # the Makefile repeats the device argument
-    folder = Path(tempfile.mkdtemp(prefix="alfit_open_"))
-    try:
-        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "open_loop.py"), str(CASES / "open_loop_mirror.spice"),
-                               "mirror", "Xunit1", "Xunit2", "--output", str(folder / "open.spice")], capture_output=True, text=True)
-        assert done.returncode == 0, done.stderr
-        assert at_port in (folder / "open.spice").read_text()
-        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "open_loop.py"), str(CASES / "open_loop_mirror.spice"),
-                               "mirror", "Xunit1", "Xpunit1", "--output", str(folder / "mixed.spice")], capture_output=True, text=True)
-        assert done.returncode != 0 and not (folder / "mixed.spice").exists(), "open_loop wrote gates on two nets"
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
-
 
 def test_open_loop_refuses_garbled_input(_space):
     sys.path.insert(0, str(ROOT / "scripts"))
@@ -360,6 +347,24 @@ def test_open_loop_refuses_garbled_input(_space):
     except ValueError:
         return
     raise AssertionError("open_loop took a subcircuit with no .ends")
+
+
+def test_open_loop_finds_the_gates_of_a_flat_cell(_space):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from open_loop import gates_between, open_loop
+    text = (CASES / "open_loop_flat.spice").read_text()
+    assert gates_between(text, "core", "vo", "xota1_sn") == ["X0", "X1"]
+    assert gates_between(text, "core", "vo", "xota2_sn") == ["X2"]
+    opened = open_loop(text, "core", gates_between(text, "core", "vo", "xota1_sn"), 2)
+    assert opened.split("\n")[0] == ".subckt core_open vdd vss in1 in2 vo v1 loop_gate", opened
+    assert "X0 xota1_sn loop_gate vo vss" in opened and "X1 vo loop_gate xota1_sn vss" in opened, opened
+    assert "X2 xota2_sn vo v1 vss" in opened, opened
+    for gate, terminal in (("vo", "xota3_sn"), ("in1", "xota2_sn"), ("xota1_sn", "vo")):
+        try:
+            gates_between(text, "core", gate, terminal)
+        except ValueError:
+            continue
+        raise AssertionError(f"gates_between found devices between {gate} and {terminal}")
 
 
 def test_noise_parts_by_block(_space):
