@@ -5,7 +5,7 @@
 .include search.inc
 .include centre.inc
 .include tone.inc
-let hd3_dbc = 20*log10(harmonic3/harmonic1)
+let hd3_dbc = hd3_out_dbc
 print hd3_dbc
 .endc
 .end

@@ -191,7 +191,12 @@ def test_bandpass_rejection_and_distortion(space):
     near(figures, "rejection_db", 10 * math.log10(1 + 4 * (4 - 0.25) ** 2), 0.05)
     amplitude = 0.05
     distortion = math.hypot(0.2 * amplitude**2 / 2, 8 * amplitude**3 / 4)
-    near(figures, "tone_thd_dbc", 20 * math.log10(distortion / (amplitude + 6 * amplitude**3 / 4)), 0.2)
+    fundamental = amplitude + 6 * amplitude**3 / 4
+    near(figures, "tone_thd_dbc", 20 * math.log10(distortion / fundamental), 0.2)
+    near(figures, "hd2_out_dbc", 20 * math.log10(0.2 * amplitude**2 / 2 / fundamental), 0.2)
+    near(figures, "hd3_out_dbc", 20 * math.log10(8 * amplitude**3 / 4 / fundamental), 0.2)
+    # the stand-in's vo is linear, and the terms are added after it
+    assert figures["hd2_vo_dbc"] < -80 and figures["hd3_vo_dbc"] < -80, figures
 
 
 def test_noise_of_a_known_resistor(space):
