@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test unit signoff demo headroom plots clean
+.PHONY: all build layout layout-png test unit signoff demo headroom plots crossings crossing-runs clean
 
 all: build
 
@@ -61,6 +61,34 @@ headroom: build
 plots: build
 	$(SIGNOFF) sim -j 1 --out build/plots signoff/alfit.toml response --corner tt
 	$(PYTHON) scripts/plot_response.py build/plots/spec/response/tt doc/response.png
+
+# every block's shortest bench at the crossings of supply, temperature and passives; writes doc/crossings.md
+# Outside CI. A run that printed no figure is kept in the table as failed to run, and fails the target.
+CROSSING_JOBS ?= 2
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_LIMITS := signoff/alfit.limits.toml signoff/alfit_core.limits.toml
+CROSSINGS := $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSING_CONFIG)", "rb"))["corner"]))')
+CROSSING_BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSING_CONFIG)", "rb"))["bench"]))')
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).done))
+
+crossings: build layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date +%s > build/crossings/started
+	-$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	$(PYTHON) scripts/crossing_table.py $(CROSSING_CONFIG) build/crossings doc/crossings.md \
+	  --limits $(CROSSING_LIMITS) --command "make crossings CROSSING_JOBS=$(CROSSING_JOBS)" \
+	  --seconds $$(( $$(date +%s) - $$(cat build/crossings/started) ))
+
+crossing-runs: $(CROSSING_RUNS)
+
+# signoff sim exits 1 on a missed row as well as on a crash, so its status is only printed here.
+build/crossings/%.done:
+	@mkdir -p $(@D)
+	@$(SIGNOFF) sim -j 1 --out build/crossings/$* $(CROSSING_CONFIG) $(*F) --corner $(*D) \
+	  > build/crossings/$*.log 2>&1; \
+	  echo "== $(*D) $(*F): signoff sim exited with $$?"
+	@touch $@
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Short tests of the project's own measurements: the bench decks, their includes and open_loop.py.
+"""Short tests of the project's own measurements: the bench decks, their includes and the scripts.
 
 The decks run on a behavioural stand-in of the macro (tests/cases/fake_alfit.spice) whose
 answers are known in closed form. Each test prints a line, and the last line counts them.
@@ -437,6 +437,135 @@ def test_core_nodes_refuse_a_core_without_the_nets(_space):
             assert done.returncode != 0 and not figures, done.stdout
     finally:
         shutil.rmtree(folder, ignore_errors=True)
+
+
+class CrossingCase:
+    """A copy of tests/cases/crossings, whose runs can be edited before the table is made."""
+
+    def __init__(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="alfit_crossings_"))
+        shutil.copytree(CASES / "crossings", self.folder, dirs_exist_ok=True)
+
+    def edit(self, name, old, new):
+        path = self.folder / name
+        text = path.read_text()
+        assert old in text, f"{old!r} is not in {name}"
+        path.write_text(text.replace(old, new))
+
+    def table(self):
+        """Run scripts/crossing_table.py; return (exit code, table or None, stderr)."""
+        output = self.folder / "out" / "crossings.md"
+        output.parent.mkdir(exist_ok=True)
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / "crossing_table.py"), "crossings.toml", "runs",
+                               "out/crossings.md", "--limits", "limits.toml", "--command", "make crossings",
+                               "--seconds", "125"], cwd=self.folder, capture_output=True, text=True)
+        return done.returncode, output.read_text() if output.exists() else None, done.stderr
+
+    def close(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+
+def crossing_record(table, crossing, about):
+    line = next(line for line in table.splitlines() if line.startswith(f"| {crossing} | ") and f" | {about} | " in line)
+    return [cell.strip() for cell in line.strip("|").split("|")][3:]
+
+
+def test_crossing_table_known_answer(_space):
+    case = CrossingCase()
+    try:
+        code, table, errors = case.table()
+        assert code == 0, errors
+        assert table == (CASES / "crossings" / "expected.md").read_text(), table
+    finally:
+        case.close()
+
+
+def test_crossing_table_marks_a_miss(_space):
+    case = CrossingCase()
+    try:
+        case.edit("runs/cold/bandpass/spec/values.csv", "rejection,cold,13.1,", "rejection,cold,11.99996,")
+        case.edit("runs/tt/trim_sweep/spec/values.csv", "trim_step,tt temp=27,1.32,", "trim_step,tt temp=27,1.50004,")
+        code, table, errors = case.table()
+        assert code == 0, errors
+        assert crossing_record(table, "cold", "Rejection") == ["11.99996 dB", "at least 12 dB", "**missed**", "", ""]
+        assert crossing_record(table, "tt", "Largest trim step") == [
+            "1.50004 %", "at most 1.5 %", "**missed**", "at most 1.4 %", "**missed**"]
+        assert "- Rejection, at least 12 dB: cold 11.99996 dB" in table, table
+        assert "- Largest trim step, at most 1.5 %: tt 1.50004 %" in table, table
+    finally:
+        case.close()
+
+
+def test_crossing_table_spread_in_both_orders(_space):
+    for low, high in (("tt", "cold"), ("cold", "tt")):
+        case = CrossingCase()
+        try:
+            case.edit(f"runs/{low}/bandpass/spec/values.csv", "17.44" if low == "tt" else "13.1", "12.5")
+            case.edit(f"runs/{high}/bandpass/spec/values.csv", "17.44" if high == "tt" else "13.1", "19.25")
+            code, table, errors = case.table()
+            assert code == 0, errors
+            assert f"| bandpass | Rejection | 12.5 dB at {low} | 19.25 dB at {high} |" in table, table
+        finally:
+            case.close()
+
+
+def test_crossing_table_marks_a_run_that_failed(_space):
+    breaks = {
+        "missing": lambda case: (case.folder / "runs/cold/bandpass/spec/values.csv").unlink(),
+        "empty": lambda case: (case.folder / "runs/cold/bandpass/spec/values.csv").write_text(""),
+        "header": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", "row,where", "row;where"),
+        "number": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", ",13.1,", ",thirteen,"),
+        "fields": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", ",schematic", ""),
+        "crossing": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", "rejection,cold", "rejection,tt"),
+        "row": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", "rejection,", "trimmed_code,"),
+        "nan": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", ",13.1,", ",nan,"),
+        "unprinted": lambda case: case.edit("runs/cold/bandpass/spec/values.csv", "rejection,cold,13.1,dB,schematic\n", ""),
+    }
+    for name, damage in breaks.items():
+        case = CrossingCase()
+        try:
+            damage(case)
+            code, table, _errors = case.table()
+            assert code == 1 and table is not None, f"{name}: exit {code}"
+            assert crossing_record(table, "cold", "Rejection") == [
+                "**failed to run**", "at least 12 dB", "**failed**", "", ""], f"{name}: {table}"
+            assert crossing_record(table, "tt", "Rejection")[0] == "17.44 dB", f"{name}: {table}"
+            assert "## Failed to run\n\n- bandpass at cold, " in table, f"{name}: {table}"
+        finally:
+            case.close()
+
+
+def test_crossing_table_gives_the_reason_from_the_log(_space):
+    case = CrossingCase()
+    try:
+        case.edit("runs/cold/bandpass/spec/values.csv", "rejection,cold,13.1,dB,schematic\n", "")
+        (case.folder / "runs/cold/bandpass.log").write_text(
+            "row rejection, not measured: at cold, ngspice: timestep too small\n")
+        code, table, _errors = case.table()
+        assert code == 1
+        assert "- bandpass at cold, at cold, ngspice: timestep too small (Rejection)" in table, table
+    finally:
+        case.close()
+
+
+def test_crossing_table_refuses_a_garbled_configuration(_space):
+    breaks = {
+        "toml": ("crossings.toml", "[[corner]]", "[[corner]"),
+        "bench": ("crossings.toml", 'figure = "bandpass.rejection_db"', 'figure = "response.rejection_db"'),
+        "corners": ("crossings.toml", 'corners = ["tt"]', 'corners = ["warm"]'),
+        "at": ("crossings.toml", 'figure = "trim_sweep.step_max_pct"\nmax = 1.4\nunit = "%"\nat = {temp = 27}',
+               'figure = "trim_sweep.step_max_pct"\nmax = 1.4\nunit = "%"'),
+        "idle": ("crossings.toml", '[[bench]]\nname = "trim"', '[[bench]]\nname = "hd3"\ndeck = "benches/hd3.sp"\n\n[[bench]]\nname = "trim"'),
+        "limits": ("limits.toml", "[[spec]]", "[spec]]"),
+    }
+    for name, (file, old, new) in breaks.items():
+        case = CrossingCase()
+        try:
+            case.edit(file, old, new)
+            code, table, _errors = case.table()
+            assert code == 2 and table is None, f"crossing_table took the {name} case"
+        finally:
+            case.close()
 
 
 def main():

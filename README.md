@@ -69,6 +69,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | least Vds - Vdsat of every OTA device at ss, 1.62 V, -20 C and 27 C, codes 0 and 31 (outside CI) |
 | `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
+| `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
 `bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 2 min 43 s, and it ended with SIGNOFF OPEN (the open items below).
 
@@ -78,7 +79,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit for each block, and the top cell `alfit` |
 | benches/ | ngspice decks of the sign-off benches and their shared includes; block benches used while sizing |
-| scripts/ | `open_loop.py`, which writes the copies with a loop broken at its gates for the stability bench |
+| scripts/ | `open_loop.py`, which writes the copies with a loop broken at its gates for the stability bench, and `crossing_table.py`, which writes the crossing record |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | the tests of the measurements, their cases and the planted faults |
 | doc/ | datasheet, design notes and the design review table |
