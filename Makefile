@@ -71,7 +71,7 @@ CROSSINGS := $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in to
 CROSSING_BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSING_CONFIG)", "rb"))["bench"]))')
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).done))
 
-crossings: build layout
+crossings: build
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	date +%s > build/crossings/started
