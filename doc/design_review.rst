@@ -35,13 +35,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R5
      - The follower's phase margin read inside the running filter crosses unity twice.
      - Medium
-     - OTA1's inn gates are broken out in a copy of the core (scripts/open_loop.py) and the margin is taken at the highest unity crossing, folded into -180 to 180 degrees.
+     - OTA1's inn gates are broken out in a copy of the core (scripts/open_loop.py) and the margin is taken at the highest unity crossing. The phase is folded into -360 to 0 degrees (F10).
      - stability bench; tests of loop_margin.inc on a known two-crossing loop.
    * - R6
      - 4 pF MIM units are larger than the generator draws (30 um).
      - High
      - C1 and C2 are 16 and 4 separate units of 22 um (0.98 pF).
-     - LVS of the drawn core (pending row ``layout``).
+     - LVS of the drawn core (signoff/alfit_core.toml).
    * - R7
      - No binding row catches a C1 built with the wrong number of units.
      - Medium
@@ -67,3 +67,73 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Medium
      - The vcm generator and its filter are in alfit_trim_dac, which has a vcm port; alfit_bias has none.
      - trim_sweep and ``make headroom`` (vcm follows the code).
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was reviewed against the specification and the plan, with its bench results. Its findings are F10 to F20. Figures are from the schematic unless they say extracted, and each names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F10
+     - The stability rows could not fail: the margin was folded into 0 to 360 degrees, so a three-pole loop with a true margin of -52.7 degrees read 307.3.
+     - High
+     - ``loop_margin.inc`` folds the phase of the negative-feedback return ratio into -360 to 0 degrees. The three-pole loop reads -52.7 degrees and the sign-swapped two-crossing loop -140.5.
+     - Tests on tests/cases/loop_three_pole.sp and a sign-swapped tests/cases/loop_two_crossings.sp, both below the 45 degree limit; buffer_stability, follower_stability and replica_stability.
+   * - F11
+     - Tone THD -34.6 dBc at ss, 1.62 V, -20 C, high-R and low-C passives, made as HD2 in the core.
+     - High
+     - @@F11
+     - main_tone and hd3 at every corner, with HD2 and HD3 printed at out and at vo (bandpass and hd3 benches); the crossing record (``make crossings``, doc/crossings.md); the kept crossing row of signoff/alfit_crossings.toml.
+   * - F12
+     - Largest trim step 1.49 % at ff (1.507 % at a crossing) and the typical range 0.3 % from each end; the local alpha falls from 0.64 to 0.54 over the codes at tt.
+     - High
+     - @@F12
+     - trim_step, trim_range_low and trim_range_high; the ota bench printing g and the local alpha at every code; the crossing record.
+   * - F13
+     - 40 mismatch samples at ss give an untrimmed centre from -10.2 to +13.0 % (sigma 4.6 %).
+     - Medium
+     - @@F13
+     - The untrimmed_spread row over the 40 samples; a second seed run by hand and recorded in the design notes.
+   * - F14
+     - The bias K side (xn2) in triode, with 43 to 59 mV of Vds against a Vdsat of 69 to 86 mV.
+     - Medium
+     - xrtop is now four times xrdegen (l = 43.5 against 10.92 um at w = 0.35), so the K side has a real Vds; its least margin is @@F14. The headroom run now lists every MOS of every block from ngspice's own device listing, so no device name is typed by hand, and it fails when a block has no device in it.
+     - ``make headroom`` at ss (-20 C and 27 C) and ff at 1.62 V, every device (design notes, headroom run).
+   * - F15
+     - The OTA's and the replica's res_high_po were 1 um wide, a width the kit's generator does not draw.
+     - High
+     - Both are 1.41 um wide and 6.4 um long, which keeps R. N_base and the bias resistor were set again.
+     - LVS of the drawn core (signoff/alfit_core.toml, 116 devices).
+   * - F16
+     - The model's g / (2 pi 8 C_unit) is 1.4 to 2.3 % above the centre, since no bench measures the OTAs' loading of v1, v2 and vo or their output conductance.
+     - High
+     - The core-node bench (benches/core_nodes.sp, run by scripts/core_nodes.py on the core that signoff hands over) gives the capacitance and conductance at v1, v2 and vo with the OTAs biased, on the extracted core. The ota bench prints g at every code. The model itself is still to be written.
+     - core_nodes bench of signoff/alfit_core.toml (extracted, tt, ss, ff); model_agreement once the model exists (pending).
+   * - F17
+     - The replica-tail loop had no bench, and the start-up bench checked only the bias current.
+     - Medium
+     - The stability bench breaks the replica loop at its eight tail gates and prints replica_pm_deg. The start-up bench holds idac to 5 % and vbn, vcm and out to 10 mV of the working point after each ramp.
+     - replica_stability and bias_startup at every corner; the planted fault tests/faults/no_startup_branch.patch.
+   * - F18
+     - vbn, vcm, vo into the buffer and the buffer's node x carried no wire load.
+     - Low
+     - netlist/alfit_wires.spice puts 25 fF on vbn and vcm and 15 fF on vo (metal 2 at 0.1 fF/um over the routes beside the core), and the buffer has 10 fF on x. The core's own wiring comes from its extraction.
+     - Every row of signoff/alfit.toml; the stability and core benches instantiate the same cell.
+   * - F19
+     - The search's error was up to one whole step, and its centre phase came from the schematic.
+     - Medium
+     - @@F19
+     - centre_after_trim on the extracted core at every corner; tests of the search on the behavioural stand-in (reference half a step up, phase printed at the centre).
+   * - F20
+     - Both passives high give an untrimmed centre of -20.6 % and both low +30.5 %, beyond the trim range.
+     - None for the rows, high for the datasheet
+     - No circuit change. @@F20
+     - The crossing record (tt_res_high_cap_high, tt_res_low_cap_low); the datasheet's trim coverage.

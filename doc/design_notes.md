@@ -60,6 +60,27 @@ Every bench hands the include the return ratio of a negative-feedback loop, whos
 
 The stability bench had a second fault. A break that was not being measured got 1 pH but kept its 1 F to the source, so its gates sat at AC ground above 160 kHz and that loop was open while the other one was measured. Such a break now gets 1 pH and 1 aF. With every other loop closed, the buffer's worst margin went from 97.5 to 86.9 degrees (ff) and the follower's from 60.45 to 62.1 degrees.
 
+### The second harmonic comes from the tail
+
+At ss, 1.62 V and -20 C with high-R and low-C passives, the tone gave THD -35.0 dBc at out, with HD2 -35.0 dBc at out and -34.6 dBc at vo but only -44.0 dBc at v1 and -47.1 dBc at v2, and HD3 -43.1 dBc (scratch copies of the bandpass bench on the schematic, HD2 and HD3 taken at each node). So the second harmonic is made in the core and reaches vo through OTA3, whose inputs are v1 and v2. Their common mode swings with the signal, the tail node follows it through the degenerated pair, and the tail current moves with the tail node (0.63 % for 20 mV, from a DC sweep of one OTA). The product of that current change and the differential input is a second-order term. One OTA's coefficient of common mode times differential input fell from -7.6 to -0.65 uA/V² when the tail current was held fixed, and the filter with such ideal tails gave HD2 -40.1 dBc at out and -39.5 dBc at vo. The mirror load and output conductance make the rest.
+
+We tried four ways to cut it:
+
+1. Other load sizes (W = 8 / L = 1, W = 16 / L = 1), 30 pF more on vbn and 100 pF more on vcm. None moved HD2 at vo by more than 0.7 dB, and the large capacitors made it worse.
+2. Longer tail units at the same W/L: W = 10 / L = 2 gave 0.4 dB, and W = 20 / L = 4 cut the coefficient to -4.9 uA/V² and HD2 at out to -36.2 dBc (vo -35.6 dBc). A longer unit at a quarter of the W/L (W = 5 / L = 4, -4.5 uA/V²) doubles the tail's Vdsat to about 0.1 V, more than the 52 mV that the tail has to spare at code 0 and -20 C, so it was not taken further.
+3. A cascode tail. It needs about 100 mV more at the tail node, and at ss, 1.62 V and -20 C the tail has 52 mV to spare at code 0 while the diode-side pair has about 50 mV at code 31, so vcm cannot move either way.
+4. The ideal tail above, which marks the ceiling of any tail fix at about -40 dBc.
+
+The tail is now W = 20 / L = 4 (eight units), which also cuts its mismatch. The target of -40 dBc at every crossing is not met; @@HD2BEST. A fully differential core would cancel the even order, but that is a change of architecture, not of sizing.
+
+### The tester's tone reads a lower phase than the AC analysis
+
+After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % high) at tt although code 16 sat at 1005.5 kHz. At code 16 the AC phase of out at 1 MHz is 176.56 degrees, but the 12.5 mV tone of the search read 173.97 degrees. With a 1 mV tone it read 176.53 degrees, so the difference is large-signal: at the search's amplitude the filter's centre sits about 1 % lower than its small-signal centre. A longer tone (12 to 16 us), a finer time step (1 ns) and a window of exactly four periods gave the same phase, so it is not the measurement. The trim bench now prints both phases at the trimmed centre (phase_at_centre_deg from AC, tone_phase_at_centre_deg from a tone at the search's amplitude), and the tone search compares against the tone's constant. The reference is also set half a step up (F19): half of the 1.0 % step near the nominal code moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees at Q = 2, so the trimmed centre lies within half a step of 1 MHz.
+
+### Stability on the extracted core
+
+The stability bench used to break OTA1 in a copy of the schematic core made at build time, so it could not see the drawn core. It is now a command bench (scripts/stability.py): it takes the cells that signoff hands over, breaks OTA1 at its inn gates (by instance in the schematic, by net in the extracted core, where they are the five units with their gate on vo and their source on xota1_sn), the buffer at its shunt gate and the replica loop at its eight tail gates, and runs the same deck. At tt the follower's margin went from 60.1 degrees on the schematic to 66.9 degrees on the extracted core, because the drawn tail and mirror share their diffusions and put less junction capacitance on the tail and d1 nodes.
+
 ### Smaller items
 
 - ngspice's `mult=` does not multiply the kit's nfet, which uses it only in the mismatch term. The DAC gives `m=` for the count and `mult=` for the mismatch area.
