@@ -13,7 +13,7 @@ ALFIT is a hard macro for SKY130 (sky130A): a 1.000 MHz, Q = 2 bandpass gm-C cha
     +------- ibuf -----------------------------------------------------------+
 ```
 
-Everything here is on transistors and simulated as a schematic. The core is not drawn yet, and the SystemVerilog model is not written yet (see Open items).
+Everything here is on transistors. The core (four OTAs with common-centroid input pairs, C1 and C2) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. The SystemVerilog model is not written yet (see Open items).
 
 ## Pins
 
@@ -65,9 +65,11 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 
 | Command | Does |
 |---|---|
+| `make layout` | draws the core with Magic from layout/alfit_core.tcl into build/layout/alfit_core.gds |
+| `make layout-png` | draws doc/layout.png from that GDS (needs KLayout's Python module, outside CI) |
 | `make demo` | runs the tester's trim search on the typical die and prints the code, the centre (centre_khz) and Q (q_trimmed) |
 | `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
-| `make headroom` | least Vds - Vdsat of every OTA device at ss, 1.62 V, -20 C and 27 C, codes 0 and 31 (outside CI) |
+| `make headroom` | least Vds - Vdsat of every MOS device of every block at ss (1.62 V, -20 C and 27 C) and ff (1.62 V), codes 0 and 31 (outside CI) |
 | `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
@@ -78,8 +80,9 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit for each block, and the top cell `alfit` |
-| benches/ | ngspice decks of the sign-off benches and their shared includes; block benches used while sizing |
-| scripts/ | `open_loop.py`, which writes the copies with a loop broken at its gates for the stability bench, and `crossing_table.py`, which writes the crossing record |
+| benches/ | ngspice decks of the sign-off benches and their shared includes, and the crossing configuration |
+| layout/ | the Magic script that draws the core |
+| scripts/ | `stability.py` and `core_nodes.py`, which run their decks on copies of the cells that signoff hands over (a loop broken at its gates, inner nets made ports, with `open_loop.py` and `command_bench.py`), `crossing_table.py`, which writes the crossing record, and the two plot scripts |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | the tests of the measurements, their cases and the planted faults |
 | doc/ | datasheet, design notes and the design review table |
