@@ -4,12 +4,12 @@
 set pair_w 2.0
 set pair_l 4.0
 set pair_units 5
-set tail_w 5.0
-set tail_l 1.0
+set tail_w 6.0
+set tail_l 4.0
 set tail_units 8
 set load_w 8.0
 set load_l 0.5
-set load_units 2
+set load_units 8
 set res_w 1.41
 set res_l 6.4
 
@@ -115,9 +115,9 @@ proc draw_ota {} {
     set row_units [expr {$pair_units + 2}]
     set row_width [expr {$row_units*$pitch - $unit_gap}]
     set tail_gates [lindex $tail 3]
-    set band_half [expr {[lindex $res 3]/2 + 1.2 + $tail_gates + $spread + 0.8}]
+    set band_width [expr {0.8 + $spread + $tail_gates + $spread + 1.2 + [lindex $res 3]}]
     set side 3.2
-    set width [expr {2*$side + max($row_width, 2*$band_half)}]
+    set width [expr {2*$side + max($row_width, $band_width)}]
     set axis [expr {$width/2}]
     set row_left [expr {$axis - $row_width/2}]
     set column_inp 1.2
@@ -132,7 +132,7 @@ proc draw_ota {} {
     # with their gate contacts.
     set band 1.5
     set res_top [expr {$band + 2*$res_contact + $res_body}]
-    set row2 [expr {$res_top + 1.2}]
+    set row2 [expr {max($res_top, $band + $tail_w + $strap) + 1.2}]
     set row1 [expr {$row2 + $pair_w + 1.1}]
     set between [expr {$row1 - 0.55}]
     set ring_top [expr {$row1 + $pair_w + 1.6}]
@@ -140,16 +140,20 @@ proc draw_ota {} {
     set load_bottom [expr {$well + 1.0}]
     set height [expr {$load_bottom + $load_w + 1.6}]
 
-    # degeneration resistors, side by side on the axis
-    place $res $axis [expr {$band + $res_contact + $res_body/2}]
+    # tail and resistors side by side, centred under the pair
+    # The tail's vbn strap reaches 0.8 um past its left contact column.
+    set tail_left [expr {$axis - $band_width/2 + 0.8 + $spread}]
+    set res_x [expr {$tail_left + $tail_gates + $spread + 1.2 + [lindex $res 3]/2}]
+
+    # degeneration resistors, side by side right of the tail
+    place $res $res_x [expr {$band + $res_contact + $res_body/2}]
     set res_offset [expr {([lindex $res 3] - $res_w)/2}]
-    set res_p [expr {$axis - $res_offset}]
-    set res_n [expr {$axis + $res_offset}]
+    set res_p [expr {$res_x - $res_offset}]
+    set res_n [expr {$res_x + $res_offset}]
     set res_low [expr {$band + $res_contact/2}]
     set res_high [expr {$res_top - $res_contact/2}]
 
-    # tail, one row left of the resistors
-    set tail_left [expr {$axis - [lindex $res 3]/2 - 1.2 - $spread - $tail_gates}]
+    # tail, one row of fingers
     place $tail [expr {$tail_left + $tail_gates/2}] [expr {$band + $tail_w/2}]
     set tail_track [expr {$band + 0.8}]
     for {set k 0} {$k <= $tail_units} {incr k} {

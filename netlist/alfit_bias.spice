@@ -43,15 +43,34 @@ xn2_26 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xn2_27 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2_28 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* R sets 5.05 uA at tt, which centres the trim range
-xrdegen kdegen vss vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+* R, four strings of four segments, sets 5.05 uA at tt, which centres the trim range
+* A single w = 0.35 strip gave 1.0 % of untrimmed sigma. Sixteen segments of
+* that strip keep its resistance and its corners and quarter the sigma. One
+* wide strip of the same area moved the untrimmed centre at ss by -1.8 %, and
+* vcm with it, as it stopped tracking Xrvcm and xrtop.
+xrdegen_1_1 kdegen degen_1_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_1_2 degen_1_1 degen_1_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_1_3 degen_1_2 degen_1_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_1_4 degen_1_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_2_1 kdegen degen_2_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_2_2 degen_2_1 degen_2_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_2_3 degen_2_2 degen_2_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_2_4 degen_2_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_3_1 kdegen degen_3_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_3_2 degen_3_1 degen_3_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_3_3 degen_3_2 degen_3_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_3_4 degen_3_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_4_1 kdegen degen_4_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_4_2 degen_4_1 degen_4_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_4_3 degen_4_2 degen_4_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.92
+xrdegen_4_4 degen_4_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.92
 
 * K side cascode
 * Without it the DIBL of the L = 4 units moves the current by 2 % from 1.62 to
 * 1.98 V. Wide and short so that its own Vgs costs little headroom.
 xn2cas pgate ntop kdrain vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode gate, four times xrdegen
+* cascode gate, four times xrdegen (the length of one of its strings)
 * With xrtop equal to xrdegen the two drops cancelled and the K side sat in
 * triode (Vds 43 to 59 mV). Now the K side gets 3 I R more than the gap
 * between Vgs(xn1) and Vgs(xn2cas).
@@ -59,10 +78,12 @@ xrtop ntop ngate vss sky130_fd_pr__res_high_po w=0.35 l=43.5
 
 * pmos mirror, diode on the resistor branch
 * W/L = 30 keeps Vsg near 1.16 V at ss and -20 C, so the resistor branch
-* regulates from about 1.5 V there.
-xp3 left_src pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* regulates from about 1.5 V there. The ratio of xp3 to xp4 sets the current
+* through the log of K, and at W = 60 / L = 2 the pair gave 1.3 % of
+* untrimmed sigma. L = 4 at the same W/L gives 0.65 %.
+xp3 left_src pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xp3cas ntop pcasc left_src vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp4 right_src pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xp4 right_src pgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xp4cas pgate pcasc right_src vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * low-voltage cascode bias
@@ -85,11 +106,11 @@ xcfilt3 pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfilt4 pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * idac output
-xp5 dac_src pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xp5 dac_src pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xp5cas idac pcasc dac_src vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * ibuf output
-xp6 buf_src pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xp6 buf_src pfilt vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xp6cas ibuf pcasc buf_src vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * start-up

@@ -71,23 +71,25 @@ Xleg4_16 leg4 idac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 p
 Xon4 sum trim4 leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdump4 vdd trim4 leg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* summing mirror, W = 8 / L = 2 units
+* summing mirror, W = 16 / L = 4 units
 * Wide units keep Vsg near 1.15 V at ss, -20 C, so sum stays above 0.44 V
 * at 1.62 V and the legs stay saturated. The tails get twice the summed
 * current (I_u = 0.13 uA at tt), the vcm diode half of the tail current.
-Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-Xfeed vbn sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
-Xvcm_feed vcm_raw sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+* Xsum against Xfeed gave 0.68 % of untrimmed sigma at W = 8 / L = 2, and
+* four times the area at the same W/L halves it.
+Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4
+Xfeed vbn sum vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 mult=8
+Xvcm_feed vcm_raw sum vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4
 
-* replica tail, the OTA's eight units
-Xrtail1 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail2 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail3 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail4 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail5 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail6 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail7 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrtail8 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* replica tail, the OTA's eight W = 6 / L = 4 units
+Xrtail1 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail2 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail3 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail4 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail5 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail6 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail7 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrtail8 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vbn compensation
 * One MIM unit halves the loop's unity-gain frequency (about 25 MHz) and
@@ -113,15 +115,16 @@ Xrs2 rsource rtail vss sky130_fd_pr__res_high_po w=1.41 l=6.4
 * vcm generator
 * One pair side (five W = 2 / L = 4 units) at half the tail current sits at
 * the pair's own density, so vcm = Vgs(pair) + I R and the tail keeps
-* I R less the Rs drop. R (about 65 kOhm) balances the headroom of the tail
-* at code 0 against that of the pair at code 31, 50 mV or more for both at
-* ss and 1.62 V.
+* I R less the Rs drop. R balances the headroom of the tail at code 0 against
+* that of the replica pair at code 31. The eight-unit loads left the pair's
+* diode side over 100 mV, so R went from l = 66 to 70 um (about 69 kOhm) to carry
+* the W = 6 / L = 4 tail, which also lifts the buffer's shunt device.
 Xvgen1 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen2 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen3 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen4 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvgen5 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrvcm vcm_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=66
+Xrvcm vcm_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * vcm filter, 500 kOhm and 5 pF (pole near 64 kHz)
 Xfilter1 vcm_raw filter1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
