@@ -44,6 +44,63 @@ The first vcm generator, a stack of five input units at 7.5 times the pair densi
 
 With the bias reference as one W = 2 / L = 4 unit at 4.8 uA, the reference sat in strong inversion while the pair units run at about 0.6 uA. The gm ratio then moved with the process: the untrimmed centre was +14.9 % at ss and -7.9 % at ff, a slow die trimmed to code 0 or 1, and 4 of the 40 mismatch samples had nowhere to go (mismatch_yield 5.85 %, trim bench). The reference is now seven units and the K side 28, at the pair's density. The untrimmed centre at code 14 is +0.12 % (tt), +3.22 % (ss) and +0.31 % (ff), and the worst of the 40 samples is 0.55 %.
 
+### Mismatch spent most of the trim range
+
+The untrimmed centre at the nominal code had a sigma of about 3 % from device mismatch alone, so a die at three sigma of mismatch and of the RC product left the trim range. Every figure below is taken at ss, 1.62 V and 27 C. The recorded runs are the trim bench with 40 samples, `signoff sim signoff/alfit.toml trim --corner ss --samples 40 --at temp=27`, once with the seed that CI uses and once with `--seed 2`, on the macro with the extracted core unless marked schematic.
+
+| Cut | Sigma, CI seed | Sigma, seed 2 | Range, CI seed | Range, seed 2 | Trimmed codes |
+|---|---|---|---|---|---|
+| First cut (extracted core) | 3.19 % | 2.87 % | -5.09 to +7.66 % | -7.09 to +6.02 % | 7 to 23 |
+| First cut (schematic) | 2.50 % | 3.54 % | -1.97 to +10.01 % | -5.45 to +10.52 % | 4 to 20 |
+| Attempt 1, tails W = 20 / L = 4 (schematic) | 2.48 % | 3.26 % | -2.14 to +9.31 % | -4.45 to +10.13 % | 5 to 19 |
+| Attempt 3, with the load and bias changes (schematic) | 1.76 % | 1.74 % | -2.96 to +4.75 % | -2.25 to +6.28 % | 8 to 18 |
+| Final (extracted core) | 1.54 % | 1.78 % | -1.62 to +5.86 % | -1.17 to +5.44 % | 9 to 17 |
+
+To find the devices that dominate, we used a scratch deck that takes the centre at code 14 by AC, with mismatch on one group of devices only. The other devices got `mult=1e12`, which the kit uses only in its mismatch terms, so they kept their sizes and lost their spread. With seeds 1 to 30 on the schematic the whole macro gave 2.27 %, and the groups gave:
+
+| Group | Sigma |
+|---|---|
+| OTA loads, two W = 8 / L = 0.5 units a side | 1.96 % |
+| Bias PMOS mirror (xp3 to xp6 and their cascodes) | 1.41 % |
+| Bias resistor xrdegen (20 seeds) | 0.99 % |
+| OTA tails, W = 5 / L = 1 | 0.75 % |
+| DAC summing mirror (Xsum, Xfeed, Xvcm_feed) | 0.68 % |
+| Replica tails | 0.67 % |
+| Bias NMOS (reference, K side, cascodes) | 0.54 % |
+| DAC units and switches | 0.17 % |
+| Everything else (pairs, Rs, replica pair, vcm generator, MIM, buffer) | 0.07 % or less |
+
+The loads matter because a mirror ratio error moves the OTA's g by about half of it. The ratio of xp3 to xp4 sets the bias current through the log of K, and xrdegen sets it directly.
+
+Attempt 1 took the tails of the OTAs and of the replica to W = 20 / L = 4, at the same W/L, which an earlier scratch run had also found to lower the core's second harmonic a little. Their parts fell to 0.18 and 0.16 %, but the scratch deck still gave 2.25 % and the trim bench 2.48 and 3.26 %, because the loads and the bias were left. The long units also have a Vt about 55 mV lower than L = 1, which took vbn down by 43 mV. The replica pair, whose drain is vbn, then sat 17 mV in triode at ff, 1.62 V and code 31 (headroom run, with the load and bias changes below in place), 41 mV worse than the first cut.
+
+Attempt 2 was the loads. Two W = 16 / L = 1 units a side cut their part to 1.05 %, but the centre moved +2.0 % at ss and Q rose to 2.06, because the longer output device has less DIBL and the mirror ratio changed. Units of W = 8 / L = 0.5 keep the ratio. On the same 20 seeds the load part went from 2.24 % (two a side) to 1.54 % (four), 1.39 % (eight), 1.11 % (twelve) and 0.91 % (sixteen), while Q at the nominal code at ss went from 1.94 to 2.01 (eight), 2.06 (twelve) and 2.11 (sixteen), as the gate area lowers the mirror pole. We took eight.
+
+Attempt 3 added the bias and the DAC: xp3 to xp6 at W = 120 / L = 4 (their part from 1.30 to 0.65 %), the DAC's summing mirror at W = 16 / L = 4 (0.68 to 0.30 %) and xrdegen as one strip 1.41 um wide (0.99 to 0.22 %). That met the target on the schematic, but the wide strip no longer tracked the narrow Xrvcm and xrtop over the resistor corners. The untrimmed centre at ss moved by -1.8 %, vcm fell by 11 mV, and the buffer's shunt device lost 7 to 8 mV of headroom.
+
+The final cut keeps the bias and DAC changes and the eight-unit loads, and makes two more:
+
+- xrdegen is sixteen of its old w = 0.35 / l = 10.92 strips, four strings of four in parallel. That is the same resistance at every corner, with a quarter of the sigma.
+- The tails are W = 6 / L = 4, in the OTAs and the replica alike. Nearer strong inversion their Vgs rises more than their Vdsat does, which gives back most of the replica pair's headroom, and Xrvcm went from l = 66 to 70 um to share the rest between the tail at code 0 and the replica pair at code 31. The higher vcm also helps the buffer.
+
+The target was a sigma of 2 % or less with both seeds, and the final cut meets it with 0.2 to 0.5 % to spare, which is not much against the spread of a 40-sample sigma. The scratch deck on the final schematic (seeds 1 to 30) gives 2.11 % for the whole macro, and the parts that are left are the loads (1.38 %), the bias PMOS mirror (0.88 %), the bias NMOS (0.53 %), the DAC's summing mirror (0.39 %), xrdegen (0.30 %), the replica and OTA tails (0.28 and 0.25 %) and the DAC units (0.26 %). More load units would cost Q, as above, so the bias mirrors are the next place to look.
+
+Other figures of the final cut against the first, all at 27 C unless stated:
+
+| Figure | First cut | Final | Run |
+|---|---|---|---|
+| Range at tt, codes 0 and 31 (schematic) | 851.9 / 1163.0 kHz | 854.0 / 1163.7 kHz | trim_sweep, --schematic |
+| Range at tt, codes 0 and 31 (extracted core) | 833.1 / 1137.4 kHz | 834.8 / 1137.6 kHz | trim_sweep |
+| Largest step, tt / ss / ff (extracted core) | 1.428 / 1.332 / 1.499 % | 1.423 / 1.323 / 1.498 % | trim_sweep |
+| Follower phase margin, worst | 57.2 deg (ff) | 57.8 deg (ff) | stability |
+| Replica loop phase margin, worst | 72.0 deg (ss) | 80.4 deg (ss) | stability |
+| Buffer phase margin, worst | 82.1 deg (ff) | 85.7 deg (ff) | stability |
+| Start-up settling, every corner | 0 us | 0 us | startup |
+| Worst trimmed centre of the 40 samples | 0.73 % | 1.21 % | trim, CI seed (extracted core) |
+| Core area | 162.86 x 132.8 um | 168.31 x 132.8 um | make layout |
+
+The range moved up by 0.25 % at code 0 and 0.06 % at code 31 on the schematic, and by 0.21 % and 0.02 % on the extracted core, which the rows are judged on. On the schematic code 0 was above 850 kHz already, and on the extracted core code 31 still misses 1150 kHz as before (pending row recentre). We did not re-centre.
+
 ### Bias noise after the reference change
 
 The seven-unit reference left the cascode-bias branch (a stack of four units at ngate) at a seventh of its planned current, and the bias part of the input-referred noise rose from 10.3 to 33.9 uVrms at tt (noise bench parts). Two parallel units in place of the stack restored the quarter current and 11 uVrms.
@@ -91,14 +148,20 @@ The stability bench used to break OTA1 in a copy of the schematic core made at b
 
 ## Headroom run
 
-`make headroom` prints the least Vds - Vdsat of every OTA device at ss and 1.62 V, less 57 mV, the signal peak of V2 at 100 mVpp out. Run on this cut:
+`make headroom` prints the least Vds - Vdsat of every MOS device of every block at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, and ff at 85 C. The core and buffer devices lose a further 57 mV, the signal peak of V2 at 100 mVpp out. Least margin of each block on this cut, first cut in parentheses:
 
-| Temperature | Code 0 | Code 31 |
-|---|---|---|
-| -20 C | 53.3 mV (OTA3 tail) | 68.4 mV (OTA1, diode-side input device) |
-| 27 C | 79.0 mV (OTA3 tail) | 53.8 mV (OTA2, diode-side input device) |
+| Run | Code | Core | Buffer | Bias | DAC |
+|---|---|---|---|---|---|
+| ss, -20 C | 0 | 52.1 mV, tail (58.9) | 35.8 mV, shunt (24.2) | 102.6 mV (102.7) | 112.8 mV (120.3) |
+| ss, -20 C | 31 | 106.0 mV, input (54.1) | 185.9 mV (166.5) | 102.6 mV (102.7) | 221.7 mV (228.0) |
+| ss, 27 C | 0 | 67.5 mV, tail (77.7) | 47.3 mV, shunt (33.9) | 119.7 mV (119.7) | 127.0 mV (138.1) |
+| ss, 27 C | 31 | 118.6 mV, input (58.0) | 154.4 mV (177.3) | 119.7 mV (119.7) | 132.2 mV (131.6) |
+| ff, 85 C | 0 | 78.7 mV, tail (87.8) | 52.2 mV, shunt (38.4) | 124.0 mV (122.5) | 134.3 mV (144.3) |
+| ff, 85 C | 31 | 208.6 mV (205.2) | 55.0 mV (78.6) | 124.0 mV (122.5) | 29.0 mV, replica pair (24.6) |
 
-Every device keeps at least 50 mV. The earlier cut with the W = 8 / L = 1 load and four tail units had -14.9 and -64.0 mV at code 31 (diode-side input device) and 48.8 mV at code 0 and -20 C (tail).
+Two devices still miss 50 mV, as they did before: the buffer's shunt device at code 0 at ss, and the replica input pair at ff and code 31, whose drain is vbn. Both improved. The eight-unit loads moved the core's worst case from the diode-side input device at code 31 to the tail at code 0.
+
+The least margins are the same on the schematic and on the extracted core. Note that the extraction names drain and source of every input device and of half the load fingers the other way round, and the bench's off test reads Vgs against the named source. At code 0, ss and -20 C it therefore leaves out 88 of the core's 152 devices on the extracted core (the 16 dummies, the 40 input devices and 32 load fingers), so the schematic run is the one that covers the core.
 
 ## Replica-tail loop
 
@@ -110,7 +173,7 @@ The replica tail holds the DAC's vbn diode at the tails' drain voltage, and it c
 | ss | 73.3 deg | 72.2 deg | 71.2 deg | 14.6 MHz |
 | ff | 73.2 deg | 72.9 deg | 75.1 deg | 11.7 MHz |
 
-The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 dB. In the broken copy the replica gates are driven by the source, not by vbn. Their capacitance is small next to the core's 32 tail gates and Xcvbn.
+The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 dB. With the W = 6 / L = 4 tails the margin at code 14 is 80.6 (tt), 80.4 (ss) and 80.9 degrees (ff). Codes 0 and 31 were not run again. In the broken copy the replica gates are driven by the source, not by vbn. Their capacitance is small next to the core's 32 tail gates and Xcvbn.
 
 ## Crossings
 
