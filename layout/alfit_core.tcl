@@ -4,12 +4,12 @@
 set pair_w 2.0
 set pair_l 4.0
 set pair_units 5
-set tail_w 6.0
-set tail_l 4.0
+set tail_w 12.0
+set tail_l 8.0
 set tail_units 8
 set load_w 8.0
 set load_l 0.5
-set load_units 8
+set load_units 4
 set res_w 1.41
 set res_l 6.4
 
