@@ -43,8 +43,17 @@ foreach trial_code 0 31
         let vgs = @{$device}[vgs]
         let vbs = @{$device}[vbs]
         let vth = @{$device}[vth]
-        let vds = abs(@{$device}[vds])
+        let vds = @{$device}[vds]
         let vdsat = abs(@{$device}[vdsat])
+
+        * Extraction may write a device with drain and source swapped, and the
+        * model then gives vgs and vbs against its drain. Take them against
+        * the lower terminal, which is the real source.
+        if vds < 0
+          let vgs = vgs - vds
+          let vbs = vbs - vds
+          let vds = -vds
+        end
 
         * Devices meant to run out of saturation are left out by these rules,
         * each logged with its reason. The model gives PMOS values with the
