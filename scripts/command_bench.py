@@ -36,8 +36,12 @@ def run(name, deck, cells, required):
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     figures = FIGURE.findall(log)
+    # A gmin stepping that fails and then gives way to true gmin or source
+    # stepping is only a warning; an operating point that never converges
+    # ends in an error line and leaves the figures out.
     missing = sorted(set(required) - {figure for figure, _ in figures})
-    if done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix|stepping failed", log) or missing:
-        sys.exit(f"{name}: ngspice failed or left out {' '.join(missing) or 'nothing'}, see {folder / 'ngspice.log'}")
+    if done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log) or missing:
+        reason = f"left out {' '.join(missing)}" if missing else f"exited with {done.returncode} or logged an error"
+        sys.exit(f"{name}: ngspice {reason}, see {folder / 'ngspice.log'}")
     for figure, value in figures:
         print(f"{figure} = {value}")
