@@ -90,22 +90,22 @@ The first transistor cut was reviewed against the specification and the plan, wi
    * - F11
      - Tone THD -34.6 dBc at ss, 1.62 V, -20 C, high-R and low-C passives, made as HD2 in the core.
      - High
-     - @@F11
-     - main_tone and hd3 at every corner, with HD2 and HD3 printed at out and at vo (bandpass and hd3 benches); the crossing record (``make crossings``, doc/crossings.md); the kept crossing row of signoff/alfit_crossings.toml.
+     - The source is the tail current following the input common mode of OTA3 (inputs v1 and v2) through the tail's output conductance: with the tail current held fixed, HD2 at out fell from -35.0 to -40.1 dBc at that crossing. A cascode tail has no room at ss, 1.62 V, -20 C. The tails are now W = 12 / L = 8, which gives -36.1 dBc THD there on the extracted core (HD2 -37.1 dBc at out, -36.5 dBc at vo), meeting -35. The design target of -40 dBc is missed at six cold crossings after four recorded attempts (design notes).
+     - main_tone and hd3 at every corner, with HD2 and HD3 printed at out and at vo (bandpass and hd3 benches); the crossing record (``make crossings``, doc/crossings.md); the row main_tone_cold_fast_passives of signoff/alfit_crossings.toml.
    * - F12
      - Largest trim step 1.49 % at ff (1.507 % at a crossing) and the typical range 0.3 % from each end; the local alpha falls from 0.64 to 0.54 over the codes at tt.
      - High
-     - @@F12
-     - trim_step, trim_range_low and trim_range_high; the ota bench printing g and the local alpha at every code; the crossing record.
+     - Not met as asked. alpha still falls with the code (0.65 to 0.54 at tt) because the pair runs in moderate inversion, though the reference, the K side and the bias resistor now track it. The range was centred again on the extracted core: 848.3 / 1152.3 kHz at tt, largest step 1.407 % at tt and 1.478 % at the worst crossing (ff, 1.62 V, 85 C, high R, low C). The 1.40 % and 845 / 1155 kHz targets are missed, with the analysis and attempts in the design notes.
+     - trim_step, trim_range_low and trim_range_high; the row trim_step_hot_fast_passives of signoff/alfit_crossings.toml; the ota bench printing g and the local alpha at every code; the crossing record.
    * - F13
      - 40 mismatch samples at ss give an untrimmed centre from -10.2 to +13.0 % (sigma 4.6 %).
      - Medium
-     - @@F13
-     - The untrimmed_spread row over the 40 samples; a second seed run by hand and recorded in the design notes.
+     - The loads, the bias PMOS mirror, xrdegen, the tails and the DAC's summing mirror dominate (one group at a time with mismatch, design notes). Loads four units a side, tails W = 12 / L = 8, bias and DAC mirrors at L = 4, xrdegen as sixteen strips. Untrimmed sigma at ss, 40 samples: 2.35 % (CI seed) and 2.15 % (seed 2), from 4.6 %. Eight load units gave 1.54 and 1.78 % but Q after trim 2.13 at ff, so the 2 % target is missed with this best figure.
+     - The untrimmed_spread and mismatch_yield rows over the 40 samples (CI seed); the run with seed 2, made by hand and recorded in the design notes.
    * - F14
      - The bias K side (xn2) in triode, with 43 to 59 mV of Vds against a Vdsat of 69 to 86 mV.
      - Medium
-     - xrtop is now four times xrdegen (l = 43.5 against 10.92 um at w = 0.35), so the K side has a real Vds; its least margin is @@F14. The headroom run now lists every MOS of every block from ngspice's own device listing, so no device name is typed by hand, and it fails when a block has no device in it.
+     - xrtop is now about four times xrdegen (l = 43.5 um against strips of 10.675 um at w = 0.35; xrdegen is sixteen strips, four in series by four in parallel, so it has the resistance of one), so the K side has a real Vds; its least margin is 124.8 mV (ss, 27 C), and the bias block's least device is 106.1 mV (xp3, ss, -20 C). The headroom run now lists every MOS of every block from ngspice's own device listing, so no device name is typed by hand, and it fails when a block has no device in it.
      - ``make headroom`` at ss (-20 C and 27 C) and ff at 1.62 V, every device (design notes, headroom run).
    * - F15
      - The OTA's and the replica's res_high_po were 1 um wide, a width the kit's generator does not draw.
@@ -130,10 +130,10 @@ The first transistor cut was reviewed against the specification and the plan, wi
    * - F19
      - The search's error was up to one whole step, and its centre phase came from the schematic.
      - Medium
-     - @@F19
+     - The trim bench prints the phase at the trimmed centre both from AC and from a tone at the search's amplitude, which reads 2.8 degrees less at tt on the extracted core. The tone search compares against the tone's constant (172.0 degrees), the AC search against the AC constant (174.8 degrees), each plus 1.15 degrees, half a 1 % step at Q = 2. Trimmed centre on the extracted core: @@CENTRES.
      - centre_after_trim on the extracted core at every corner; tests of the search on the behavioural stand-in (reference half a step up, phase printed at the centre).
    * - F20
      - Both passives high give an untrimmed centre of -20.6 % and both low +30.5 %, beyond the trim range.
      - None for the rows, high for the datasheet
-     - No circuit change. @@F20
+     - No circuit change. Both passives high give 671.5 to 923.5 kHz over the codes (untrimmed -20.3 %) and both low 1107.6 to 1480.3 kHz (+29.6 %), so the trimmed centre stays 7.7 and 10.8 % away (crossing record). The case is kept as a row of signoff/alfit_crossings.toml and listed in signoff/pending, and the datasheet states the coverage.
      - The crossing record (tt_res_high_cap_high, tt_res_low_cap_low); the datasheet's trim coverage.

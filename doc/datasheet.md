@@ -2,7 +2,7 @@
 
 ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, on SKY130 (sky130A) with one 1.8 V supply. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. There is no logic on the chip, and the trim search runs on the tester.
 
-The status of every figure below is the schematic: all four blocks are transistors and were simulated with junction areas and estimated wire loads on the core nodes. No figure comes from an extracted layout yet, and the real-number model is not written yet.
+All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. The real-number model is not written yet.
 
 ## Function
 
@@ -31,11 +31,23 @@ The response at codes 0, 14 and 31, from the response bench at tt on the schemat
 The tester trims each die at 27 C, at the die's own supply.
 
 1. Apply vdd, set every trim pin low and wait 50 us.
-2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of about 12.5 mV peak about vcm, wait at least 8 us, and compare the phase of `out` with the tone over a whole number of periods (4 us or more).
-3. Keep the bit high if the phase of `out` against the tone is below the centre phase (175.5 degrees), that is, if `out` lags the inverted tone by more than 4.5 degrees. The centre is then still below 1 MHz. Otherwise set the bit low again.
-4. Store the five bits. The result is the largest code whose centre is not above 1 MHz, within one step.
+2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of 12.5 mV peak about vcm, wait at least 8 us, and compare the phase of `out` with the tone over a whole number of periods (4 us or more).
+3. Keep the bit high if the phase of `out` against the tone is below the reference phase of 173.15 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
+4. Store the five bits. The trimmed centre then lies within about half a step of 1 MHz (0.77 % at worst in the crossing record, away from the two passive extremes).
 
-The centre phase is 175.5 degrees rather than 180 because the gate load on the core output adds a lag of about 4.5 degrees at the centre. This constant comes from the schematic at tt and will be taken again from the extracted core.
+The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2. The phase at the centre is short of 180 degrees because of the gate and wire load on the core output, and the 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core; over the corners the tone reads 170.5 to 173.0 degrees there.
+
+## Trim coverage
+
+The trim range covers the centre's spread over process, supply, temperature and mismatch, and the three-sigma spread of the RC product (13 %). It does not cover both passive extremes at once, which lie about four sigma out each. From the crossing record (extracted core, typical transistors, 27 C):
+
+| Passives | Code 0 | Code 31 | Untrimmed centre | Trimmed centre |
+|---|---|---|---|---|
+| typical | 848.3 kHz | 1152.3 kHz | +0.10 % (code 14) | 1.001 MHz |
+| res and cap both high | 671.5 kHz | 923.5 kHz | -20.3 % | 923.5 kHz (code 31), -7.7 % |
+| res and cap both low | 1107.6 kHz | 1480.3 kHz | +29.6 % | 1107.6 kHz (code 0), +10.8 % |
+
+A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 31 or 0 and misses the 2 % of the trimmed centre.
 
 ## Characteristics
 

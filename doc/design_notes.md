@@ -30,7 +30,17 @@ Measured on the final cut at 27 C: alpha from codes 0 and 31 against the tail cu
 
 ### Trim step against trim range
 
-The largest step comes at code 0 at ff, where the constant-gm bias gives the least current. With the final OTA, N_base = 44 gives more than 1.5 % there, and 46 leaves a span of 1.356 at tt, a window of 0.2 % for centring. N_base = 45 gives a largest step of 1.49 % at ff and 847.3 / 1154.2 kHz at codes 0 and 31 at tt, with about 0.3 % to spare at each end. The bias resistor (xrdegen, l = 8.69 um) centres the range. This is the tightest figure of the design, and it must be centred again after layout. Every change to the OTA or the bias so far has moved the range by 0.5 to 1 %.
+The largest step comes at code 0 at ff, where the constant-gm bias gives the least current. With the final OTA, N_base = 44 gives more than 1.5 % there, and 46 leaves a span of 1.356 at tt, a window of 0.2 % for centring. N_base = 45 gives a largest step of 1.49 % at ff and 847.3 / 1154.2 kHz at codes 0 and 31 at tt, with about 0.3 % to spare at each end. The bias resistor (xrdegen, l = 8.69 um) centres the range. This is the tightest figure of the design. Every change to the OTA or the bias so far has moved the range by 0.5 to 1 %.
+
+The drawn core and the estimated wire loads between the blocks took the range at tt down to 833.4 / 1137.8 kHz, so code 31 missed 1150 kHz. With the final OTA the range was centred again on the extracted core by the bias resistor alone: the sixteen xrdegen strips went from l = 10.92 to 10.675 um, which gives 848.3 / 1152.3 kHz (trim_sweep at tt, extracted core), 0.2 % inside each locked end. The centre moves by about 0.8 % for each 1 % of R.
+
+The design targets (largest step at most 1.40 % at every corner and crossing, range at most 845 and at least 1155 kHz at tt) are not met. We tried:
+
+1. The pair's width (two to five units a side, above), which set the least largest step for the span.
+2. N_base of 44, 45 and 46. With the span the targets ask for (1155 / 845 = 1.367), a linear DAC needs N_base near 44, and the step at code 0 is then alpha ln(1 + 1/44). With the local alpha of 0.65 at code 0 at tt and 0.68 at ff that is 1.46 and 1.52 %, so no N_base meets both targets, and 44 breaks the locked 1.5 % at ff.
+3. Reference and pair at the same density, the K side out of triode and the bias resistor in sixteen strips, so that alpha follows the code more than the corner. The local alpha still falls from 0.65 at code 0 to 0.54 at code 31 at tt, as the pair moves from moderate toward strong inversion.
+
+Best figures (crossing record, extracted core): largest step 1.407 % at tt and 1.478 % at ff, 1.62 V, 85 C with high R and low C; range at tt 848.3 / 1152.3 kHz, a span of 1.358. Meeting both would take an alpha that does not fall with the code, that is a pair in strong inversion as the plan first asked, which misses the span at the pair's width (design notes above).
 
 ### The phase search missed the centre by 2.9 %
 
@@ -54,7 +64,8 @@ The untrimmed centre at the nominal code had a sigma of about 3 % from device mi
 | First cut (schematic) | 2.50 % | 3.54 % | -1.97 to +10.01 % | -5.45 to +10.52 % | 4 to 20 |
 | Attempt 1, tails W = 20 / L = 4 (schematic) | 2.48 % | 3.26 % | -2.14 to +9.31 % | -4.45 to +10.13 % | 5 to 19 |
 | Attempt 3, with the load and bias changes (schematic) | 1.76 % | 1.74 % | -2.96 to +4.75 % | -2.25 to +6.28 % | 8 to 18 |
-| Final (extracted core) | 1.54 % | 1.78 % | -1.62 to +5.86 % | -1.17 to +5.44 % | 9 to 17 |
+| Attempt 4, eight loads, W = 6 / L = 4 tails (extracted core) | 1.54 % | 1.78 % | -1.62 to +5.86 % | -1.17 to +5.44 % | 9 to 17 |
+| Final, four loads, W = 12 / L = 8 tails (extracted core) | 2.35 % | 2.15 % | -3.08 to +8.64 % | -1.26 to +6.99 % | 5 to 17 |
 
 To find the devices that dominate, we used a scratch deck that takes the centre at code 14 by AC, with mismatch on one group of devices only. The other devices got `mult=1e12`, which the kit uses only in its mismatch terms, so they kept their sizes and lost their spread. With seeds 1 to 30 on the schematic the whole macro gave 2.27 %, and the groups gave:
 
@@ -78,16 +89,16 @@ Attempt 2 was the loads. Two W = 16 / L = 1 units a side cut their part to 1.05 
 
 Attempt 3 added the bias and the DAC: xp3 to xp6 at W = 120 / L = 4 (their part from 1.30 to 0.65 %), the DAC's summing mirror at W = 16 / L = 4 (0.68 to 0.30 %) and xrdegen as one strip 1.41 um wide (0.99 to 0.22 %). That met the target on the schematic, but the wide strip no longer tracked the narrow Xrvcm and xrtop over the resistor corners. The untrimmed centre at ss moved by -1.8 %, vcm fell by 11 mV, and the buffer's shunt device lost 7 to 8 mV of headroom.
 
-The final cut keeps the bias and DAC changes and the eight-unit loads, and makes two more:
+Attempt 4 kept the bias and DAC changes and the eight-unit loads, and made two more:
 
 - xrdegen is sixteen of its old w = 0.35 / l = 10.92 strips, four strings of four in parallel. That is the same resistance at every corner, with a quarter of the sigma.
 - The tails are W = 6 / L = 4, in the OTAs and the replica alike. Nearer strong inversion their Vgs rises more than their Vdsat does, which gives back most of the replica pair's headroom, and Xrvcm went from l = 66 to 70 um to share the rest between the tail at code 0 and the replica pair at code 31. The higher vcm also helps the buffer.
 
-The target was a sigma of 2 % or less with both seeds, and the final cut meets it with 0.2 to 0.5 % to spare, which is not much against the spread of a 40-sample sigma. The scratch deck on the final schematic (seeds 1 to 30) gives 2.11 % for the whole macro, and the parts that are left are the loads (1.38 %), the bias PMOS mirror (0.88 %), the bias NMOS (0.53 %), the DAC's summing mirror (0.39 %), xrdegen (0.30 %), the replica and OTA tails (0.28 and 0.25 %) and the DAC units (0.26 %). More load units would cost Q, as above, so the bias mirrors are the next place to look.
+Attempt 4 met the target of 2 % with both seeds, with 0.2 to 0.5 % to spare. The scratch deck on its schematic (seeds 1 to 30) gave 2.11 % for the whole macro, and the parts that are left are the loads (1.38 %), the bias PMOS mirror (0.88 %), the bias NMOS (0.53 %), the DAC's summing mirror (0.39 %), xrdegen (0.30 %), the replica and OTA tails (0.28 and 0.25 %) and the DAC units (0.26 %). More load units would cost Q, as above, so the bias mirrors are the next place to look.
 
-Other figures of the final cut against the first, all at 27 C unless stated:
+Other figures of attempt 4 against the first cut, all at 27 C unless stated:
 
-| Figure | First cut | Final | Run |
+| Figure | First cut | Attempt 4 | Run |
 |---|---|---|---|
 | Range at tt, codes 0 and 31 (schematic) | 851.9 / 1163.0 kHz | 854.0 / 1163.7 kHz | trim_sweep, --schematic |
 | Range at tt, codes 0 and 31 (extracted core) | 833.1 / 1137.4 kHz | 834.8 / 1137.6 kHz | trim_sweep |
@@ -99,7 +110,9 @@ Other figures of the final cut against the first, all at 27 C unless stated:
 | Worst trimmed centre of the 40 samples | 0.73 % | 1.21 % | trim, CI seed (extracted core) |
 | Core area | 162.86 x 132.8 um | 168.31 x 132.8 um | make layout |
 
-The range moved up by 0.25 % at code 0 and 0.06 % at code 31 on the schematic, and by 0.21 % and 0.02 % on the extracted core, which the rows are judged on. On the schematic code 0 was above 850 kHz already, and on the extracted core code 31 still misses 1150 kHz as before (pending row recentre). We did not re-centre.
+The range hardly moved (0.2 % and less on the extracted core), and it was centred again afterwards, below.
+
+Attempt 4 then failed two locked rows that its own runs had not covered. With eight load units Q after trim was 2.08 at tt with either tail and 2.13 at ff with the longer tails below (6.4 % over 2, against the 5 % of q_after_trim), as their gate area lowers the mirror pole, and the tone THD at ss, 1.62 V, -20 C with high R and low C was -35.0 dBc against -35. The final cut therefore goes back to four load units a side (Q after trim 2.03, 2.00 and 2.05 at tt, ss and ff) and takes the tails to W = 12 / L = 8, which cuts the second harmonic (below). That costs the mismatch target: the final sigma is 2.35 % with the CI seed and 2.15 % with seed 2, so the target of 2 % is missed after four recorded attempts, and this is the best figure that meets every locked row. The load part is the one to cut next, and it needs a load whose area does not sit on the mirror pole.
 
 ### Bias noise after the reference change
 
@@ -128,11 +141,11 @@ We tried four ways to cut it:
 3. A cascode tail. It needs about 100 mV more at the tail node, and at ss, 1.62 V and -20 C the tail has 52 mV to spare at code 0 while the diode-side pair has about 50 mV at code 31, so vcm cannot move either way.
 4. The ideal tail above, which marks the ceiling of any tail fix at about -40 dBc.
 
-The tail is now W = 20 / L = 4 (eight units), which also cuts its mismatch. The target of -40 dBc at every crossing is not met; @@HD2BEST. A fully differential core would cancel the even order, but that is a change of architecture, not of sizing.
+The tail is now W = 12 / L = 8 (eight units). Against W = 6 / L = 4 it took the THD at that crossing from -35.0 to -35.7 dBc on the schematic, and with four load units a side the extracted core gives -36.1 dBc there (HD2 -37.1 dBc at out, -36.5 dBc at vo; alfit_crossings bandpass). The target of -40 dBc at every crossing is not met, and this is the best figure; the crossing record gives the rest. A fully differential core would cancel the even order, but that is a change of architecture, not of sizing.
 
 ### The tester's tone reads a lower phase than the AC analysis
 
-After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % high) at tt although code 16 sat at 1005.5 kHz. At code 16 the AC phase of out at 1 MHz is 176.56 degrees, but the 12.5 mV tone of the search read 173.97 degrees. With a 1 mV tone it read 176.53 degrees, so the difference is large-signal: at the search's amplitude the filter's centre sits about 1 % lower than its small-signal centre. A longer tone (12 to 16 us), a finer time step (1 ns) and a window of exactly four periods gave the same phase, so it is not the measurement. The trim bench now prints both phases at the trimmed centre (phase_at_centre_deg from AC, tone_phase_at_centre_deg from a tone at the search's amplitude), and the tone search compares against the tone's constant. The reference is also set half a step up (F19): half of the 1.0 % step near the nominal code moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees at Q = 2, so the trimmed centre lies within half a step of 1 MHz.
+After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % high) at tt although code 16 sat at 1005.5 kHz (the cut before the final tails and loads). At code 16 the AC phase of out at 1 MHz is 176.56 degrees, but the 12.5 mV tone of the search read 173.97 degrees. With a 1 mV tone it read 176.53 degrees, so the difference is large-signal: at the search's amplitude the filter's centre sits about 1 % lower than its small-signal centre. A longer tone (12 to 16 us), a finer time step (1 ns) and a window of exactly four periods gave the same phase, so it is not the measurement. The trim bench now prints both phases at the trimmed centre (phase_at_centre_deg from AC, tone_phase_at_centre_deg from a tone at the search's amplitude), and the tone search compares against the tone's constant. The reference is also set half a step up (F19): half of the 1.0 % step near the nominal code moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees at Q = 2, so the trimmed centre lies within half a step of 1 MHz. On the final cut the constants are 174.8 degrees (AC) and 172.0 degrees (tone), from the trim bench at tt on the extracted core, and the tone reads 170.5 to 173.0 degrees over the three corners.
 
 ### Stability on the extracted core
 
@@ -148,20 +161,20 @@ The stability bench used to break OTA1 in a copy of the schematic core made at b
 
 ## Headroom run
 
-`make headroom` prints the least Vds - Vdsat of every MOS device of every block at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, and ff at 85 C. The core and buffer devices lose a further 57 mV, the signal peak of V2 at 100 mVpp out. Least margin of each block on this cut, first cut in parentheses:
+`make headroom` prints the least Vds - Vdsat of every MOS device of every block at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, and ff at 85 C. The core and buffer devices lose a further 57 mV, the signal peak of V2 at 100 mVpp out. Least margin of each block on the final cut (W = 12 / L = 8 tails, four load units a side, extracted core), with the first cut in parentheses:
 
 | Run | Code | Core | Buffer | Bias | DAC |
 |---|---|---|---|---|---|
-| ss, -20 C | 0 | 52.1 mV, tail (58.9) | 35.8 mV, shunt (24.2) | 102.6 mV (102.7) | 112.8 mV (120.3) |
-| ss, -20 C | 31 | 106.0 mV, input (54.1) | 185.9 mV (166.5) | 102.6 mV (102.7) | 221.7 mV (228.0) |
-| ss, 27 C | 0 | 67.5 mV, tail (77.7) | 47.3 mV, shunt (33.9) | 119.7 mV (119.7) | 127.0 mV (138.1) |
-| ss, 27 C | 31 | 118.6 mV, input (58.0) | 154.4 mV (177.3) | 119.7 mV (119.7) | 132.2 mV (131.6) |
-| ff, 85 C | 0 | 78.7 mV, tail (87.8) | 52.2 mV, shunt (38.4) | 124.0 mV (122.5) | 134.3 mV (144.3) |
-| ff, 85 C | 31 | 208.6 mV (205.2) | 55.0 mV (78.6) | 124.0 mV (122.5) | 29.0 mV, replica pair (24.6) |
+| ss, -20 C | 0 | 56.7 mV, OTA3 tail (58.9) | 39.9 mV, shunt (24.2) | 106.1 mV (102.7) | 118.0 mV (120.3) |
+| ss, -20 C | 31 | 59.2 mV, OTA1 diode-side input (54.1) | 187.9 mV (166.5) | 106.1 mV (102.7) | 208.4 mV (228.0) |
+| ss, 27 C | 0 | 72.7 mV, OTA3 tail (77.7) | 52.0 mV, shunt (33.9) | 124.8 mV (119.7) | 132.9 mV (138.1) |
+| ss, 27 C | 31 | 64.0 mV, OTA1 diode-side input (58.0) | 145.0 mV (177.3) | 124.8 mV (119.7) | 108.5 mV (131.6) |
+| ff, 85 C | 0 | 83.7 mV, OTA3 tail (87.8) | 56.7 mV, shunt (38.4) | 125.2 mV (122.5) | 139.8 mV (144.3) |
+| ff, 85 C | 31 | 215.6 mV (205.2) | 46.0 mV, follower (78.6) | 125.2 mV (122.5) | 7.5 mV, replica pair (24.6) |
 
-Two devices still miss 50 mV, as they did before: the buffer's shunt device at code 0 at ss, and the replica input pair at ff and code 31, whose drain is vbn. Both improved. The eight-unit loads moved the core's worst case from the diode-side input device at code 31 to the tail at code 0.
+Two devices miss the 50 mV of the plan. The buffer's shunt device has 39.9 mV at code 0, ss and -20 C, better than the first cut but still short. The replica input pair, whose drain is vbn, has 7.5 mV at ff and code 31, which lies outside the plan's rule (ss only) but is the least margin of the macro. The longer tails lower their Vgs and vbn with it, and that took this pair from 29.0 mV with the W = 6 / L = 4 tails to 7.5 mV. It is still saturated, and the replica loop's margin and the range at ff are measured with it.
 
-The least margins are the same on the schematic and on the extracted core. Note that the extraction names drain and source of every input device and of half the load fingers the other way round, and the bench's off test reads Vgs against the named source. At code 0, ss and -20 C it therefore leaves out 88 of the core's 152 devices on the extracted core (the 16 dummies, the 40 input devices and 32 load fingers), so the schematic run is the one that covers the core.
+The first version of the bench read vgs against the device's named source. Extraction names drain and source of every input device and of half the load fingers the other way round, so the bench took them for off and left 88 of the core's 120 devices out on the extracted core. It now takes vgs and vbs against the lower terminal, and checks 104 of them. The 16 it leaves out are the pair rows' dummies.
 
 ## Replica-tail loop
 
