@@ -1,6 +1,6 @@
 # ALFIT crossings
 
-Made by `make crossings CROSSING_JOBS=3`, which runs benches/crossings.toml through `signoff sim` and scripts/crossing_table.py. Figures are from the extracted alfit_core with alfit_bias, alfit_trim_dac and alfit_buffer as schematics. The ota bench holds no extracted cell, so those figures are from schematics only.
+Made by `make crossings CROSSING_JOBS=4`, which runs benches/crossings.toml through `signoff sim` and scripts/crossing_table.py. Figures are from the extracted alfit_core with alfit_bias, alfit_trim_dac and alfit_buffer as schematics. The ota bench holds no extracted cell, so those figures are from schematics only.
 
 Each crossing pairs a transistor corner with a supply, a temperature and a passive corner that the specification's ranges allow. We take the trim_sweep and trim figures at 27 C, and all others at the crossing's own temperature. Limits are the locked rows of signoff/alfit.limits.toml and signoff/alfit_core.limits.toml that hold at the crossing, and targets are the design targets of the crossing configuration.
 
@@ -353,4 +353,4 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_low_cap_low | bandpass | THD of the 100 mVpp tone | -40.59 dBc | at most -35 dBc | met | at most -40 dBc | met |
 | tt_res_low_cap_low | hd3 | HD3 at 100 mVpp out | -46.22 dBc | at most -40 dBc | met | at most -45 dBc | met |
 
-The whole run took 15 min 38 s.
+The whole run took 9 min 32 s.

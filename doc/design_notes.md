@@ -190,7 +190,11 @@ The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 d
 
 ## Crossings
 
-The blocks were run at the crossings by their designers with block benches (ss at 27 C, ss fets at -20 C and 1.62 V, ff at 85 C and 1.62 V), before the OTA took its final size. The whole macro's benches have not yet been run at the crossings or at the passive extremes, so this stays on the pending list.
+`make crossings` runs each block's shortest bench and the benches of the main rows at the 17 crossings of benches/crossings.toml and writes doc/crossings.md (extracted core, schematic bias, DAC and buffer). The first record, made before the final tails, loads and re-centring, missed four locked limits: code 31 at tt (1137.4 kHz), the tone THD at ss, 1.62 V, -20 C with high R and low C (-34.56 dBc), the largest step at ff, 1.62 V, 85 C with high R and low C (1.501 %), and the trimmed centre at both passive extremes. The first three are mended (1152.3 kHz, -36.14 dBc and 1.478 %), and the last two cases are kept as rows of signoff/alfit_crossings.toml, which CI runs. The passive extremes lie beyond the trim by design (design review F20); that row is on the pending list, and the datasheet gives the coverage.
+
+The design targets that the final record misses are listed at its top: the largest step at ten crossings (1.478 % at worst), the THD at six cold crossings (-36.14 dBc at worst), HD3 at six cold crossings (-43.28 dBc at worst) and the range at tt.
+
+Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
 
 ## Block benches
 
@@ -198,10 +202,10 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## What the benches do not cover
 
-- The stability bench breaks each loop at its gates in copies of the core, the buffer and the trim DAC that `scripts/open_loop.py` writes from their netlists at build time. signoff sees only the bias there as a listed cell, so once the core is drawn this bench will still simulate the schematic copy of the core.
-- The OTA block bench and the stability bench include `netlist/alfit_ota.spice` themselves, for the same reason.
+- The OTA bench includes `netlist/alfit_ota.spice` itself, so its g and alpha are from the schematic OTA.
+- signoff runs a bench only where a row reads it. The ota, mim_unit, response and headroom benches have no row and run only by hand or from make targets; the core-node bench runs in CI through its stretch rows.
+- The start-up bench's checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
-- No bench runs the macro at the crossings or at the passive extremes (pending row `crossings`).
 
 ## CI time
 
