@@ -57,7 +57,7 @@ Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`. T
 
 ## Using it
 
-The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone into `in`, and keeps the bit if the phase of `out` against the tone is below the centre phase of 175.5 degrees, which means that the centre is still below 1 MHz. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 173.15 degrees, which means that the centre is still below 1 MHz plus half a step. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
 
 ## Running it
 

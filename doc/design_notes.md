@@ -149,7 +149,7 @@ After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % hi
 
 ### Stability on the extracted core
 
-The stability bench used to break OTA1 in a copy of the schematic core made at build time, so it could not see the drawn core. It is now a command bench (scripts/stability.py): it takes the cells that signoff hands over, breaks OTA1 at its inn gates (by instance in the schematic, by net in the extracted core, where they are the five units with their gate on vo and their source on xota1_sn), the buffer at its shunt gate and the replica loop at its eight tail gates, and runs the same deck. At tt the follower's margin went from 60.1 degrees on the schematic to 66.9 degrees on the extracted core, because the drawn tail and mirror share their diffusions and put less junction capacitance on the tail and d1 nodes.
+The stability bench used to break OTA1 in a copy of the schematic core made at build time, so it could not see the drawn core. It is now a command bench (scripts/stability.py): it takes the cells that signoff hands over, breaks OTA1 at its inn gates (by instance in the schematic, by net in the extracted core, where they are the five units with their gate on vo and their source on xota1_sn), the buffer at its shunt gate and the replica loop at its eight tail gates, and runs the same deck. At tt the follower's margin went from 60.1 degrees on the schematic to 66.9 degrees on the extracted core. We have not separated the cause; the drawn units share their diffusions, which leaves less junction capacitance on the tail and d1 nodes than the schematic's ad and pd give.
 
 ### Smaller items
 
