@@ -130,7 +130,7 @@ The first transistor cut was reviewed against the specification and the plan, wi
    * - F19
      - The search's error was up to one whole step, and its centre phase came from the schematic.
      - Medium
-     - The trim bench prints the phase at the trimmed centre both from AC and from a tone at the search's amplitude, which reads 2.8 degrees less at tt on the extracted core. The tone search compares against the tone's constant (172.0 degrees), the AC search against the AC constant (174.8 degrees), each plus 1.15 degrees, half a 1 % step at Q = 2. Trimmed centre on the extracted core: @@CENTRES.
+     - The trim bench prints the phase at the trimmed centre both from AC and from a tone at the search's amplitude, which reads 2.8 degrees less at tt on the extracted core. The tone search compares against the tone's constant (172.0 degrees), the AC search against the AC constant (174.8 degrees), each plus 1.15 degrees, half a 1 % step at Q = 2. Trimmed centre on the extracted core: 0.10, 0.77 and 1.05 % at tt, ss and ff (clean-clone CI run), against the design target of 1.0 %.
      - centre_after_trim on the extracted core at every corner; tests of the search on the behavioural stand-in (reference half a step up, phase printed at the centre).
    * - F20
      - Both passives high give an untrimmed centre of -20.6 % and both low +30.5 %, beyond the trim range.

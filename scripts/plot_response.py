@@ -37,7 +37,7 @@ def main():
     axes.set_ylim(-15, 15)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower center")
-    axes.set_title("ALFIT, schematic, tt (1.8 V, 27 C), 2 pF load")
+    axes.set_title("ALFIT, extracted core, tt (1.8 V, 27 C), 2 pF load")
     figure.tight_layout()
     figure.savefig(output)
 

@@ -27,31 +27,33 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From `signoff run signoff/alfit.toml` of this commit, on the schematic (no figure here is from an extracted layout or from the model). Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` (`signoff run signoff/alfit.toml`) of commit 952b241, whose source differs from this one only in its documents. Every row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. No figure is from the model. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.36 % | ff, 27 C | schematic |
-| Centre after trim, 40 mismatch samples | at most 3 % | 0.55 % | ss, 27 C | schematic |
-| Largest trim step | at most 1.5 % | 1.49 % | ff, 27 C | schematic |
-| Centre at code 0 | at most 850 kHz | 847.3 kHz | tt | schematic |
-| Centre at code 31 | at least 1150 kHz | 1154.2 kHz | tt | schematic |
-| Nominal trim code | 8 to 23 | 14 | tt | schematic |
-| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.07 % | ff | schematic |
-| Drift at -40 C (stretch) | at most 12 % | 3.40 % | tt | schematic |
-| Q after trim, distance from 2 (stretch) | at most 5 % | 2.12 % | ss | schematic |
-| Untrimmed centre at the nominal code (reported) | none | +0.12 % (tt), +3.22 % (ss), +0.31 % (ff) | 27 C | schematic |
-| HD3 at 100 mVpp out | at most -40 dBc | -46.5 dBc | ss | schematic |
-| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 78.3 uVrms | ff | schematic |
-| Supply current | at most 500 uA | 113.0 uA | tt | schematic |
-| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.44 dB | ss | schematic |
-| THD of a 100 mVpp tone | at most -35 dBc | -36.6 dBc | ss | schematic |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 86.93 deg | ff | schematic |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 62.08 deg | ff | schematic |
-| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 72.12 deg | tt | schematic |
-| Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | schematic |
+| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.05 % | ff, 27 C | extracted core |
+| Centre after trim, 40 mismatch samples | at most 3 % | 0.95 % | ss, 27 C | extracted core |
+| Largest trim step | at most 1.5 % | 1.48 % | ff, 27 C | extracted core |
+| Centre at code 0 | at most 850 kHz | 848.3 kHz | tt | extracted core |
+| Centre at code 31 | at least 1150 kHz | 1152.3 kHz | tt | extracted core |
+| Nominal trim code | 8 to 23 | 14 | tt | extracted core |
+| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.04 % | ss | extracted core |
+| Drift at -40 C (stretch) | at most 12 % | 1.64 % | ff | extracted core |
+| Q after trim, distance from 2 (stretch) | at most 5 % | 2.65 % | ff | extracted core |
+| Untrimmed centre at the nominal code (reported) | none | +0.10 % (tt), +3.08 % (ss), +0.00 % (ff) | 27 C | extracted core |
+| HD3 at 100 mVpp out | at most -40 dBc | -46.5 dBc | ss | extracted core |
+| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 75.6 uVrms | ff | extracted core |
+| Supply current | at most 500 uA | 116.3 uA | tt | extracted core |
+| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.60 dB | ss | extracted core |
+| THD of a 100 mVpp tone | at most -35 dBc | -38.3 dBc | ss | extracted core |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 86.68 deg | ff | extracted core |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 66.35 deg | ff | extracted core |
+| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.53 deg | ss | extracted core |
+| Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
 | Model against schematic | at most 2 % | not measured | | model not built |
 | Trim search on the model | at most 2 % | not measured | | model not built |
+
+The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), and measures 200.31 x 138.4 um (27,723 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two now pass, and the third (both passive extremes, trimmed centre 7.7 and 10.8 %) is on the pending list. The whole crossing record is doc/crossings.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`. The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero, and the start-up bench also checks that idac (within 5 %) and vbn, vcm and out (within 10 mV) end each ramp at their working operating point.
 
@@ -73,7 +75,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing, builds and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 2 min 43 s, and it ended with SIGNOFF OPEN (the open items below).
+`bash .ci/run` is what CI runs: it installs what is missing, draws the core and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 4 min 37 s. The tests printed 33 passed, 0 failed; signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit.toml and signoff/alfit_crossings.toml with SIGNOFF OPEN (the open items below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy compares it.
 
 ## Layout of the repository
 
@@ -89,4 +91,4 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 
 ## Open items
 
-`signoff/pending` lists what is not done: the real-number model and its two rows, the drawn core with its own configuration and the extracted-core figures, the planted faults that come with those parts, and the crossing runs.
+`signoff/pending` lists what is not done: the real-number model, its two rows and the planted fault that comes with it, and the trimmed centre at both passive extremes, which lie beyond the trim range by design. The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures.

@@ -14,7 +14,7 @@ so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is
 
 ![Gain from the source to out at codes 0, 14 and 31](response.png)
 
-The response at codes 0, 14 and 31, from the response bench at tt on the schematic (`make plots`).
+The response at codes 0, 14 and 31, from the response bench at tt on the extracted core (`make plots`, which needs matplotlib).
 
 ## Pins
 
@@ -35,7 +35,7 @@ The tester trims each die at 27 C, at the die's own supply.
 3. Keep the bit high if the phase of `out` against the tone is below the reference phase of 173.15 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits. The trimmed centre then lies within about half a step of 1 MHz (0.77 % at worst in the crossing record, away from the two passive extremes).
 
-The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2. The phase at the centre is short of 180 degrees because of the gate and wire load on the core output, and the 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core; over the corners the tone reads 170.5 to 173.0 degrees there.
+The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2. The phase at the centre is short of 180 degrees because of the gate and wire load on the core output, and the 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core; over the tt, ss and ff corners the tone reads 170.6 to 172.1 degrees there.
 
 ## Trim coverage
 
@@ -51,36 +51,41 @@ A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 3
 
 ## Characteristics
 
-Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Worst values over the tt, ss and ff corners of `signoff run signoff/alfit.toml`, schematic.
+Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Worst values over the tt, ss and ff corners of the clean-clone run of `signoff run signoff/alfit.toml` (commit 952b241), on the extracted core with the bias, the trim DAC and the buffer as schematics.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | 27 C, every corner | 1.001 | 1.001 | 1.014 | MHz | schematic, trim bench |
-| Centre after trim, 40 mismatch samples | ss, 1.62 V, 27 C | | | 0.55 | % from 1 MHz | schematic, trim bench |
-| Trim range | tt, codes 0 and 31 | 847.3 | | 1154.2 | kHz | schematic, trim_sweep bench |
-| Largest trim step | 27 C, every corner | | 1.42 | 1.49 | % | schematic, trim_sweep bench |
-| Nominal code | tt | | 14 | | | schematic, trim bench |
-| Untrimmed centre at code 14 | 27 C | +0.12 | | +3.22 | % | schematic, trim bench |
-| Drift from the trimmed 27 C centre | -20 to 85 C | | | 2.1 | % | schematic, drift bench |
-| Drift at -40 C | | | | 3.4 | % | schematic, drift bench |
-| Q after trim | 27 C, every corner | 1.96 | 1.97 | 1.99 | | schematic, trim bench |
-| HD3 | 100 mVpp at out, tone at the centre | | | -46.5 | dBc | schematic, hd3 bench |
-| THD to the fifth harmonic | 100 mVpp at out | | -39.6 | -36.6 | dBc | schematic, bandpass bench |
-| Rejection at f0/4 and 4 f0 | | 17.44 | 17.47 | | dB | schematic, bandpass bench |
-| Input-referred noise | 0.5 to 1.5 MHz, from .noise | | 67.4 | 78.3 | uVrms | schematic, noise bench |
-| Supply current | tt, 1.8 V, trimmed, idle | | 113.0 | | uA | schematic, supply bench |
-| Buffer loop phase margin | 2 pF load | 86.9 | | | deg | schematic, stability bench |
-| OTA1 follower phase margin | in-filter load | 62.08 | | | deg | schematic, stability bench |
-| Replica-tail loop phase margin | vbn, nominal code | 72.1 | | | deg | schematic, stability bench |
-| Bias start-up | ramps of 10 us and 1 ms from 0 V | | 0 | | us after the ramp | schematic, startup bench |
+| Centre frequency after trim | 27 C, every corner | 0.992 | 1.001 | 1.010 | MHz | extracted core, trim bench |
+| Centre after trim, 40 mismatch samples | ss, 1.62 V, 27 C | | | 0.95 | % from 1 MHz | extracted core, trim bench |
+| Trim range | tt, codes 0 and 31 | 848.3 | | 1152.3 | kHz | extracted core, trim_sweep bench |
+| Largest trim step | 27 C, every corner | | 1.41 | 1.48 | % | extracted core, trim_sweep bench |
+| Nominal code | tt | | 14 | | | extracted core, trim bench |
+| Untrimmed centre at code 14 | 27 C | 0.00 | | +3.08 | % | extracted core, trim bench |
+| Untrimmed spread from mismatch, sigma | ss, 1.62 V, 27 C, 40 samples, CI seed (2.15 with seed 2) | | | 2.35 | % | extracted core, trim bench, 40-sample runs by hand |
+| Drift from the trimmed 27 C centre | -20 to 85 C | | | 2.0 | % | extracted core, drift bench |
+| Drift at -40 C | | | | 1.6 | % | extracted core, drift bench |
+| Q after trim | 27 C, every corner | 2.00 | 2.03 | 2.05 | | extracted core, trim bench |
+| HD3 | 100 mVpp at out, tone at the centre | | -47.3 | -46.5 | dBc | extracted core, hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out | | -42.0 | -38.3 | dBc | extracted core, bandpass bench |
+| Rejection at f0/4 and 4 f0 | | 17.60 | 17.68 | | dB | extracted core, bandpass bench |
+| Input-referred noise | 0.5 to 1.5 MHz, from .noise | | 64.7 | 75.6 | uVrms | extracted core, noise bench |
+| Supply current | tt, 1.8 V, trimmed, idle | | 116.3 | | uA | extracted core, supply bench |
+| Buffer loop phase margin | 2 pF load | 86.7 | | | deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load | 66.4 | | | deg | extracted core, stability bench |
+| Replica-tail loop phase margin | vbn, nominal code | 83.5 | | | deg | extracted core, stability bench |
+| Bias start-up | ramps of 10 us and 1 ms from 0 V | | 0 | | us after the ramp | extracted core, startup bench |
 
-The trimmed codes are 14 (tt), 11 (ss) and 15 (ff). At tt the noise splits into the OTAs (64.5 uVrms), the bias (11.1), the trim DAC (9.9), the buffer (10.6), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts.
+The trimmed codes are 14 (tt), 10 (ss) and 15 (ff). At tt the noise splits into the OTAs (62.5 uVrms), the buffer (10.4), the trim DAC (8.1), the bias (6.8), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts. The crossing record (doc/crossings.md) gives every figure at the 17 crossings of supply, temperature and passives; its worst THD is -36.1 dBc and its worst HD3 -43.3 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
 
 ## Area
 
-About 0.04 mm². This is an estimate from the netlists, not from a layout: 32 MIM units (20 in the core, 12 in the bias, DAC and buffer) at a 25 um pitch make 0.02 mm², and the transistors and resistors take about four times their 3,500 um² of gate and body area. The drawn core will replace this figure.
+The drawn core is 200.31 x 138.4 um (27,723 um², from `make layout`), four OTAs in a column beside the 4 x 5 array of MIM units. The bias, the trim DAC and the buffer are not drawn yet, so the macro's area is not known. They hold 12 more MIM units.
+
+![Drawn core, from make layout-png](layout.png)
 
 ## Known limits
 
-- The trim range and the largest step are both within 0.7 % of their limits. The range is centred by the bias resistor, and it must be centred again once the core is drawn.
-- The output sits at vcm less about 0.65 V. At ss and code 0 that is 0.17 V, where the buffer's shunt device has little room for the signal. A trimmed slow die uses codes near 11.
+- The trim range and the largest step are within 0.2 % and 0.02 % of their limits (848.3 / 1152.3 kHz at tt, 1.48 % at ff). The pair's moderate inversion makes alpha fall with the code, and no base count meets both with more room.
+- Mismatch spends a large part of the trim range: the untrimmed sigma is 2.2 to 2.4 % at ss. Three sigma of it (7.1 %) and of the RC product (13 %) add in root-sum-square to 14.8 %, at the edge of the ±15 % range.
+- The output sits at vcm less about 0.65 V. At ss, -20 C and code 0 the buffer's shunt device keeps 39.9 mV beyond the signal peak (headroom run), less than the 50 mV of the plan.
+- Both passive extremes at once are outside the trim (Trim coverage above).

@@ -1,8 +1,10 @@
 # ALFIT design notes
 
-These notes keep what went wrong while the first transistor cut was sized, why, and what was changed. Figures are from the schematic, simulated with ngspice on sky130A, by the bench named beside each one. "Block bench" means a design-time deck run by hand with the corner's model files; every other bench is a sign-off bench run with `signoff sim` or `signoff run`.
+These notes keep what went wrong while the transistor cuts were sized and the core was drawn, why, and what was changed. Figures were simulated with ngspice on sky130A by the bench named beside each one. They are from the schematic unless they say extracted core; once the core was drawn, the macro's benches run on its extracted netlist with the other blocks as schematics. "Block bench" means a design-time deck run by hand with the corner's model files; every other bench is a sign-off bench run with `signoff sim` or `signoff run`.
 
-## Operating point of the cut
+## Operating point of the first cut
+
+This table is from the first transistor cut (schematic, W = 5 / L = 1 tails and two load units a side) and was not taken again for the final cut.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
@@ -145,7 +147,7 @@ The tail is now W = 12 / L = 8 (eight units). Against W = 6 / L = 4 it took the 
 
 ### The tester's tone reads a lower phase than the AC analysis
 
-After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % high) at tt although code 16 sat at 1005.5 kHz (the cut before the final tails and loads). At code 16 the AC phase of out at 1 MHz is 176.56 degrees, but the 12.5 mV tone of the search read 173.97 degrees. With a 1 mV tone it read 176.53 degrees, so the difference is large-signal: at the search's amplitude the filter's centre sits about 1 % lower than its small-signal centre. A longer tone (12 to 16 us), a finer time step (1 ns) and a window of exactly four periods gave the same phase, so it is not the measurement. The trim bench now prints both phases at the trimmed centre (phase_at_centre_deg from AC, tone_phase_at_centre_deg from a tone at the search's amplitude), and the tone search compares against the tone's constant. The reference is also set half a step up (F19): half of the 1.0 % step near the nominal code moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees at Q = 2, so the trimmed centre lies within half a step of 1 MHz. On the final cut the constants are 174.8 degrees (AC) and 172.0 degrees (tone), from the trim bench at tt on the extracted core, and the tone reads 170.5 to 173.0 degrees over the three corners.
+After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % high) at tt although code 16 sat at 1005.5 kHz (the cut before the final tails and loads). At code 16 the AC phase of out at 1 MHz is 176.56 degrees, but the 12.5 mV tone of the search read 173.97 degrees. With a 1 mV tone it read 176.53 degrees, so the difference is large-signal: at the search's amplitude the filter's centre sits about 1 % lower than its small-signal centre. A longer tone (12 to 16 us), a finer time step (1 ns) and a window of exactly four periods gave the same phase, so it is not the measurement. The trim bench now prints both phases at the trimmed centre (phase_at_centre_deg from AC, tone_phase_at_centre_deg from a tone at the search's amplitude), and the tone search compares against the tone's constant. The reference is also set half a step up (F19): half of the 1.0 % step near the nominal code moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees at Q = 2, so the trimmed centre lies within half a step of 1 MHz. On the final cut the constants are 174.8 degrees (AC) and 172.0 degrees (tone), from the trim bench at tt on the extracted core, and the tone reads 170.6 to 172.1 degrees over the three corners (trim bench in the clean-clone CI run). The trimmed centre is 0.10, 0.77 and 1.05 % from 1 MHz at tt, ss and ff, so the target of 1.0 % is missed at ff by 0.05 %, after three recorded attempts: the schematic's AC constant without an offset (1.36 %), the extracted core's AC constant with the offset (1.5 % at tt, since the tone reads lower than AC) and the tone's constant with the offset (1.05 %). The rest is the spread of the tone's phase over the corners.
 
 ### Stability on the extracted core
 
@@ -209,4 +211,4 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores, with the shared lock beside it, took 2 min 43 s of wall time (18 CPU-minutes). The tests printed 19 passed, 0 failed, and `signoff run` ended with SIGNOFF OPEN: the lock passed, the planted fault was caught, and the two model rows failed and are on the pending list.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 4 min 37 s of wall time for commit 952b241, against 2 min 43 s before the core was drawn. The tests printed 33 passed, 0 failed. signoff/alfit_core.toml ended with SIGNOFF PASS (DRC, LVS, extraction, the core row, and the planted layout fault caught), signoff/alfit.toml with SIGNOFF OPEN (the two model rows, on the pending list; the start-up fault caught) and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
