@@ -27,30 +27,18 @@ print code f0_error_pct q_error_pct centre_khz q_trimmed
 
 * phase of out at the trimmed centre, small-signal and as the tester takes it
 * The tester's tone moves the phase by a few degrees against the small-signal
-* phase, so its constant comes from a tone at the search's amplitude, over
-* the same window of periods.
-set centre_text = "$&f_centre"
-ac lin 1 $centre_text $centre_text
-let phase_at_centre_deg = 180/pi*cph(v(out)/(v(source) - v(reference)))
+* phase, so its constant comes from a tone at the search's amplitude.
+set phase_hz = "$&f_centre"
+unset search_tone
+.include phase.inc
+let phase_at_centre_deg = 180/pi*cph(in_phase + j(quadrature))
 if phase_at_centre_deg < 0
   let phase_at_centre_deg = phase_at_centre_deg + 360
 end
 print phase_at_centre_deg
 
-let period = 1/$centre_text
-let tone_step = period/200
-let tone_stop = 12*period
-let window_start = 8*period
-set tone_step = "$&tone_step"
-set tone_stop = "$&tone_stop"
-set window_start = "$&window_start"
-alterparam ftone = $centre_text
-reset
-tran $tone_step $tone_stop 0 $tone_step
-linearize v(out)
-let window = time ge $window_start
-let in_phase = mean(window*v(out)*sin(2*pi*$centre_text*time))
-let quadrature = mean(window*v(out)*cos(2*pi*$centre_text*time))
+set search_tone
+.include phase.inc
 let tone_phase_at_centre_deg = 180/pi*cph(in_phase + j(quadrature))
 if tone_phase_at_centre_deg < 0
   let tone_phase_at_centre_deg = tone_phase_at_centre_deg + 360

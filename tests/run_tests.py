@@ -116,6 +116,15 @@ def test_trim_prints_the_phase_at_the_centre(space):
     near(figures, "tone_phase_at_centre_deg", expected, 0.5)
 
 
+def test_tone_phase_ignores_the_output_level(space):
+    # 0.5 V more or less at out must not move the phase taken from the tone
+    for level in ("0.5", "-0.5"):
+        figures, log, code = space.run("trim", f"fake_f_low=853k fake_dc={level}")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "code", 15, 0)
+        near(figures, "tone_phase_at_centre_deg", figures["phase_at_centre_deg"], 0.2)
+
+
 def test_searches_compare_against_the_centre_phase(space):
     # With the centre phase 4.5 degrees short of 180 and no offset, an ideal Q = 2
     # filter keeps a bit while its centre is below 1 MHz times x, where 2 (x - 1/x) = -tan(4.5 deg).

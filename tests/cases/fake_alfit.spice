@@ -3,7 +3,7 @@
 * Q, distortion, noise, supply current and drift are set here.
 .param fake_f_low=850k fake_slope=10k fake_jump_code=16 fake_jump=6k
 .param fake_q=2 fake_k2=0 fake_k3=0 fake_rnoise=99k fake_idd=100u
-.param fake_tc_hot=0 fake_tc_cold=0 fake_lag=1e-18
+.param fake_tc_hot=0 fake_tc_cold=0 fake_lag=1e-18 fake_dc=0
 
 .subckt alfit vdd vss in out vcm trim0 trim1 trim2 trim3 trim4
 Vvcm vcm vss 0.9
@@ -29,12 +29,12 @@ Rv2 v2 vcm 1e12 noisy=0
 Cvo vo vss 1f
 Rvo vo vss 1e12 noisy=0
 
-* output lag of a known time constant, then known second and third order terms
+* output lag of a known time constant, a known offset, then known second and third order terms
 * ngspice's ^ takes the magnitude of a negative base, so the powers are products.
 Elag lag_in vss vo vss 1
 Rlag lag_in lag 1 noisy=0
 Clag lag vss {fake_lag}
-Bout out vss v='v(lag) + fake_k2*(v(lag) - v(vcm))*(v(lag) - v(vcm)) + fake_k3*(v(lag) - v(vcm))*(v(lag) - v(vcm))*(v(lag) - v(vcm))'
+Bout out vss v='v(lag) + fake_dc + fake_k2*(v(lag) - v(vcm))*(v(lag) - v(vcm)) + fake_k3*(v(lag) - v(vcm))*(v(lag) - v(vcm))*(v(lag) - v(vcm))'
 
 * supply
 Rsupply vdd vss {vdd/fake_idd}

@@ -155,6 +155,7 @@ The stability bench used to break OTA1 in a copy of the schematic core made at b
 
 ### Smaller items
 
+- The trim bench's first tone phase at the centre used its own copy of the search's correlation. With a window one point longer than four periods, the DC level of out leaks into the quadrature part, and a test with 0.5 V more at out on the stand-in read 175.9 degrees against 179.9. On the macro the window happened to be exact (172.0 degrees before and after). The search and the trim bench now share benches/phase.inc, which takes the window's mean out first.
 - ngspice's `mult=` does not multiply the kit's nfet, which uses it only in the mismatch term. The DAC gives `m=` for the count and `mult=` for the mismatch area.
 - The kit's nfet_01v8 model has no bin above L = 20 um, so an L = 32 device stops the run.
 - In a B-source, ngspice's `^` takes the magnitude of a negative base, so `x^3` is even. The behavioural stand-in of the tests writes powers as products.
