@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 Review of the first transistor cut
 ----------------------------------
 
-The first transistor cut was reviewed against the specification and the plan, with its bench results. Its findings are F10 to F20. Figures are from the schematic unless they say extracted, and each names the run that made it.
+The first transistor cut was reviewed against the specification and the plan, with its bench results. Its findings are F10 to F20. The fixes changed sizes, unit counts and the split of the bias resistor, but neither the OTA's nor the bias's architecture, so no new review of the plan was made for them. Figures are from the schematic unless they say extracted, and each names the run that made it.
 
 .. list-table::
    :header-rows: 1
