@@ -1,4 +1,4 @@
-* in-phase and quadrature parts of out against the source at phase_hz
+* in-phase and quadrature parts of out against the source at phase_hz, and phase_deg in 0 to 360
 * By AC analysis, or, with the variable search_tone set, from a tone that
 * starts at a settled operating point: the last four of twelve periods,
 * taken at a 200th of a period, less their mean, against sin(wt) and cos(wt).
@@ -25,4 +25,8 @@ else
   let response = v(out)/(v(source) - v(reference))
   let in_phase = real(response)
   let quadrature = imag(response)
+end
+let phase_deg = 180/pi*cph(in_phase + j(quadrature))
+if phase_deg < 0
+  let phase_deg = phase_deg + 360
 end

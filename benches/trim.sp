@@ -31,18 +31,12 @@ print code f0_error_pct q_error_pct centre_khz q_trimmed
 set phase_hz = "$&f_centre"
 unset search_tone
 .include phase.inc
-let phase_at_centre_deg = 180/pi*cph(in_phase + j(quadrature))
-if phase_at_centre_deg < 0
-  let phase_at_centre_deg = phase_at_centre_deg + 360
-end
+let phase_at_centre_deg = phase_deg
 print phase_at_centre_deg
 
 set search_tone
 .include phase.inc
-let tone_phase_at_centre_deg = 180/pi*cph(in_phase + j(quadrature))
-if tone_phase_at_centre_deg < 0
-  let tone_phase_at_centre_deg = tone_phase_at_centre_deg + 360
-end
+let tone_phase_at_centre_deg = phase_deg
 print tone_phase_at_centre_deg
 .endc
 .end

@@ -15,6 +15,11 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 BLOCKS = ("alfit_ota", "alfit_bias", "alfit_trim_dac", "alfit_buffer", "alfit_wires")
 
 
+def defines(text, cell):
+    """Whether TEXT holds a .subckt of CELL."""
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text) is not None
+
+
 def netlist_text():
     return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
@@ -29,7 +34,7 @@ def run(name, deck, cells, required):
 
     # blocks that signoff does not hand over come from their schematics
     blocks = "".join(f".include {ROOT / 'netlist' / block}.spice\n" for block in BLOCKS
-                     if not re.search(rf"(?im)^\.subckt\s+{block}\s", text + cells))
+                     if not defines(text + cells, block))
     (folder / "run.sp").write_text(f"* ALFIT {name}\n.include {header}\n.include {netlist}\n{blocks}"
                                    f".include {name}_cells.spice\n.include {ROOT / 'benches' / deck}\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)

@@ -8,13 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-from command_bench import ROOT, netlist_text, run
+from command_bench import ROOT, defines, netlist_text, run
 from open_loop import gates_between, open_loop
 
 
 def cell_text(text, cell):
     """The netlist that holds CELL: signoff's, or the block's own schematic."""
-    if re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+    if defines(text, cell):
         return text
     return (ROOT / "netlist" / f"{cell}.spice").read_text()
 
