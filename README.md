@@ -27,7 +27,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` (`signoff run signoff/alfit.toml`) of commit 784c698, whose source differs from this one only in its documents. Every row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. No figure is from the model. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` (`signoff run signoff/alfit.toml`) of commit 49d332d, whose source differs from this one only in its documents. Every row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. No figure is from the model. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing, draws the core and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 4 min 23 s. The tests printed 34 passed, 0 failed; signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit.toml and signoff/alfit_crossings.toml with SIGNOFF OPEN (the open items below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy compares it.
+`bash .ci/run` is what CI runs: it installs what is missing, draws the core and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 4 min 16 s. The tests printed 34 passed, 0 failed; signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit.toml and signoff/alfit_crossings.toml with SIGNOFF OPEN (the open items below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy compares it.
 
 ## Layout of the repository
 

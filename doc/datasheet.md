@@ -51,7 +51,7 @@ A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 3
 
 ## Characteristics
 
-Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Worst values over the tt, ss and ff corners of the clean-clone run of `signoff run signoff/alfit.toml` (commit 784c698), on the extracted core with the bias, the trim DAC and the buffer as schematics.
+Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Worst values over the tt, ss and ff corners of the clean-clone run of `signoff run signoff/alfit.toml` (commit 49d332d), on the extracted core with the bias, the trim DAC and the buffer as schematics.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -212,4 +212,4 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 4 min 23 s of wall time for commit 784c698, against 2 min 43 s before the core was drawn. The tests printed 34 passed, 0 failed. signoff/alfit_core.toml ended with SIGNOFF PASS (DRC, LVS, extraction, the core row, and the planted layout fault caught), signoff/alfit.toml with SIGNOFF OPEN (the two model rows, on the pending list; the start-up fault caught) and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 4 min 16 s of wall time for commit 49d332d, against 2 min 43 s before the core was drawn. The tests printed 34 passed, 0 failed. signoff/alfit_core.toml ended with SIGNOFF PASS (DRC, LVS, extraction, the core row, and the planted layout fault caught), signoff/alfit.toml with SIGNOFF OPEN (the two model rows, on the pending list; the start-up fault caught) and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
