@@ -1,7 +1,9 @@
-* ALFIT core nodes: capacitance and conductance at v1, v2 and vo with the OTAs biased
-* Each node in turn takes 1 A of AC current while the other two sit at AC
-* ground through 1 F, so the node sees its own capacitance (MIM, gates,
+* ALFIT core nodes: node admittances, OTA transadmittances and the share of vo on vcm, OTAs biased
+* Each node in turn takes 1 A of AC current while the other two and vcm sit
+* at AC ground through 1 F, so the node sees its own capacitance (MIM, gates,
 * drains and wiring) and the output conductance of the OTA that drives it.
+* The grounded nodes take the OTAs' output currents, j w 1 F v(node), which
+* give each OTA's transadmittance from each input at 1 MHz.
 
 Vsupply vdd 0 {vdd}
 .include trim_pins.inc
@@ -9,25 +11,28 @@ Vsupply vdd 0 {vdd}
 * bias and DAC as in the macro, inputs on vcm
 Xbias vdd 0 idac ibuf alfit_bias
 Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
-Xdut vdd 0 vcm vcm vcm vo vbn v1 v2 alfit_core_nodes
+Xdut vdd 0 vcm vcm in3 vo vbn v1 v2 alfit_core_nodes
 Xbuffer vdd 0 vo out ibuf alfit_buffer
 Cload out 0 2p
 Xwires 0 vbn vcm vo alfit_wires
 
 * AC drive and AC grounds, set by alterparam
-.param drive_v1=0 drive_v2=0 drive_vo=0
+.param drive_v1=0 drive_v2=0 drive_vo=0 drive_in3=0
 Iv1 0 v1 dc 0 ac {drive_v1}
 Iv2 0 v2 dc 0 ac {drive_v2}
 Ivo 0 vo dc 0 ac {drive_vo}
-.param ground_v1=1 ground_v2=1 ground_vo=1
+Vin3 in3 vcm dc 0 ac {drive_in3}
+.param ground_v1=1 ground_v2=1 ground_vo=1 ground_vcm=1
 Cground_v1 v1 0 {ground_v1}
 Cground_v2 v2 0 {ground_v2}
 Cground_vo vo 0 {ground_vo}
+Cground_vcm vcm 0 {ground_vcm}
 
 .control
 .include nominal.inc
 set trial = $code_nominal
 .include set_code.inc
+let w = 2*pi*1meg
 
 foreach node v1 v2 vo
   alterparam drive_v1 = 0
@@ -41,10 +46,57 @@ foreach node v1 v2 vo
   reset
   ac lin 1 1meg 1meg
   let admittance = 1/v($node)
-  let c_{$node}_pf = imag(admittance)/(2*pi*1meg)*1e12
+  let c_{$node}_pf = imag(admittance)/w*1e12
   let g_{$node}_us = real(admittance)*1e6
   print c_{$node}_pf g_{$node}_us
+
+  if $node eq v1
+    let into_vo = j(w)*v(vo)/v(v1)
+    let into_v2 = -j(w)*v(v2)/v(v1)
+    let g_ota3_inp_us = mag(into_vo)*1e6
+    let phase_ota3_inp_deg = 180/pi*cph(into_vo)
+    let g_ota4_inn_us = mag(into_v2)*1e6
+    let phase_ota4_inn_deg = 180/pi*cph(into_v2)
+    print g_ota3_inp_us phase_ota3_inp_deg g_ota4_inn_us phase_ota4_inn_deg
+  end
+  if $node eq v2
+    let into_vo = -j(w)*v(vo)/v(v2)
+    let g_ota3_inn_us = mag(into_vo)*1e6
+    let phase_ota3_inn_deg = 180/pi*cph(into_vo)
+    print g_ota3_inn_us phase_ota3_inn_deg
+  end
+  if $node eq vo
+    let into_v1 = -j(w)*v(v1)/v(vo)
+    let g_ota2_inn_us = mag(into_v1)*1e6
+    let phase_ota2_inn_deg = 180/pi*cph(into_v1)
+    print g_ota2_inn_us phase_ota2_inn_deg
+  end
   destroy all
 end
+
+* OTA4 from in3
+alterparam drive_vo = 0
+alterparam ground_vo = 1
+alterparam drive_in3 = 1
+reset
+ac lin 1 1meg 1meg
+let into_v2 = j(w)*v(v2)
+let g_ota4_inp_us = mag(into_v2)*1e6
+let phase_ota4_inp_deg = 180/pi*cph(into_v2)
+print g_ota4_inp_us phase_ota4_inp_deg
+destroy all
+
+* vcm let go, vo driven
+* The inputs of OTA1 and OTA2 on vcm couple part of vo onto it, against
+* the DAC's filter.
+alterparam drive_in3 = 0
+alterparam drive_vo = 1
+alterparam ground_vo = 1e-18
+alterparam ground_vcm = 1e-18
+reset
+ac lin 1 1meg 1meg
+let vcm_share = mag(v(vcm)/v(vo))
+let vcm_share_deg = 180/pi*cph(v(vcm)/v(vo))
+print vcm_share vcm_share_deg
 .endc
 .end

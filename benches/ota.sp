@@ -1,4 +1,4 @@
-* ALFIT OTA block bench: g at every code from bias, DAC and one OTA, and the exponent alpha
+* ALFIT OTA block bench: g at every code from bias, DAC and one OTA, its curvature, and the exponent alpha
 .include ../netlist/alfit_ota.spice
 
 Vsupply vdd 0 {vdd}
@@ -25,9 +25,26 @@ foreach trial_code $codes
   op
   let tail_amps = @m.xota.xtail1.msky130_fd_pr__nfet_01v8[id]
   set tails = ( $tails "$&tail_amps" )
+  let vcm_code{$trial_code}_v = v(vcm)
+  print vcm_code{$trial_code}_v
   ac lin 1 100k 100k
   let g_siemens = mag(i(Vout))
   set gains = ( $gains "$&g_siemens" )
+
+* curvature from the odd and even parts at 40 and 80 mV
+* With i = g1 x + g2 x^2 + g3 x^3 and the next terms, the two amplitudes
+* take the fourth-order term out of g2 and the fifth-order term out of
+* g3 to first order. a2 and a3 are g2/g1 and g3/g1.
+  dc Vinput -80m 80m 40m
+  let amps = i(Vout)
+  let odd_near = (amps[3] - amps[1])/2
+  let odd_far = (amps[4] - amps[0])/2
+  let even_near = (amps[3] + amps[1])/2 - amps[2]
+  let even_far = (amps[4] + amps[0])/2 - amps[2]
+  let slope = (8*odd_near - odd_far)/(6*40m)
+  let a2_code{$trial_code}_per_v = (16*even_near - even_far)/(12*40m^2)/slope
+  let a3_code{$trial_code}_per_v2 = (odd_far - 2*odd_near)/(6*40m^3)/slope
+  print a2_code{$trial_code}_per_v a3_code{$trial_code}_per_v2
   destroy all
 end
 

@@ -429,10 +429,20 @@ def run_core_nodes(netlist):
 def test_core_nodes_of_known_nodes(_space):
     figures, done = run_core_nodes(CASES / "fake_core_nodes.spice")
     assert done.returncode == 0, done.stdout + done.stderr
-    # vo also carries the 15 fF wire load of netlist/alfit_wires.spice
-    for net, picofarads, microsiemens in (("v1", 16, 0.05), ("v2", 4, 1), ("vo", 0.365, 50)):
-        near(figures, f"c_{net}_pf", picofarads, 0.01 * picofarads)
-        near(figures, f"g_{net}_us", microsiemens, 0.01 * microsiemens)
+    # 16 and 4 units of 0.968 pF; vo also carries the 15 fF wire of netlist/alfit_wires.spice and 0.1 pF to vcm
+    for net, picofarads, microsiemens in (("v1", 15.988, 0.05), ("v2", 4.072, 1), ("vo", 0.465, 50)):
+        near(figures, f"c_{net}_pf", picofarads, 0.002 * picofarads)
+        near(figures, f"g_{net}_us", microsiemens, 0.002 * microsiemens)
+    for pin, microsiemens, seconds in (("2_inn", 40, 1e-9), ("3_inp", 50, 2e-9), ("3_inn", 50, 2e-9),
+                                       ("4_inp", 60, 3e-9), ("4_inn", 60, 3e-9)):
+        late = microsiemens / (1 + 2j * math.pi * 1e6 * seconds)
+        near(figures, f"g_ota{pin}_us", abs(late), 0.001 * microsiemens)
+        near(figures, f"phase_ota{pin}_deg", math.degrees(cmath.phase(late)), 0.01)
+    # vcm behind 100 kOhm with 5 pF and its 25 fF wire, 0.1 pF from vo
+    w = 2 * math.pi * 1e6
+    share = 1j * w * 100e3 * 0.1e-12 / (1 + 1j * w * 100e3 * (0.1e-12 + 5.025e-12))
+    near(figures, "vcm_share", abs(share), 0.001 * abs(share))
+    near(figures, "vcm_share_deg", math.degrees(cmath.phase(share)), 0.05)
 
 
 def test_core_nodes_refuse_a_core_without_the_nets(_space):
@@ -446,6 +456,139 @@ def test_core_nodes_refuse_a_core_without_the_nets(_space):
             assert done.returncode != 0 and not figures, done.stdout
     finally:
         shutil.rmtree(folder, ignore_errors=True)
+
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+
+
+class ModelBenchCase:
+    """A run folder and the environment that signoff gives the model bench, on the stand-in blocks."""
+
+    def __enter__(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="alfit_model_bench_"))
+        (self.folder / "header.spice").write_text(".param vdd=1.8\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.netlist = self.folder / "cells.spice"
+        shutil.copy(CASES / "fake_core_nodes.spice", self.netlist)
+        self.saved = dict(os.environ)
+        os.environ.update(SIGNOFF_DIR=str(self.folder), SIGNOFF_NETLIST=str(self.netlist), SIGNOFF_VDD="1.8",
+                          SIGNOFF_HEADER=str(self.folder / "header.spice"), SPICE_USERINIT_DIR=str(self.folder))
+        return self
+
+    def simulate(self, deck, cells="", required=()):
+        return model_bench.simulate(self.folder, deck.split(".")[0], deck, self.netlist, cells, required)
+
+    def __exit__(self, *exception):
+        os.environ.clear()
+        os.environ.update(self.saved)
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+
+def test_model_bench_reads_a_known_ota(_space):
+    with ModelBenchCase() as case:
+        figures = case.simulate("ota.sp")
+    for code in (0, 14, 31):
+        near(figures, f"g_code{code}_us", 40, 0.04)
+        near(figures, f"a2_code{code}_per_v", 0.5, 0.005)
+        near(figures, f"a3_code{code}_per_v2", -6, 0.06)
+        near(figures, f"vcm_code{code}_v", 0.9, 0.001)
+
+
+def test_model_bench_reads_a_known_buffer(_space):
+    with ModelBenchCase() as case:
+        figures = case.simulate("model_buffer.sp")
+    near(figures, "buffer_gain", 0.8, 0.001)
+    near(figures, "buffer_offset", -0.5, 0.001)
+    near(figures, "buffer_phase_deg", -math.degrees(math.atan(0.1)), 0.01)
+
+
+def test_model_bench_takes_the_mim_units_out(_space):
+    with ModelBenchCase() as case:
+        cell, units = model_bench.without_mim(case.netlist.read_text())
+        assert units == {"v1": 16, "v2": 4}, units
+        assert re.search(r"(?m)^\.subckt alfit_core_nodes vdd vss in1 in2 in3 vo vbn v1 v2$", cell), cell
+        assert "cap_mim" not in cell
+        figures = case.simulate("core_nodes.sp", cell)
+        near(figures, "c_v1_pf", 0.5, 0.001)
+        near(figures, "c_v2_pf", 0.2, 0.001)
+        near(figures, "c_vo_pf", 0.465, 0.001)
+    bare = re.sub(r"(?m)^Xc\d_\d+ .*$", "", (CASES / "fake_core_nodes.spice").read_text())
+    for text in (bare, bare.replace("alfit_core", "other_core")):
+        try:
+            model_bench.without_mim(text)
+        except (model_bench.BenchError, ValueError):
+            continue
+        raise AssertionError("a core without MIM units was taken")
+
+
+def known_figures():
+    ota = {f"{kind}_code{code}_{unit}": value for code in range(32)
+           for kind, unit, value in (("g", "us", 40 + code), ("a2", "per_v", 0.5), ("a3", "per_v2", -6),
+                                     ("vcm", "v", 0.9 + 0.001 * code))}
+    nodes = {"c_v1_pf": 0.5, "c_v2_pf": 0.2, "c_vo_pf": 0.4, "g_v1_us": 0.05, "g_v2_us": 1, "g_vo_us": 56,
+             "g_ota2_inn_us": 54, "phase_ota2_inn_deg": -0.36, "g_ota3_inp_us": 55, "phase_ota3_inp_deg": -0.72,
+             "g_ota3_inn_us": 57, "phase_ota3_inn_deg": -1.08, "g_ota4_inp_us": 54, "phase_ota4_inp_deg": -1.08,
+             "g_ota4_inn_us": 54, "phase_ota4_inn_deg": -0.36, "vcm_share": 0.026, "vcm_share_deg": 1.2}
+    buffer = {"buffer_gain": 0.8, "buffer_offset": -0.5, "buffer_phase_deg": -math.degrees(math.atan(0.1))}
+    return ota, {"unit_pf": 0.98}, nodes, buffer
+
+
+def parameters(text):
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and not fields[0].startswith("#"):
+            values[" ".join(fields[:2]) if fields[0] == "ota" else fields[0]] = [float(x) for x in fields[1:]]
+    return values
+
+
+def test_model_parameters_of_known_figures(_space):
+    with ModelBenchCase():
+        values = parameters(model_bench.parameter_text("tt", *known_figures(), 14))
+    expected = {"vdd": 1.8, "c_unit": 0.98e-12, "c_v1_extra": 0.5e-12, "c_v2_extra": 0.2e-12, "c_vo": 0.4e-12,
+                "g_v1": 0.05e-6, "g_v2": 1e-6, "g_vo_extra": 2e-6, "ota_scale2": 1, "ota_scale3": 56 / 54,
+                "ota_scale4": 1, "ota_lag2": 1e-9, "ota_lag3": 2.5e-9, "ota_lag4": 2e-9,
+                "vcm_share": 0.026 / math.cos(math.radians(1.2)), "vcm_pole_hz": 1e6 * math.tan(math.radians(1.2)),
+                "code_nominal": 14, "buffer_gain": 0.8, "buffer_offset": -0.5, "buffer_pole_hz": 10e6}
+    for name, value in expected.items():
+        assert abs(values[name][0] - value) <= 1e-4 * abs(value), f"{name} = {values[name][0]}, expected {value}"
+    assert values["ota 31"] == [31, 71e-6, 0.5, -6, 0.931], values["ota 31"]
+    assert len([key for key in values if key.startswith("ota ")]) == 32
+
+
+def test_model_parameters_refuse_a_wrong_sign(_space):
+    for name, value in (("phase_ota3_inn_deg", 0.5), ("vcm_share_deg", -1.2), ("buffer_phase_deg", 1.0)):
+        ota, unit, nodes, buffer = known_figures()
+        (buffer if name in buffer else nodes)[name] = value
+        with ModelBenchCase():
+            try:
+                model_bench.parameter_text("tt", ota, unit, nodes, buffer, 14)
+            except model_bench.BenchError:
+                continue
+        raise AssertionError(f"{name} = {value} was taken")
+
+
+def test_model_agreement_is_the_worst_code_in_both_orders(_space):
+    macro = {0: 850e3, 14: 1000e3, 31: 1150e3}
+    assert abs(model_bench.worst_pct({0: 867e3, 14: 990e3, 31: 1150e3}, macro) - 2.0) < 1e-9
+    assert abs(model_bench.worst_pct({0: 850e3, 14: 1010e3, 31: 1173e3}, macro) - 2.0) < 1e-9
+    try:
+        model_bench.worst_pct({0: 850e3, 14: 1000e3}, macro)
+    except model_bench.BenchError:
+        return
+    raise AssertionError("a missing code was taken")
+
+
+def test_model_bench_refuses_a_missing_include(_space):
+    with ModelBenchCase() as case:
+        deck = case.folder / "broken.sp"
+        deck.write_text("* broken\n.include not_there.inc\n.end\n")
+        try:
+            model_bench.inline(deck, set(), set())
+        except model_bench.BenchError:
+            return
+    raise AssertionError("a missing include was taken")
 
 
 class CrossingCase:

@@ -1,0 +1,14 @@
+* ALFIT model bench: small-signal centre of the macro at codes 0, nominal and 31
+.include fixture.inc
+
+.control
+.include nominal.inc
+foreach trial 0 $code_nominal 31
+  .include set_code.inc
+  .include centre.inc
+  let centre_code{$trial}_hz = f_centre
+  print centre_code{$trial}_hz
+  destroy all
+end
+.endc
+.end
