@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test unit signoff demo headroom plots crossings crossing-runs clean
+.PHONY: all build layout layout-png test unit signoff demo headroom plots crossings crossing-runs model clean
 
 all: build
 
@@ -89,6 +89,30 @@ build/crossings/%.done:
 	  > build/crossings/$*.log 2>&1; \
 	  echo "== $(*D) $(*F): signoff sim exited with $$?"
 	@touch $@
+
+# the real-number model in Icarus and Verilator: the known answer in each, and their centres at codes 0, 14 and 31
+IVERILOG ?= iverilog
+VERILATOR ?= verilator
+MODEL_SOURCES := model/alfit.sv model/alfit_tb.sv
+MODEL_CASES := tests/cases/model
+
+model: build/model/alfit_tb.vvp build/model/verilator/alfit_tb
+	$(PYTHON) scripts/model_compare.py --icarus build/model/alfit_tb.vvp --verilator build/model/verilator/alfit_tb \
+	  --known $(MODEL_CASES)/ideal.params --realistic $(MODEL_CASES)/realistic.params --codes 0 14 31
+
+build/model/alfit_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	@start=$$(date +%s%N); \
+	  $(IVERILOG) -g2012 -o $@ $(MODEL_SOURCES) || exit 1; \
+	  ms=$$(( ($$(date +%s%N) - start)/1000000 )); echo "icarus build: $$((ms/1000)).$$((ms%1000/100)) s"
+
+# one build job, and -O2 over Verilator's default -Os, which runs the yield about 1.6 times faster
+build/model/verilator/alfit_tb: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	@start=$$(date +%s%N); \
+	  $(VERILATOR) --binary --timing -j 1 -CFLAGS -O2 --top-module alfit_tb -Mdir $(@D) -o alfit_tb $(MODEL_SOURCES) \
+	    > build/model/verilator.log 2>&1 || { tail -n 30 build/model/verilator.log; exit 1; }; \
+	  ms=$$(( ($$(date +%s%N) - start)/1000000 )); echo "verilator build: $$((ms/1000)).$$((ms%1000/100)) s"
 
 clean:
 	rm -rf build

@@ -11,8 +11,10 @@ import re
 import shutil
 import subprocess
 import sys
+import statistics
 import tempfile
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -575,6 +577,224 @@ def test_crossing_table_refuses_a_garbled_configuration(_space):
             assert code == 2 and table is None, f"crossing_table took the {name} case"
         finally:
             case.close()
+
+MODEL_CASES = CASES / "model"
+
+
+def icarus(folder, *sources):
+    binary = folder / "alfit.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return binary
+
+
+def model_build(space):
+    """Icarus build of model/, made once for every test."""
+    folder = space.folder / "model_build"
+    if not (folder / "alfit.vvp").exists():
+        folder.mkdir(exist_ok=True)
+        icarus(folder, ROOT / "model" / "alfit.sv", ROOT / "model" / "alfit_tb.sv")
+    return folder / "alfit.vvp"
+
+
+def run_model(binary, *plusargs):
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    return {name.lower(): float(value) for name, value in FIGURE.findall(log)}, log, done.returncode
+
+
+def two_at_a_time(function, cases):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(function, cases))
+
+
+# Known answers of tests/cases/model/ideal.params: C1 = 16 pF, C2 = 4 pF, centre 853 kHz + 10 kHz a code.
+def model_centre(code):
+    return 853e3 + 10e3 * code
+
+
+def read_model_parameters(path):
+    keys, rows = {}, {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words and words[0] == "ota":
+            rows[int(words[1])] = [float(word) for word in words[2:]]
+        elif words:
+            keys[words[0]] = float(words[1])
+    return keys, rows
+
+
+def linear_response(keys, rows, code, hertz):
+    """out/in of the model's node equations with linear OTAs, solved by hand in the frequency domain."""
+    s = 2j * math.pi * hertz
+    g = rows[code][0]
+    scale = g / rows[int(keys["code_nominal"])][0]
+    node1 = (16 * keys["c_unit"] + keys["c_v1_extra"]) * s + keys["g_v1"] * scale
+    node2 = (4 * keys["c_unit"] + keys["c_v2_extra"]) * s + keys["g_v2"] * scale
+    node_o = keys["c_vo"] * s + g + keys["g_vo_extra"] * scale
+    response = -g * g * node1 / (node1 * node2 * node_o + g * g * node2 + g**3) * keys["buffer_gain"]
+    if keys["buffer_pole_hz"] > 0:
+        response /= 1 + 1j * hertz / keys["buffer_pole_hz"]
+    return response
+
+
+def linear_centre(keys, rows, code):
+    """Centre and Q from the -3 dB points of linear_response, by golden section and bisection."""
+    magnitude = lambda hertz: abs(linear_response(keys, rows, code, hertz))
+    low, high = 2e5, 5e6
+    for _ in range(200):
+        first, second = low * (high / low) ** 0.382, low * (high / low) ** 0.618
+        low, high = (low, second) if magnitude(first) > magnitude(second) else (first, high)
+    peak = math.sqrt(low * high)
+    edge = magnitude(peak) / math.sqrt(2)
+
+    def crossing(inside, outside):
+        for _ in range(200):
+            middle = math.sqrt(inside * outside)
+            inside, outside = (middle, outside) if magnitude(middle) > edge else (inside, middle)
+        return math.sqrt(inside * outside)
+
+    lower, upper = crossing(peak, peak / 3), crossing(peak, peak * 3)
+    return math.sqrt(lower * upper), math.sqrt(lower * upper) / (upper - lower)
+
+
+class ModelDies:
+    """The yield bench's generator: xorshift64 and Box-Muller, three draws a die."""
+
+    def __init__(self, seed):
+        self.state = (0x9E3779B97F4A7C15 ^ (seed & (2**64 - 1))) or 1
+        for _ in range(16):
+            self.uniform()
+
+    def uniform(self):
+        x = self.state
+        x ^= (x << 13) & (2**64 - 1)
+        x ^= x >> 7
+        x ^= (x << 17) & (2**64 - 1)
+        self.state = x
+        return ((x >> 11) + 0.5) / 2**53
+
+    def normal(self):
+        first, second = self.uniform(), self.uniform()
+        return math.sqrt(-2 * math.log(first)) * math.cos(2 * math.pi * second)
+
+    def scales(self, sigma_mismatch, sigma_res, sigma_cap):
+        mismatch, res, cap = (0.01 * sigma * self.normal() for sigma in (sigma_mismatch, sigma_res, sigma_cap))
+        return (1 + mismatch) / (1 + res), 1 + cap
+
+
+def test_model_check_passes_on_the_known_answer(space):
+    figures, log, code = run_model(model_build(space), "+mode=check", f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+    assert code == 0 and "model check passed" in log, log[-2000:]
+    near(figures, "centre_hz", model_centre(14), 1e-4 * model_centre(14))
+    near(figures, "q", 2, 2e-4)
+    near(figures, "centre_gain", -4, 4e-4)
+    near(figures, "out_dc_v", 0.928 - 0.1, 1e-4)
+
+
+def test_model_check_fails_under_planted_faults(space):
+    def check_with(patch):
+        folder = Path(tempfile.mkdtemp(prefix="alfit_model_fault_"))
+        try:
+            shutil.copytree(ROOT / "model", folder / "model")
+            done = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(ROOT / "tests" / "faults" / patch)],
+                                  capture_output=True, text=True)
+            assert done.returncode == 0, done.stdout + done.stderr
+            binary = icarus(folder, folder / "model" / "alfit.sv", folder / "model" / "alfit_tb.sv")
+            return run_model(binary, "+mode=check", f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+    patches = ("model_swapped_sign.patch", "model_double_g.patch")
+    for patch, (_figures, log, code) in zip(patches, two_at_a_time(check_with, patches)):
+        assert code != 0 and "model check passed" not in log, f"{patch}: {log[-2000:]}"
+        assert "alfit_tb: " in log, f"{patch} did not fail in the check: {log[-2000:]}"
+
+
+def test_model_refuses_garbled_parameter_files(space):
+    binary = model_build(space)
+    assert not (MODEL_CASES / "missing_file.params").exists()
+    for name, message in (("missing_key", r"missing_key\.params: key c_vo is missing"),
+                          ("repeated_key", r"repeated_key\.params line 4: key c_unit is repeated"),
+                          ("bad_number", r"bad_number\.params line 8: '0\.0\.1' is not a number"),
+                          ("code_32", r"code_32\.params line 46: code 32 is not 0 to 31"),
+                          ("negative_c_unit", r"negative_c_unit\.params line 3: c_unit must be positive"),
+                          ("missing_file", r"cannot open the parameter file .*missing_file\.params")):
+        figures, log, code = run_model(binary, "+mode=centre", f"+alfit_params={MODEL_CASES / name}.params")
+        assert code != 0 and not figures and re.search(message, log), f"{name}: {log[-1000:]}"
+
+
+def test_model_search_lands_on_the_known_code(space):
+    # The ideal file's phase at the centre is exactly 180 degrees. With the offset
+    # the bit is kept below 1005.0 kHz, so code 15 (1003 kHz) is the answer, and
+    # without it code 14 (993 kHz).
+    binary = model_build(space)
+    references = (180 + nominal_constant("reference_offset_deg"), 180.0)
+    expected = [max(code for code in range(32) if model_centre(code) < kept_below(reference)) for reference in references]
+    assert expected == [15, 14], expected
+    results = two_at_a_time(lambda reference: run_model(binary, "+mode=search", f"+reference_deg={reference}",
+                                                        f"+alfit_params={MODEL_CASES / 'ideal.params'}"), references)
+    for chosen, (figures, log, code) in zip(expected, results):
+        assert code == 0, log[-2000:]
+        near(figures, "code", chosen, 0)
+        near(figures, "trim_centre_hz", model_centre(chosen), 1e-4 * model_centre(chosen))
+        near(figures, "trim_error_pct", 100 * abs(model_centre(chosen) / 1e6 - 1), 0.01)
+
+
+def test_model_centre_matches_the_linear_solution(space):
+    # Every extra, conductance and the buffer pole of this file moves the centre, Q or phase,
+    # so a wrong sign or factor on any of them misses.
+    keys, rows = read_model_parameters(MODEL_CASES / "linear.params")
+    centre, q = linear_centre(keys, rows, 14)
+    figures, log, code = run_model(model_build(space), "+mode=centre", "+code=14",
+                                   f"+alfit_params={MODEL_CASES / 'linear.params'}")
+    assert code == 0, log[-2000:]
+    near(figures, "centre_code14_hz", centre, 1e-4 * centre)
+    near(figures, "q_code14", q, 1e-4 * q)
+    response = linear_response(keys, rows, 14, figures["centre_code14_hz"])
+    near(figures, "peak_gain_code14_db", 20 * math.log10(abs(response)), 0.01)
+    near(figures, "phase_code14_deg", math.degrees(cmath.phase(response)) % 360, 0.05)
+
+
+def test_model_yield_takes_the_worst_die_in_both_orders(space):
+    # Only the capacitance spreads, by 0.1 %, so every die trims to code 14 (993 kHz) at a
+    # reference of 180 degrees. Seed 1 draws its worst die first and seed 7 its worst last.
+    binary = model_build(space)
+    seeds = (1, 7)
+    results = two_at_a_time(lambda seed: run_model(
+        binary, "+mode=yield", f"+seed={seed}", "+dies=3", "+reference_deg=180", "+sigma_mismatch_pct=0",
+        "+sigma_res_pct=0", "+sigma_cap_pct=0.1", "+print_dies", f"+alfit_params={MODEL_CASES / 'ideal.params'}"), seeds)
+    for seed, worst, (figures, log, code) in zip(seeds, (0, 2), results):
+        assert code == 0, log[-2000:]
+        dies = ModelDies(seed)
+        scales = [dies.scales(0, 0, 0.1) for _ in range(3)]
+        errors = [100 * abs(model_centre(14) * g_scale / c_scale / 1e6 - 1) for g_scale, c_scale in scales]
+        assert errors.index(max(errors)) == worst, errors
+        for die, ((g_scale, c_scale), error) in enumerate(zip(scales, errors)):
+            near(figures, f"die{die}_c_scale", c_scale, 1e-8)
+            near(figures, f"die{die}_code", 14, 0)
+            near(figures, f"die{die}_error_pct", error, 1e-3)
+        near(figures, "trimmed_error_max_pct", max(errors), 1e-3)
+        near(figures, "yield_pct", 100, 0)
+        near(figures, "untrimmed_sigma_pct", statistics.stdev(100 * g / c for g, c in scales), 1e-3)
+        near(figures, "edge_miss_dies", 0, 0)
+
+
+def test_model_pins(space):
+    folder = space.folder / "model_pins"
+    folder.mkdir(exist_ok=True)
+    binary = icarus(folder, ROOT / "model" / "alfit.sv", MODEL_CASES / "pins_tb.sv")
+    figures, log, code = run_model(binary, f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+    assert code == 0, log[-2000:]
+    # vss is 0.2 V: out and vcm sit at vss while a trim pin is unknown, and at vss + 0.928 V and 0.1 V below otherwise
+    near(figures, "out_unknown_v", 0.2, 1e-9)
+    near(figures, "vcm_unknown_v", 0.2, 1e-9)
+    near(figures, "vcm_known_v", 1.128, 1e-9)
+    near(figures, "out_known_v", 1.028, 1e-6)
+    near(figures, "out_unknown_again_v", 0.2, 1e-9)
+    near(figures, "out_low_supply_v", 1.028, 1e-6)
+    assert len(re.findall(r"trim pins unknown", log)) == 1, log
+    assert len(re.findall(r"outside 1\.62 to 1\.98 V", log)) == 1, log
 
 
 def main():

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Runs the model's testbench in Icarus and in Verilator, and fails unless both pass the known answer,
+read the parameter file alike and agree on the centre at the given codes."""
+import argparse
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def run(job):
+    simulator, task, command = job
+    start = time.monotonic()
+    done = subprocess.run(command, capture_output=True, text=True)
+    return simulator, task, done, time.monotonic() - start
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--icarus", required=True, help="vvp file of alfit_tb")
+    parser.add_argument("--verilator", required=True, help="Verilator binary of alfit_tb")
+    parser.add_argument("--known", required=True, help="ideal parameter file for the check")
+    parser.add_argument("--realistic", required=True, help="parameter file for the centres")
+    parser.add_argument("--codes", type=int, nargs="+", default=[0, 14, 31])
+    parser.add_argument("--tolerance-pct", type=float, default=0.1)
+    args = parser.parse_args()
+
+    simulators = {"icarus": ["vvp", "-n", args.icarus], "verilator": [args.verilator]}
+    tasks = [("check", ["+mode=check", f"+alfit_params={args.known}"]),
+             ("parameters", ["+mode=parameters", f"+alfit_params={args.realistic}"])]
+    tasks += [(f"centre at code {code}", ["+mode=centre", f"+code={code}", f"+alfit_params={args.realistic}"])
+              for code in args.codes]
+    jobs = [(simulator, task, command + plusargs) for task, plusargs in tasks for simulator, command in simulators.items()]
+
+    # two simulations at a time
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(run, jobs))
+
+    failures = []
+    outputs = {}
+    for simulator, task, done, seconds in results:
+        print(f"{simulator:9s}  {task:18s}  {seconds:6.2f} s")
+        outputs[simulator, task] = done.stdout
+        if done.returncode != 0:
+            failures.append(f"{simulator} {task} exited with {done.returncode}: {(done.stdout + done.stderr)[-600:]}")
+    for simulator in simulators:
+        if "model check passed" not in outputs[simulator, "check"]:
+            failures.append(f"{simulator} did not pass the known-answer check")
+    read = [FIGURE.findall(outputs[simulator, "parameters"]) for simulator in simulators]
+    if not read[0] or read[0] != read[1]:
+        failures.append("the two simulators read the parameter file differently")
+
+    print(f"\n{'code':>4s}  {'icarus centre_hz':>16s}  {'verilator centre_hz':>19s}  {'difference':>10s}  {'icarus q':>8s}  {'verilator q':>11s}")
+    for code in args.codes:
+        figures = {simulator: dict(FIGURE.findall(outputs[simulator, f"centre at code {code}"])) for simulator in simulators}
+        try:
+            centres = [float(figures[simulator][f"centre_code{code}_hz"]) for simulator in simulators]
+            qs = [float(figures[simulator][f"q_code{code}"]) for simulator in simulators]
+        except KeyError:
+            failures.append(f"no centre printed at code {code}")
+            continue
+        difference = 100 * (centres[1] / centres[0] - 1)
+        print(f"{code:4d}  {centres[0]:16.2f}  {centres[1]:19.2f}  {difference:+9.5f}%  {qs[0]:8.5f}  {qs[1]:11.5f}")
+        if not abs(difference) <= args.tolerance_pct:
+            failures.append(f"the centres at code {code} differ by {difference:+.4f} %")
+
+    print(f"\n{len(jobs)} runs in {time.monotonic() - start:.1f} s, two at a time")
+    for failure in failures:
+        print(f"FAIL {failure}")
+    if not failures:
+        print("model: both simulators agree")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -69,6 +69,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 |---|---|
 | `make layout` | draws the core with Magic from layout/alfit_core.tcl into build/layout/alfit_core.gds |
 | `make layout-png` | draws doc/layout.png from that GDS (needs KLayout's Python module, outside CI) |
+| `make model` | builds the SystemVerilog model in Icarus and Verilator, runs its known-answer check in both, and fails unless their centres at codes 0, 14 and 31 agree within 0.1 % (outside CI) |
 | `make demo` | runs the tester's trim search on the typical die and prints the code, the centre (centre_khz) and Q (q_trimmed) |
 | `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | least Vds - Vdsat of every MOS device of every block at ss (1.62 V, -20 C and 27 C) and ff (1.62 V), codes 0 and 31 (outside CI) |
