@@ -140,70 +140,52 @@ module alfit #(
     return value;
   endfunction
 
-  task read_parameters();
-    int    file, line_number, count, found, code_read;
-    string line, words [8];
-    real   numbers [8];
+  // one line of the file, split into words up to a comment
+  string words [8];
+  real   numbers [8];
+  int    count;
 
-    key_names = '{"vdd", "c_unit", "c_v1_extra", "c_v2_extra", "c_vo", "g_v1", "g_v2", "g_vo_extra",
-                  "code_nominal", "buffer_gain", "buffer_offset", "buffer_pole_hz"};
-    for (int key = 0; key < key_count; key++) key_lines[key] = 0;
-    for (int row = 0; row < 32; row++) ota_lines[row] = 0;
-
-    void'($value$plusargs("alfit_params=%s", parameter_path));
-    file = $fopen(parameter_path, "r");
-    if (file == 0) $fatal(1, "alfit: cannot open the parameter file %s", parameter_path);
-
-    line_number = 0;
-    while (!$feof(file)) begin
-      line = "";
-      if ($fgets(line, file) == 0) break;
-      line_number++;
-
-      // words up to a comment
-      count = 0;
-      begin
-        int position;
-        position = 0;
-        while (position < line.len() && line[position] != "#") begin
-          int start;
-          while (position < line.len() && is_space(line[position])) position++;
-          if (position >= line.len() || line[position] == "#") break;
-          start = position;
-          while (position < line.len() && !is_space(line[position]) && line[position] != "#")
-            position++;
-          if (count == 8)
-            $fatal(1, "alfit: %s line %0d: too many fields", parameter_path, line_number);
-          words[count] = line.substr(start, position - 1);
-          count++;
-        end
+  task split_line(input string line, input int line_number);
+    int position, start;
+    count = 0;
+    position = 0;
+    while (position < line.len() && line[position] != "#") begin
+      if (is_space(line[position])) begin
+        position++;
+      end else begin
+        start = position;
+        while (position < line.len() && !is_space(line[position]) && line[position] != "#") position++;
+        if (count == 8) $fatal(1, "alfit: %s line %0d: too many fields", parameter_path, line_number);
+        words[count] = line.substr(start, position - 1);
+        count++;
       end
-      if (count == 0) continue;
+    end
+  endtask
 
-      for (int word = 1; word < count; word++) begin
-        if (!is_number(words[word]))
-          $fatal(1, "alfit: %s line %0d: '%s' is not a number", parameter_path, line_number, words[word]);
-        numbers[word] = to_real(words[word]);
-      end
+  task take_line(input int line_number);
+    int found, code_read;
+    for (int word = 1; word < count; word++) begin
+      if (!is_number(words[word]))
+        $fatal(1, "alfit: %s line %0d: '%s' is not a number", parameter_path, line_number, words[word]);
+      numbers[word] = to_real(words[word]);
+    end
 
-      // ota CODE G A2 A3 VCM
-      if (words[0] == "ota") begin
-        if (count != 6)
-          $fatal(1, "alfit: %s line %0d: an ota row needs CODE G A2 A3 VCM", parameter_path, line_number);
-        if (!is_code(words[1]) || to_code(words[1]) > 31)
-          $fatal(1, "alfit: %s line %0d: code %s is not 0 to 31", parameter_path, line_number, words[1]);
-        code_read = to_code(words[1]);
-        if (ota_lines[code_read] != 0)
-          $fatal(1, "alfit: %s line %0d: code %0d is repeated (first on line %0d)", parameter_path,
-                 line_number, code_read, ota_lines[code_read]);
-        ota_lines[code_read] = line_number;
-        g_table[code_read] = numbers[2];
-        a2_table[code_read] = numbers[3];
-        a3_table[code_read] = numbers[4];
-        vcm_table[code_read] = numbers[5];
-        continue;
-      end
-
+    // ota CODE G A2 A3 VCM
+    if (words[0] == "ota") begin
+      if (count != 6)
+        $fatal(1, "alfit: %s line %0d: an ota row needs CODE G A2 A3 VCM", parameter_path, line_number);
+      if (!is_code(words[1]) || to_code(words[1]) > 31)
+        $fatal(1, "alfit: %s line %0d: code %s is not 0 to 31", parameter_path, line_number, words[1]);
+      code_read = to_code(words[1]);
+      if (ota_lines[code_read] != 0)
+        $fatal(1, "alfit: %s line %0d: code %0d is repeated (first on line %0d)", parameter_path,
+               line_number, code_read, ota_lines[code_read]);
+      ota_lines[code_read] = line_number;
+      g_table[code_read] = numbers[2];
+      a2_table[code_read] = numbers[3];
+      a3_table[code_read] = numbers[4];
+      vcm_table[code_read] = numbers[5];
+    end else begin
       found = -1;
       for (int key = 0; key < key_count; key++)
         if (words[0] == key_names[key]) found = key;
@@ -219,6 +201,45 @@ module alfit #(
                words[1]);
       key_lines[found] = line_number;
       key_values[found] = numbers[1];
+    end
+  endtask
+
+  task read_parameters();
+    int    file, line_number;
+    bit    at_end;
+    reg [8*4096-1:0] text;
+
+    key_names[vdd_key] = "vdd";
+    key_names[c_unit_key] = "c_unit";
+    key_names[c_v1_extra_key] = "c_v1_extra";
+    key_names[c_v2_extra_key] = "c_v2_extra";
+    key_names[c_vo_key] = "c_vo";
+    key_names[g_v1_key] = "g_v1";
+    key_names[g_v2_key] = "g_v2";
+    key_names[g_vo_extra_key] = "g_vo_extra";
+    key_names[code_nominal_key] = "code_nominal";
+    key_names[buffer_gain_key] = "buffer_gain";
+    key_names[buffer_offset_key] = "buffer_offset";
+    key_names[buffer_pole_hz_key] = "buffer_pole_hz";
+    for (int key = 0; key < key_count; key++) key_lines[key] = 0;
+    for (int row = 0; row < 32; row++) ota_lines[row] = 0;
+
+    void'($value$plusargs("alfit_params=%s", parameter_path));
+    file = $fopen(parameter_path, "r");
+    if (file == 0) $fatal(1, "alfit: cannot open the parameter file %s", parameter_path);
+
+    line_number = 0;
+    at_end = 0;
+    // read into a vector, as older Icarus takes no string in $fgets
+    while (!at_end) begin
+      text = 0;
+      if ($fgets(text, file) == 0) begin
+        at_end = 1;
+      end else begin
+        line_number++;
+        split_line(string'(text), line_number);
+        if (count > 0) take_line(line_number);
+      end
     end
     $fclose(file);
 
@@ -497,7 +518,8 @@ module alfit #(
       if (code != taken_code || g_scale != taken_g_scale || c_scale != taken_c_scale || vss != taken_vss)
         take_code();
 
-      // the first known code starts at its operating point
+      // The first known code only sets its operating point, because in is
+      // driven from the vcm pin, which is not valid before this step.
       if (!started) begin
         v1 = level;
         v2 = level;
@@ -505,13 +527,13 @@ module alfit #(
         buffer_input = vss + buffer_gain*(vo - vss) + buffer_offset;
         buffer_state = buffer_input;
         started = 1;
+      end else begin
+        // the OTA outputs hold every node within the supply
+        integrate();
+        v1 = v1 < vss ? vss : (v1 > vdd ? vdd : v1);
+        v2 = v2 < vss ? vss : (v2 > vdd ? vdd : v2);
+        vo = vo < vss ? vss : (vo > vdd ? vdd : vo);
       end
-
-      // the OTA outputs hold every node within the supply
-      integrate();
-      v1 = v1 < vss ? vss : (v1 > vdd ? vdd : v1);
-      v2 = v2 < vss ? vss : (v2 > vdd ? vdd : v2);
-      vo = vo < vss ? vss : (vo > vdd ? vdd : vo);
       follow_buffer(vss + buffer_gain*(vo - vss) + buffer_offset);
       out = buffer_state < vss ? vss : (buffer_state > vdd ? vdd : buffer_state);
       buffer_state = out;

@@ -169,8 +169,7 @@ module alfit_tb;
     u1 = u0 - e0/slope;
     level_at(u1, e1);
     e1 -= target_db;
-    for (iteration = 0; iteration < 12 && !(absolute(u1 - u0) < 1e-7); iteration++) begin
-      if (e1 == e0) break;
+    for (iteration = 0; iteration < 12 && !(absolute(u1 - u0) < 1e-7) && e1 != e0; iteration++) begin
       u2 = u1 - e1*(u1 - u0)/(e1 - e0);
       u0 = u1;
       e0 = e1;
@@ -190,25 +189,29 @@ module alfit_tb;
   task automatic find_centre(input int code);
     real u, delta, below, middle, above, curve, shift, q_guess, lower_x, upper_x, lower_hz, upper_hz;
     int  moves;
+    bit  found;
     set_code(code);
     u = $ln(guess_centre(code));
     delta = 0.03;
     level_at(u - delta, below);
     level_at(u, middle);
     level_at(u + delta, above);
-    for (moves = 0; moves < 24; moves++) begin
+    found = 0;
+    for (moves = 0; moves < 24 && !found; moves++) begin
       curve = below - 2.0*middle + above;
       if (absolute(below - middle) + absolute(above - middle) < 1e-6)
         $fatal(1, "alfit_tb: no peak at code %0d, the response is flat near %g Hz", code, $exp(u));
       if (middle >= below && middle >= above && curve < 0.0) begin
         shift = delta*(below - above)/(2.0*curve);
         shift = shift > delta/2.0 ? delta/2.0 : (shift < -delta/2.0 ? -delta/2.0 : shift);
-        if (absolute(shift) < delta/3.0) break;
-        u += shift;
-        delta = delta/2.0;
-        level_at(u - delta, below);
-        level_at(u, middle);
-        level_at(u + delta, above);
+        found = absolute(shift) < delta/3.0;
+        if (!found) begin
+          u += shift;
+          delta = delta/2.0;
+          level_at(u - delta, below);
+          level_at(u, middle);
+          level_at(u + delta, above);
+        end
       end else if (above > below) begin
         u += delta;
         below = middle;
@@ -221,7 +224,7 @@ module alfit_tb;
         level_at(u - delta, below);
       end
     end
-    if (moves == 24) $fatal(1, "alfit_tb: no peak found at code %0d near %g Hz", code, $exp(u));
+    if (!found) $fatal(1, "alfit_tb: no peak found at code %0d near %g Hz", code, $exp(u));
     u += shift;
     peak_db = middle - (above - below)*(above - below)/(8.0*curve);
 
@@ -292,11 +295,17 @@ module alfit_tb;
   // nearest whole number of steps in a period (a few hundred ppm at most), so
   // every harmonic falls on a bin.
   task automatic distortion(input int code);
-    int    sizes [5] = '{20, 50, 100, 200, 400};
+    int    sizes [5];
     real   peak_gain, target, amplitude, harmonic [1:5], rest;
     real   hz;
     longint period_steps, settle, window;
     int    iteration;
+    bit    reached;
+    sizes[0] = 20;
+    sizes[1] = 50;
+    sizes[2] = 100;
+    sizes[3] = 200;
+    sizes[4] = 400;
     find_centre(code);
     $display("centre_code%0d_hz = %.9g", code, centre_hz);
     period_steps = longint'(1.0/(centre_hz*step_s) + 0.5);
@@ -310,17 +319,18 @@ module alfit_tb;
     foreach (sizes[size]) begin
       target = 0.5e-3*sizes[size];
       amplitude = target/peak_gain;
-      for (iteration = 0; iteration < 10; iteration++) begin
+      reached = 0;
+      for (iteration = 0; iteration < 10 && !reached; iteration++) begin
         start_tone(hz, amplitude);
         run_steps(settle, 0);
         clear_window();
         run_steps(window, 1);
         for (int k = 1; k <= 5; k++)
           harmonic[k] = 2.0*$sqrt(harmonic_sin[k]*harmonic_sin[k] + harmonic_cos[k]*harmonic_cos[k])/window_count;
-        if (absolute(harmonic[1]/target - 1.0) < 1e-3) break;
-        amplitude = amplitude*target/harmonic[1];
+        reached = absolute(harmonic[1]/target - 1.0) < 1e-3;
+        if (!reached) amplitude = amplitude*target/harmonic[1];
       end
-      if (!(absolute(harmonic[1]/target - 1.0) < 1e-3))
+      if (!reached)
         $fatal(1, "alfit_tb: out does not reach %0d mVpp at code %0d (%.1f mVpp)", sizes[size], code,
                2e3*harmonic[1]);
       rest = $sqrt(harmonic[2]*harmonic[2] + harmonic[3]*harmonic[3] + harmonic[4]*harmonic[4] +
