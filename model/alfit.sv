@@ -1,10 +1,8 @@
 // ALFIT real-number model: the four-OTA biquad, its trim and the output buffer.
-// The node equations of the core are integrated with RK4 at a fixed step, with
-// in held over each step. Every figure of the model comes from a parameter file
-// that is read once at time 0 (plusarg +alfit_params=PATH, default alfit.params).
-// A testbench can draw die spreads by assigning g_scale and c_scale in here
-// hierarchically. They multiply every OTA g and node conductance, and every
-// capacitance, from the next step on.
+// The core's node equations are integrated by RK4 at a fixed step, with in held
+// over each step, and out follows vo through the buffer's gain, offset and pole.
+// Every value comes from a parameter file that is read once at time 0
+// (+alfit_params=PATH, default alfit.params).
 
 `timescale 1ns/1ps
 `default_nettype none
@@ -26,7 +24,8 @@ module alfit #(
   input  logic trim4
 );
 
-  // die spread, assigned by a testbench
+  // A testbench draws a die by assigning these hierarchically. They multiply
+  // every OTA g and node conductance, and every capacitance, from the next step.
   real g_scale = 1.0;
   real c_scale = 1.0;
 
