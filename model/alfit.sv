@@ -1,6 +1,8 @@
 // ALFIT real-number model: the four-OTA biquad, its trim and the output buffer.
 // The core's node equations are integrated by RK4 at a fixed step, with in held
 // over each step, and out follows vo through the buffer's gain, offset and pole.
+// OTA2 to OTA4 deliver their currents through a lag each, and vcm carries a
+// high-passed share of vo, as the core-node bench measures them in the core.
 // Every value comes from a parameter file that is read once at time 0
 // (+alfit_params=PATH, default alfit.params).
 
@@ -30,10 +32,13 @@ module alfit #(
   real c_scale = 1.0;
 
   // parameter file
-  localparam int key_count = 12;
+  localparam int key_count = 20;
   localparam int vdd_key = 0, c_unit_key = 1, c_v1_extra_key = 2, c_v2_extra_key = 3, c_vo_key = 4,
                  g_v1_key = 5, g_v2_key = 6, g_vo_extra_key = 7, code_nominal_key = 8,
-                 buffer_gain_key = 9, buffer_offset_key = 10, buffer_pole_hz_key = 11;
+                 buffer_gain_key = 9, buffer_offset_key = 10, buffer_pole_hz_key = 11,
+                 ota_scale2_key = 12, ota_scale3_key = 13, ota_scale4_key = 14,
+                 ota_lag2_key = 15, ota_lag3_key = 16, ota_lag4_key = 17,
+                 vcm_share_key = 18, vcm_pole_hz_key = 19;
 
   string parameter_path = "alfit.params";
   string key_names [key_count];
@@ -43,6 +48,7 @@ module alfit #(
 
   real supply_nominal, c_unit, c_v1_extra, c_v2_extra, c_vo, g_v1, g_v2, g_vo_extra;
   real buffer_gain, buffer_offset, buffer_pole_hz;
+  real scale2, scale3, scale4, lag2, lag3, lag4, vcm_share, vcm_pole_hz, vcm_tau;
   int  code_nominal;
   real g_table [32];
   real a2_table [32];
@@ -63,6 +69,7 @@ module alfit #(
 
   // state
   real v1, v2, vo, buffer_state, buffer_input;
+  real i2, i3, i4, drift;
   bit  started = 0;
   bit  trim_warned = 0, supply_warned = 0, mismatch_warned = 0;
 
@@ -220,6 +227,14 @@ module alfit #(
     key_names[buffer_gain_key] = "buffer_gain";
     key_names[buffer_offset_key] = "buffer_offset";
     key_names[buffer_pole_hz_key] = "buffer_pole_hz";
+    key_names[ota_scale2_key] = "ota_scale2";
+    key_names[ota_scale3_key] = "ota_scale3";
+    key_names[ota_scale4_key] = "ota_scale4";
+    key_names[ota_lag2_key] = "ota_lag2";
+    key_names[ota_lag3_key] = "ota_lag3";
+    key_names[ota_lag4_key] = "ota_lag4";
+    key_names[vcm_share_key] = "vcm_share";
+    key_names[vcm_pole_hz_key] = "vcm_pole_hz";
     for (int key = 0; key < key_count; key++) key_lines[key] = 0;
     for (int row = 0; row < 32; row++) ota_lines[row] = 0;
 
@@ -260,6 +275,14 @@ module alfit #(
     buffer_gain = key_values[buffer_gain_key];
     buffer_offset = key_values[buffer_offset_key];
     buffer_pole_hz = key_values[buffer_pole_hz_key];
+    scale2 = key_values[ota_scale2_key];
+    scale3 = key_values[ota_scale3_key];
+    scale4 = key_values[ota_scale4_key];
+    lag2 = key_values[ota_lag2_key];
+    lag3 = key_values[ota_lag3_key];
+    lag4 = key_values[ota_lag4_key];
+    vcm_share = key_values[vcm_share_key];
+    vcm_pole_hz = key_values[vcm_pole_hz_key];
 
     // values that make no sense
     if (code_nominal > 31)
@@ -273,6 +296,14 @@ module alfit #(
     if (c_vo < 0.0) $fatal(1, "alfit: %s line %0d: c_vo is a negative capacitance", parameter_path, key_lines[c_vo_key]);
     if (buffer_gain <= 0.0)
       $fatal(1, "alfit: %s line %0d: buffer_gain must be positive", parameter_path, key_lines[buffer_gain_key]);
+    if (scale2 <= 0.0 || scale3 <= 0.0 || scale4 <= 0.0)
+      $fatal(1, "alfit: %s: ota_scale2 to ota_scale4 must be positive", parameter_path);
+    if (lag2 < 0.0 || lag3 < 0.0 || lag4 < 0.0)
+      $fatal(1, "alfit: %s: ota_lag2 to ota_lag4 must not be negative", parameter_path);
+    if (vcm_share < 0.0 || vcm_share >= 1.0)
+      $fatal(1, "alfit: %s line %0d: vcm_share must be 0 or more and below 1", parameter_path, key_lines[vcm_share_key]);
+    if (vcm_pole_hz < 0.0)
+      $fatal(1, "alfit: %s line %0d: vcm_pole_hz must not be negative", parameter_path, key_lines[vcm_pole_hz_key]);
     if (buffer_pole_hz < 0.0)
       $fatal(1, "alfit: %s line %0d: buffer_pole_hz must not be negative", parameter_path, key_lines[buffer_pole_hz_key]);
     for (int row = 0; row < 32; row++) begin
@@ -339,6 +370,9 @@ module alfit #(
       rate_max = (2.0*g_max*slope_max*g_max*slope_max/follower + absolute(g_v1)*scale)/c1;
     if ((g_max*slope_max + absolute(g_v1)*scale)/c1 > rate_max) rate_max = (g_max*slope_max + absolute(g_v1)*scale)/c1;
     if ((g_max*slope_max + absolute(g_v2)*scale)/c2 > rate_max) rate_max = (g_max*slope_max + absolute(g_v2)*scale)/c2;
+    if (lag2 > 0.0 && 1.0/lag2 > rate_max) rate_max = 1.0/lag2;
+    if (lag3 > 0.0 && 1.0/lag3 > rate_max) rate_max = 1.0/lag3;
+    if (lag4 > 0.0 && 1.0/lag4 > rate_max) rate_max = 1.0/lag4;
     if (rate_max*step_s > rk4_limit)
       $fatal(1, "alfit: %s: a step of %g ns is unstable for c_vo %g F and g %g S (largest stable step %g ns)",
              parameter_path, step_ns, c_vo, g_max, 1e9*rk4_limit/rate_max);
@@ -349,6 +383,7 @@ module alfit #(
     read_parameters();
     find_turning_points();
     check_step();
+    if (vcm_pole_hz > 0.0) vcm_tau = 1.0/(2.0*3.141592653589793*vcm_pole_hz);
     if (buffer_pole_hz > 0.0) begin
       buffer_tau = 1.0/(2.0*3.141592653589793*buffer_pole_hz);
       buffer_decay = $exp(-step_s/buffer_tau);
@@ -380,31 +415,37 @@ module alfit #(
     taken_vss = vss;
   endtask
 
-  // One RK4 stage: node voltages in, rates out. The OTA transfer is written
-  // out inline, because function calls are slow in Icarus.
-  real stage_v1, stage_v2, stage_vo, stage_in;
-  real rate1, rate2, rate_o;
+  // One RK4 stage: node voltages and OTA currents in, rates out. The OTA
+  // transfer is written out inline, because function calls are slow in Icarus.
+  real stage_v1, stage_v2, stage_vo, stage_i2, stage_i3, stage_i4, stage_drift, stage_in;
+  real rate1, rate2, rate_o, rate_i2, rate_i3, rate_i4, rate_drift;
 
   task node_rates();
-    real x, shape_o, shape_3, shape_4, current, slope, change;
+    real x, swing, shape_o, shape_3, shape_4, target2, target3, target4, current2, current3, current4;
+    real current, slope, change;
     bit  solved;
 
-    // With no capacitance at vo, OTA1 and OTA3 balance there. A linear OTA
-    // gives vo at once, and the cubic takes Newton steps from the last value.
+    x = stage_v1 - stage_v2;
+    if (x < low) x = low; else if (x > high) x = high;
+    shape_3 = x + x*x*(a2 + a3*x);
+    target3 = scale3*gm*shape_3;
+    current3 = lag3 > 0.0 ? stage_i3 : target3;
+
+    // With no capacitance at vo, OTA1 and OTA3 balance there. OTA1 sees vcm,
+    // which moves by vcm_share of vo, against vo. A linear OTA gives vo at
+    // once, and the cubic takes Newton steps from the last value.
     if (cap_o == 0.0) begin
-      x = stage_v1 - stage_v2;
-      if (x < low) x = low; else if (x > high) x = high;
-      shape_3 = x + x*x*(a2 + a3*x);
       solved = 0;
       if (linear) begin
-        change = gm*shape_3/(gm + cond_o);
-        if (change <= -low && change >= -high) begin
+        change = (gm*stage_drift + current3)/(gm*(1.0 - vcm_share) + cond_o);
+        x = stage_drift - (1.0 - vcm_share)*change;
+        if (x >= low && x <= high) begin
           stage_vo = level + change;
           solved = 1;
         end
       end
       for (int iteration = 0; iteration < 8 && !solved; iteration++) begin
-        x = level - stage_vo;
+        x = stage_drift - (1.0 - vcm_share)*(stage_vo - level);
         if (x < low) begin
           x = low;
           slope = 0.0;
@@ -414,8 +455,8 @@ module alfit #(
         end else begin
           slope = 1.0 + x*(2.0*a2 + 3.0*a3*x);
         end
-        current = gm*(x + x*x*(a2 + a3*x)) + gm*shape_3 - cond_o*(stage_vo - level);
-        slope = -gm*slope - cond_o;
+        current = gm*(x + x*x*(a2 + a3*x)) + current3 - cond_o*(stage_vo - level);
+        slope = -gm*slope*(1.0 - vcm_share) - cond_o;
         if (slope > -1e-3*gm) slope = -1e-3*gm;
         change = current/slope;
         stage_vo = stage_vo - change;
@@ -423,59 +464,71 @@ module alfit #(
       end
     end
 
-    // OTA1 and OTA2 see the same inputs, vcm against vo
-    x = level - stage_vo;
+    // vcm's swing, and OTA1 and OTA2 with vcm against vo
+    swing = stage_drift + vcm_share*(stage_vo - level);
+    x = level + swing - stage_vo;
     if (x < low) x = low; else if (x > high) x = high;
     shape_o = x + x*x*(a2 + a3*x);
-    x = stage_v1 - stage_v2;
-    if (x < low) x = low; else if (x > high) x = high;
-    shape_3 = x + x*x*(a2 + a3*x);
     x = stage_in - stage_v1;
     if (x < low) x = low; else if (x > high) x = high;
     shape_4 = x + x*x*(a2 + a3*x);
 
-    rate1 = (gm*shape_o - cond1*(stage_v1 - level))/cap1;
-    rate2 = (gm*shape_4 - cond2*(stage_v2 - level))/cap2;
-    rate_o = cap_o > 0.0 ? (gm*shape_o + gm*shape_3 - cond_o*(stage_vo - level))/cap_o : 0.0;
+    target2 = scale2*gm*shape_o;
+    target4 = scale4*gm*shape_4;
+    current2 = lag2 > 0.0 ? stage_i2 : target2;
+    current4 = lag4 > 0.0 ? stage_i4 : target4;
+    rate_i2 = lag2 > 0.0 ? (target2 - stage_i2)/lag2 : 0.0;
+    rate_i3 = lag3 > 0.0 ? (target3 - stage_i3)/lag3 : 0.0;
+    rate_i4 = lag4 > 0.0 ? (target4 - stage_i4)/lag4 : 0.0;
+    rate_drift = vcm_pole_hz > 0.0 ? -swing/vcm_tau : 0.0;
+
+    rate1 = (current2 - cond1*(stage_v1 - level))/cap1;
+    rate2 = (current4 - cond2*(stage_v2 - level))/cap2;
+    rate_o = cap_o > 0.0 ? (gm*shape_o + current3 - cond_o*(stage_vo - level))/cap_o : 0.0;
+  endtask
+
+  // RK4 over v1, v2, vo (unless it is algebraic), the three lagged currents and vcm's drift
+  task stage(input real weight, input real d1, input real d2, input real d_o, input real d_i2, input real d_i3,
+             input real d_i4, input real d_drift);
+    stage_v1 = v1 + weight*d1;
+    stage_v2 = v2 + weight*d2;
+    if (cap_o > 0.0) stage_vo = vo + weight*d_o;
+    stage_i2 = i2 + weight*d_i2;
+    stage_i3 = i3 + weight*d_i3;
+    stage_i4 = i4 + weight*d_i4;
+    stage_drift = drift + weight*d_drift;
+    node_rates();
   endtask
 
   task integrate();
-    real k1_1, k1_2, k1_o, k2_1, k2_2, k2_o, k3_1, k3_2, k3_o, half;
+    real k1_1, k1_2, k1_o, k1_i2, k1_i3, k1_i4, k1_d;
+    real k2_1, k2_2, k2_o, k2_i2, k2_i3, k2_i4, k2_d;
+    real k3_1, k3_2, k3_o, k3_i2, k3_i3, k3_i4, k3_d;
+    real half, sixth;
     half = 0.5*step_s;
+    sixth = step_s/6.0;
     stage_in = in;
-
-    stage_v1 = v1;
-    stage_v2 = v2;
     stage_vo = vo;
-    node_rates();
-    k1_1 = rate1; k1_2 = rate2; k1_o = rate_o;
 
-    stage_v1 = v1 + half*k1_1;
-    stage_v2 = v2 + half*k1_2;
-    if (cap_o > 0.0) stage_vo = vo + half*k1_o;
-    node_rates();
-    k2_1 = rate1; k2_2 = rate2; k2_o = rate_o;
+    stage(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
+    k1_1 = rate1; k1_2 = rate2; k1_o = rate_o; k1_i2 = rate_i2; k1_i3 = rate_i3; k1_i4 = rate_i4; k1_d = rate_drift;
+    stage(half, k1_1, k1_2, k1_o, k1_i2, k1_i3, k1_i4, k1_d);
+    k2_1 = rate1; k2_2 = rate2; k2_o = rate_o; k2_i2 = rate_i2; k2_i3 = rate_i3; k2_i4 = rate_i4; k2_d = rate_drift;
+    stage(half, k2_1, k2_2, k2_o, k2_i2, k2_i3, k2_i4, k2_d);
+    k3_1 = rate1; k3_2 = rate2; k3_o = rate_o; k3_i2 = rate_i2; k3_i3 = rate_i3; k3_i4 = rate_i4; k3_d = rate_drift;
+    stage(step_s, k3_1, k3_2, k3_o, k3_i2, k3_i3, k3_i4, k3_d);
 
-    stage_v1 = v1 + half*k2_1;
-    stage_v2 = v2 + half*k2_2;
-    if (cap_o > 0.0) stage_vo = vo + half*k2_o;
-    node_rates();
-    k3_1 = rate1; k3_2 = rate2; k3_o = rate_o;
-
-    stage_v1 = v1 + step_s*k3_1;
-    stage_v2 = v2 + step_s*k3_2;
-    if (cap_o > 0.0) stage_vo = vo + step_s*k3_o;
-    node_rates();
-
-    v1 = v1 + step_s/6.0*(k1_1 + 2.0*k2_1 + 2.0*k3_1 + rate1);
-    v2 = v2 + step_s/6.0*(k1_2 + 2.0*k2_2 + 2.0*k3_2 + rate2);
+    v1 = v1 + sixth*(k1_1 + 2.0*k2_1 + 2.0*k3_1 + rate1);
+    v2 = v2 + sixth*(k1_2 + 2.0*k2_2 + 2.0*k3_2 + rate2);
+    i2 = i2 + sixth*(k1_i2 + 2.0*k2_i2 + 2.0*k3_i2 + rate_i2);
+    i3 = i3 + sixth*(k1_i3 + 2.0*k2_i3 + 2.0*k3_i3 + rate_i3);
+    i4 = i4 + sixth*(k1_i4 + 2.0*k2_i4 + 2.0*k3_i4 + rate_i4);
+    drift = drift + sixth*(k1_d + 2.0*k2_d + 2.0*k3_d + rate_drift);
     if (cap_o > 0.0) begin
-      vo = vo + step_s/6.0*(k1_o + 2.0*k2_o + 2.0*k3_o + rate_o);
+      vo = vo + sixth*(k1_o + 2.0*k2_o + 2.0*k3_o + rate_o);
     end else begin
-      // vo at the new v1 and v2
-      stage_v1 = v1;
-      stage_v2 = v2;
-      node_rates();
+      // vo at the new states
+      stage(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
       vo = stage_vo;
     end
   endtask
@@ -523,6 +576,10 @@ module alfit #(
         v1 = level;
         v2 = level;
         vo = level;
+        i2 = 0.0;
+        i3 = 0.0;
+        i4 = 0.0;
+        drift = 0.0;
         buffer_input = vss + buffer_gain*(vo - vss) + buffer_offset;
         buffer_state = buffer_input;
         started = 1;
@@ -536,7 +593,7 @@ module alfit #(
       follow_buffer(vss + buffer_gain*(vo - vss) + buffer_offset);
       out = buffer_state < vss ? vss : (buffer_state > vdd ? vdd : buffer_state);
       buffer_state = out;
-      vcm = level;
+      vcm = level + drift + vcm_share*(vo - level);
     end
   end
 

@@ -472,6 +472,14 @@ module alfit_tb;
     $display("buffer_gain = %.17g", dut.buffer_gain);
     $display("buffer_offset = %.17g", dut.buffer_offset);
     $display("buffer_pole_hz = %.17g", dut.buffer_pole_hz);
+    $display("ota_scale2 = %.17g", dut.scale2);
+    $display("ota_scale3 = %.17g", dut.scale3);
+    $display("ota_scale4 = %.17g", dut.scale4);
+    $display("ota_lag2 = %.17g", dut.lag2);
+    $display("ota_lag3 = %.17g", dut.lag3);
+    $display("ota_lag4 = %.17g", dut.lag4);
+    $display("vcm_share = %.17g", dut.vcm_share);
+    $display("vcm_pole_hz = %.17g", dut.vcm_pole_hz);
     for (int row = 0; row < 32; row++) begin
       $display("g_code%0d_s = %.17g", row, dut.g_table[row]);
       $display("a2_code%0d = %.17g", row, dut.a2_table[row]);
@@ -486,8 +494,10 @@ module alfit_tb;
     real c1, c2, expected_centre, expected_q, expected_gain, expected_dc;
     bit  missed;
     if (dut.c_v1_extra != 0.0 || dut.c_v2_extra != 0.0 || dut.c_vo != 0.0 || dut.g_v1 != 0.0 ||
-        dut.g_v2 != 0.0 || dut.g_vo_extra != 0.0 || dut.buffer_pole_hz != 0.0 || dut.buffer_gain != 1.0)
-      $fatal(1, "alfit_tb: check needs an ideal file (no extras, no G, c_vo 0, no buffer pole, buffer_gain 1)");
+        dut.g_v2 != 0.0 || dut.g_vo_extra != 0.0 || dut.buffer_pole_hz != 0.0 || dut.buffer_gain != 1.0 ||
+        dut.scale2 != 1.0 || dut.scale3 != 1.0 || dut.scale4 != 1.0 || dut.lag2 != 0.0 || dut.lag3 != 0.0 ||
+        dut.lag4 != 0.0 || dut.vcm_share != 0.0)
+      $fatal(1, "alfit_tb: check needs an ideal file (no extras, no G, c_vo 0, no buffer pole, buffer_gain 1, OTA scales 1, no lags, no vcm share)");
     for (int row = 0; row < 32; row++)
       if (dut.a2_table[row] != 0.0 || dut.a3_table[row] != 0.0)
         $fatal(1, "alfit_tb: check needs an ideal file, but code %0d has a2 or a3", row);

@@ -768,17 +768,38 @@ def read_model_parameters(path):
 
 
 def linear_response(keys, rows, code, hertz):
-    """out/in of the model's node equations with linear OTAs, solved by hand in the frequency domain."""
+    """out/in of the model's node equations with linear OTAs, solved by hand in the frequency domain.
+
+    The source rides on the vcm pin, so in = 1 + vcm, and vcm moves by a high-passed share of vo.
+    """
     s = 2j * math.pi * hertz
     g = rows[code][0]
     scale = g / rows[int(keys["code_nominal"])][0]
+    late = {number: keys[f"ota_scale{number}"] * g / (1 + s * keys[f"ota_lag{number}"]) for number in (2, 3, 4)}
+    share = keys["vcm_share"]
+    if keys["vcm_pole_hz"] > 0:
+        share *= s / (s + 2 * math.pi * keys["vcm_pole_hz"])
     node1 = (16 * keys["c_unit"] + keys["c_v1_extra"]) * s + keys["g_v1"] * scale
     node2 = (4 * keys["c_unit"] + keys["c_v2_extra"]) * s + keys["g_v2"] * scale
-    node_o = keys["c_vo"] * s + g + keys["g_vo_extra"] * scale
-    response = -g * g * node1 / (node1 * node2 * node_o + g * g * node2 + g**3) * keys["buffer_gain"]
+    node_o = keys["c_vo"] * s + g * (1 - share) + keys["g_vo_extra"] * scale
+    # unknowns v1, v2 and vo
+    matrix = [[node1, 0, late[2] * (1 - share)], [late[4], node2, -late[4] * share], [-late[3], late[3], node_o]]
+    drive = [0, late[4], 0]
+    vo = solve3(matrix, drive)[2]
+    response = vo * keys["buffer_gain"]
     if keys["buffer_pole_hz"] > 0:
         response /= 1 + 1j * hertz / keys["buffer_pole_hz"]
     return response
+
+
+def solve3(matrix, drive):
+    """Cramer's rule for three complex equations."""
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = det(matrix)
+    return [det([[drive[row] if col == k else matrix[row][col] for col in range(3)] for row in range(3)]) / whole
+            for k in range(3)]
 
 
 def linear_centre(keys, rows, code):
@@ -860,7 +881,7 @@ def test_model_refuses_garbled_parameter_files(space):
     for name, message in (("missing_key", r"missing_key\.params: key c_vo is missing"),
                           ("repeated_key", r"repeated_key\.params line 4: key c_unit is repeated"),
                           ("bad_number", r"bad_number\.params line 8: '0\.0\.1' is not a number"),
-                          ("code_32", r"code_32\.params line 46: code 32 is not 0 to 31"),
+                          ("code_32", r"code_32\.params line 54: code 32 is not 0 to 31"),
                           ("negative_c_unit", r"negative_c_unit\.params line 3: c_unit must be positive"),
                           ("missing_file", r"cannot open the parameter file .*missing_file\.params")):
         figures, log, code = run_model(binary, "+mode=centre", f"+alfit_params={MODEL_CASES / name}.params")
@@ -892,8 +913,10 @@ def test_model_centre_matches_the_linear_solution(space):
     figures, log, code = run_model(model_build(space), "+mode=centre", "+code=14",
                                    f"+alfit_params={MODEL_CASES / 'linear.params'}")
     assert code == 0, log[-2000:]
-    near(figures, "centre_code14_hz", centre, 1e-4 * centre)
-    near(figures, "q_code14", q, 1e-4 * q)
+    # The testbench drives in from the vcm pin of the step before, which moves
+    # this file's centre and Q by 1.5e-4 at the 1 ns step (0.4e-4 at 0.25 ns).
+    near(figures, "centre_code14_hz", centre, 2.5e-4 * centre)
+    near(figures, "q_code14", q, 2.5e-4 * q)
     response = linear_response(keys, rows, 14, figures["centre_code14_hz"])
     near(figures, "peak_gain_code14_db", 20 * math.log10(abs(response)), 0.01)
     near(figures, "phase_code14_deg", math.degrees(cmath.phase(response)) % 360, 0.05)
