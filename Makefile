@@ -28,7 +28,7 @@ PYTHON_EXE ?= $(PYTHON)
 layout-png: build/layout/alfit_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/layout.png
 
-test: unit signoff
+test: unit model signoff
 
 unit:
 	$(PYTHON) tests/run_tests.py
@@ -57,10 +57,43 @@ headroom: build
 	  test "$$(grep -c '^headroom_mv =' $$log)" = 2 || { echo "headroom not measured"; exit 1; }; \
 	done
 
-# the datasheet's response plot (needs matplotlib); writes doc/response.png
-plots: build
-	$(SIGNOFF) sim -j 1 --out build/plots signoff/alfit.toml response --corner tt
-	$(PYTHON) scripts/plot_response.py build/plots/spec/response/tt doc/response.png
+# the datasheet's plots (needs matplotlib): the response at codes 0, 14 and 31, the centre against the code at
+# tt, ss and ff with the model's, and distortion against amplitude from make records
+PLOT_CORNERS := tt ss ff
+plots: build build/model/verilator/alfit_tb
+	test -s build/records/model_distortion.log -a -s build/records/distortion.log || { echo "plots: run make records first"; exit 1; }
+	rm -rf build/plots
+	$(SIGNOFF) sim -j 1 --out build/plots/response signoff/alfit.toml response --corner tt
+	$(PYTHON) scripts/plot_response.py build/plots/response/spec/response/tt doc/response.png
+	@echo "signoff sim exits 1 where a row's limit is missed at 27 C (code 0 at ss), so the sweeps are judged by their logs"
+	for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim -j 1 --out build/plots/sweep_$$corner signoff/alfit.toml trim_sweep --corner $$corner --at temp=27; \
+	  test -s build/plots/sweep_$$corner/spec/trim_sweep/$${corner}_temp_27.0/run.log || exit 1; \
+	  $(SIGNOFF) sim -j 1 --out build/plots/model_$$corner signoff/alfit.toml model --corner $$corner || exit 1; \
+	  build/model/verilator/alfit_tb +mode=sweep \
+	    +alfit_params=build/plots/model_$$corner/spec/model/$${corner}_temp_27/alfit.params > build/plots/model_$$corner.log || exit 1; \
+	done
+	$(PYTHON) scripts/plot_centre.py doc/centre.png \
+	  $(foreach corner,$(PLOT_CORNERS),$(corner):build/plots/sweep_$(corner)/spec/trim_sweep/$(corner)_temp_27.0/run.log:build/plots/model_$(corner).log)
+	$(PYTHON) scripts/plot_distortion.py doc/distortion.png build/records/model_distortion.log build/records/distortion.log
+
+# long records on the model at tt (Verilator), with the transistor points they are checked against; writes doc/records.md
+# The mismatch sigma is the untrimmed spread of 40 samples at ss on the extracted core, and the RC spread is the
+# kit's sheet resistance and MIM density sigma.
+RECORD_DIES ?= 10000
+RECORD_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.35 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
+REFERENCE_DEG = $(shell $(PYTHON) -c 'import re; v = dict(re.findall(r"(?m)^set (\w+) = ([-0-9.]+)", open("benches/nominal.inc").read())); print(float(v["tone_phase_deg"]) + float(v["reference_offset_deg"]))')
+records: build build/model/verilator/alfit_tb
+	rm -rf build/records
+	$(SIGNOFF) sim -j 1 --out build/records/model signoff/alfit.toml model --corner tt
+	$(SIGNOFF) sim -j 1 --out build/records/transistors benches/records.toml distortion --corner tt
+	cp build/records/transistors/spec/distortion/tt/run.log build/records/distortion.log
+	build/model/verilator/alfit_tb +mode=yield $(RECORD_YIELD) +reference_deg=$(REFERENCE_DEG) \
+	  +alfit_params=build/records/model/spec/model/tt_temp_27/alfit.params > build/records/yield.log
+	build/model/verilator/alfit_tb +mode=distortion \
+	  +alfit_params=build/records/model/spec/model/tt_temp_27/alfit.params > build/records/model_distortion.log
+	$(PYTHON) scripts/record_table.py build/records doc/records.md --command "make records" \
+	  --yield-args "$(RECORD_YIELD) +reference_deg=$(REFERENCE_DEG)"
 
 # every block's shortest bench at the crossings of supply, temperature and passives; writes doc/crossings.md
 # Outside CI. A run that printed no figure is kept in the table as failed to run, and fails the target.

@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R7
      - No binding row catches a C1 built with the wrong number of units.
      - Medium
-     - The model takes the unit capacitance times the design counts, so a wrong count misses model_agreement.
-     - Pending rows ``model`` and ``fault_model_count``.
+     - The model takes the unit capacitance times the design counts, and the core-node bench measures the rest of each node's capacitance with the MIM units taken out of the core, so a wrong count in the drawn core does not reach the model. The planted fault lists one C1 position of the array as C2 (C1 of 15 units, C2 of 5): the macro's centre at code 14 falls from 1001.0 to 929.8 kHz (-7.1 %) at tt and model_agreement reads 7.72 % (model bench run on the patched copy, extracted core).
+     - model_agreement at every corner; the planted fault tests/faults/c1_count.patch, listed in signoff/alfit.toml.
    * - R8
      - A plain beta multiplier needs 1.40 to 1.45 V and fails slow ramps counted from 90 %.
      - Medium
@@ -115,8 +115,8 @@ The first transistor cut was reviewed against the specification and the plan, wi
    * - F16
      - The model's g / (2 pi 8 C_unit) is 1.4 to 2.3 % above the centre, since no bench measures the OTAs' loading of v1, v2 and vo or their output conductance.
      - High
-     - The core-node bench (benches/core_nodes.sp, run by scripts/core_nodes.py on the core that signoff hands over) gives the capacitance and conductance at v1, v2 and vo with the OTAs biased, on the extracted core. The ota bench prints g at every code. The model itself is still to be written.
-     - core_nodes bench of signoff/alfit_core.toml (extracted, tt, ss, ff); model_agreement once the model exists (pending).
+     - The core-node bench (benches/core_nodes.sp) gives the capacitance and conductance at v1, v2 and vo with the OTAs biased, on the extracted core, each OTA's transadmittance from each input at 1 MHz, and the share of vo that reaches vcm. The model bench runs it on a copy of the core with the MIM units taken out, so the model adds 16 and 4 units of the MIM unit bench. The ota bench prints g, a2, a3 and vcm at every code. Two effects that no planned bench saw were needed as well: each OTA lags by about 1 degree at 1 MHz, and vcm carries 2.6 % of vo (design notes). Model against the macro's centre at codes 0, 14 and 31: AGREEMENT.
+     - model_agreement and model_trim at tt, ss and ff (model bench, extracted core); tests of the model bench's decks and parameter file on stand-in blocks with known answers.
    * - F17
      - The replica-tail loop had no bench, and the start-up bench checked only the bias current.
      - Medium

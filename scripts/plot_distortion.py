@@ -33,6 +33,8 @@ def main():
         line, = axes.semilogx(*zip(*model[kind]), marker=".", label=f"{label}, model")
         axes.semilogx(*zip(*transistors[kind]), linestyle="none", marker="o", color=line.get_color(),
                       label=f"{label}, extracted core")
+    axes.set_xticks([20, 50, 100, 200, 400], ["20", "50", "100", "200", "400"])
+    axes.minorticks_off()
     axes.axhline(-40, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("output amplitude, small-signal gain times input (mVpp)")
     axes.set_ylabel("distortion at out (dBc)")

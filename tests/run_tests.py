@@ -593,6 +593,31 @@ def test_model_bench_refuses_a_missing_include(_space):
     raise AssertionError("a missing include was taken")
 
 
+def test_record_table_of_known_logs(_space):
+    folder = Path(tempfile.mkdtemp(prefix="alfit_records_"))
+    try:
+        (folder / "yield.log").write_text("dies = 10000\nyield_pct = 99.5\nuntrimmed_sigma_pct = 5.25\n"
+                                          "trimmed_error_max_pct = 1.37\nedge_miss_dies = 3\n")
+        (folder / "model_distortion.log").write_text("".join(
+            f"out_{size}mvpp = {size * 0.9}\nhd3_{size}mvpp_dbc = {-70 + size / 10}\nthd_{size}mvpp_dbc = {-60 + size / 10}\n"
+            for size in (20, 50, 100, 200, 400)))
+        (folder / "distortion.log").write_text("out_50mvpp = 50.2\nhd3_50mvpp_dbc = -59.6\nthd_50mvpp_dbc = -49.7\n"
+                                               "out_400mvpp = 330.1\nhd3_400mvpp_dbc = -24.1\nthd_400mvpp_dbc = -22.1\n")
+        command = [sys.executable, str(ROOT / "scripts" / "record_table.py"), str(folder), str(folder / "records.md"),
+                   "--command", "make records", "--yield-args", "+dies=10000"]
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        text = (folder / "records.md").read_text()
+        assert "| 10000 | 5.25 % | 99.50 % | 1.37 % | 3 |" in text, text
+        assert "| 400 | 360.0 | -30.0 | -20.0 | 330.1 | -24.1 | -22.1 |" in text, text
+        assert "| 20 | 18.0 | -68.0 | -58.0 |  |  |  |" in text, text
+        (folder / "distortion.log").write_text("out_50mvpp = 50.2\nhd3_50mvpp_dbc = -59.6\n")
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode != 0 and "thd_50mvpp_dbc" in done.stderr, done.stderr
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 class CrossingCase:
     """A copy of tests/cases/crossings, whose runs can be edited before the table is made."""
 

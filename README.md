@@ -13,7 +13,7 @@ ALFIT is a hard macro for SKY130 (sky130A): a 1.000 MHz, Q = 2 bandpass gm-C cha
     +------- ibuf -----------------------------------------------------------+
 ```
 
-Everything here is on transistors. The core (four OTAs with common-centroid input pairs, C1 and C2) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. The SystemVerilog model is not written yet (see Open items).
+Everything here is on transistors. The core (four OTAs with common-centroid input pairs, C1 and C2) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. A SystemVerilog real-number model (model/alfit.sv) takes its parameters from block benches of the same corner, for radio simulations and for records too long for ngspice. There is no on-chip logic: the trim word comes in on pins and the search runs on the tester, so there is no OpenROAD flow and no logic fault.
 
 ## Pins
 
@@ -27,35 +27,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` (`signoff run signoff/alfit.toml`) of commit 49d332d, whose source differs from this one only in its documents. Every row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. No figure is from the model. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
-
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.05 % | ff, 27 C | extracted core |
-| Centre after trim, 40 mismatch samples | at most 3 % | 0.95 % | ss, 27 C | extracted core |
-| Largest trim step | at most 1.5 % | 1.48 % | ff, 27 C | extracted core |
-| Centre at code 0 | at most 850 kHz | 848.3 kHz | tt | extracted core |
-| Centre at code 31 | at least 1150 kHz | 1152.3 kHz | tt | extracted core |
-| Nominal trim code | 8 to 23 | 14 | tt | extracted core |
-| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.04 % | ss | extracted core |
-| Drift at -40 C (stretch) | at most 12 % | 1.64 % | ff | extracted core |
-| Q after trim, distance from 2 (stretch) | at most 5 % | 2.65 % | ff | extracted core |
-| Untrimmed centre at the nominal code (reported) | none | +0.10 % (tt), +3.08 % (ss), +0.00 % (ff) | 27 C | extracted core |
-| HD3 at 100 mVpp out | at most -40 dBc | -46.5 dBc | ss | extracted core |
-| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 75.6 uVrms | ff | extracted core |
-| Supply current | at most 500 uA | 116.3 uA | tt | extracted core |
-| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.60 dB | ss | extracted core |
-| THD of a 100 mVpp tone | at most -35 dBc | -38.3 dBc | ss | extracted core |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 86.68 deg | ff | extracted core |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 66.35 deg | ff | extracted core |
-| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.53 deg | ss | extracted core |
-| Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
-| Model against schematic | at most 2 % | not measured | | model not built |
-| Trim search on the model | at most 2 % | not measured | | model not built |
-
-The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), and measures 200.31 x 138.4 um (27,723 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two now pass, and the third (both passive extremes, trimmed centre 7.7 and 10.8 %) is on the pending list. The whole crossing record is doc/crossings.md.
-
-Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`. The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero, and the start-up bench also checks that idac (within 5 %) and vbn, vcm and out (within 10 mV) end each ramp at their working operating point.
+RESULTS
 
 ## Using it
 
@@ -63,33 +35,40 @@ The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, fro
 
 ## Running it
 
-The project needs `signoff` (the sign-off command installed on the machine), ngspice, GNU make, Python 3 and the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until the open items are done it ends with `SIGNOFF OPEN`.
+The project needs `signoff` (the sign-off command installed on the machine), ngspice, Magic, Icarus Verilog, Verilator, GNU make, Python 3 and the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+The main job and the tests are two commands:
+
+    make build      # draws the core into build/layout/alfit_core.gds
+    make test       # tests of the measurements and the model, make model, then signoff run on every configuration
 
 | Command | Does |
 |---|---|
 | `make layout` | draws the core with Magic from layout/alfit_core.tcl into build/layout/alfit_core.gds |
 | `make layout-png` | draws doc/layout.png from that GDS (needs KLayout's Python module, outside CI) |
-| `make model` | builds the SystemVerilog model in Icarus and Verilator, runs its known-answer check in both, and fails unless their centres at codes 0, 14 and 31 agree within 0.1 % (outside CI) |
+| `make model` | builds the SystemVerilog model in Icarus and Verilator, runs its known-answer check in both, and fails unless their centres at codes 0, 14 and 31 agree within 0.1 % |
 | `make demo` | runs the tester's trim search on the typical die and prints the code, the centre (centre_khz) and Q (q_trimmed) |
-| `make test` | runs the short tests of the benches' measurements, then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the short tests, `make model`, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | least Vds - Vdsat of every MOS device of every block at ss (1.62 V, -20 C and 27 C) and ff (1.62 V), codes 0 and 31 (outside CI) |
-| `make plots` | draws doc/response.png from the response bench (needs matplotlib, outside CI) |
+| `make records` | the model's trim yield over 10,000 dies and its distortion from 20 to 400 mVpp, with two transistor points, into doc/records.md (outside CI, about 7 minutes) |
+| `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing, draws the core and calls `make test`. On a clean clone with an empty HOME and 8 cores it took 4 min 16 s. The tests printed 34 passed, 0 failed; signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit.toml and signoff/alfit_crossings.toml with SIGNOFF OPEN (the open items below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy compares it.
+CITIME
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit for each block, and the top cell `alfit` |
-| benches/ | ngspice decks of the sign-off benches and their shared includes, and the crossing configuration |
+| benches/ | ngspice decks of the sign-off benches and their shared includes, and the configurations of the crossings and records |
 | layout/ | the Magic script that draws the core |
-| scripts/ | `stability.py` and `core_nodes.py`, which run their decks on copies of the cells that signoff hands over (a loop broken at its gates, inner nets made ports, with `open_loop.py` and `command_bench.py`), `crossing_table.py`, which writes the crossing record, and the two plot scripts |
+| model/ | the SystemVerilog model and its self-checking testbench |
+| scripts/ | `stability.py` and `core_nodes.py`, which run their decks on copies of the cells that signoff hands over (a loop broken at its gates, inner nets made ports, with `open_loop.py` and `command_bench.py`), `model_bench.py`, which runs the block benches of a corner, writes the model's parameters and runs the model, `model_compare.py` for `make model`, `crossing_table.py` and `record_table.py`, which write the crossing record and the records, and the plot scripts |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | the tests of the measurements, their cases and the planted faults |
 | doc/ | datasheet, design notes and the design review table |
 
 ## Open items
 
-`signoff/pending` lists what is not done: the real-number model, its two rows and the planted fault that comes with it, and the trimmed centre at both passive extremes, which lie beyond the trim range by design. The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures.
+`signoff/pending` holds one row: the trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml), which analysis and three recorded attempts show out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %. The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.

@@ -1,29 +1,44 @@
 # ALFIT datasheet
 
-ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, on SKY130 (sky130A) with one 1.8 V supply. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. There is no logic on the chip, and the trim search runs on the tester.
+ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, built as a hard macro on SKY130 (sky130A) with one supply of 1.62 to 1.98 V, from -20 to 85 C. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. There is no logic on the chip, and the trim search runs on the tester.
 
-All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. The real-number model is not written yet.
+All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. Figures that name the model come from the SystemVerilog real-number model with the parameters of the same corner.
 
 ## Function
+
+```
+                    trim4..trim0
+                         |
+ +------+  idac   +----------+  vbn   +------------------------+  vo   +--------+
+ | bias |-------->| trim DAC |------->| core: OTA1-4, C1, C2   |------>| buffer |---> out (2 pF)
+ +------+         +----------+        +------------------------+       +--------+
+    |                  | vcm              ^ in3 = in   ^ in1 = in2 = vcm     ^
+    |                  +------------------+------------+----> vcm pin        |
+    +------- ibuf -----------------------------------------------------------+
+```
 
 The core is the four-OTA voltage-mode universal biquad with two grounded capacitors (Raj, *Implementation of Analog Signal Processing/Generation Circuits Using Modern Active Building Blocks*, section 2.3). With all four OTAs at the same transconductance g, the response from `in` to the core output is
 
     H(s) = -(g/C2) s / (s^2 + (g/C1) s + g^2/(C1 C2))
 
-so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is 4 (15.7 and 3.9 pF at tt), which gives Q = 2 and a centre gain of -4. The output buffer has a gain of about 0.83, so the gain from `in` to `out` at the centre is about 10.7 dB.
+so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is 4 (15.7 and 3.9 pF at tt), which gives Q = 2 and a centre gain of -4. A constant-gm bias makes g follow 1/R, so the centre follows 1/(RC), and the trim DAC scales the four OTA tails together by (45 + code) units. The output buffer is a flipped voltage follower with a gain of about 0.83, so the gain from `in` to `out` at the centre is about 10.5 dB.
 
 ![Gain from the source to out at codes 0, 14 and 31](response.png)
 
-The response at codes 0, 14 and 31, from the response bench at tt on the extracted core (`make plots`, which needs matplotlib).
+The response at codes 0, 14 and 31, from the response bench at tt on the extracted core (`make plots`).
+
+![Centre against the trim code at tt, ss and ff, transistors and model](centre.png)
+
+The centre at every code, at 27 C, from the trim_sweep bench on the extracted core (points) and from the model's sweep with the parameters of the same corner (dashed), both from `make plots`.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | in | input | IF input, biased at vcm by the driver, from a 1 kOhm source |
-| out | output | about vcm minus 0.65 V, drives a 2 pF sampling load |
-| vcm | output | common-mode reference for the driver of `in`, 0.86 to 1.08 V depending on code and corner, through 500 kOhm, so it must see gates only |
+| out | output | filter output at about 0.2 to 0.45 V DC (0.29 V at tt, code 14), drives a 2 pF sampling load |
+| vcm | output | common-mode reference for the driver of `in`, 0.85 to 1.16 V depending on code and corner, through 500 kOhm, so it must see gates only. It carries about 2.6 % of the core output at 1 MHz. |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels (0 V or vdd) |
 
 ## Trim procedure
@@ -31,61 +46,68 @@ The response at codes 0, 14 and 31, from the response bench at tt on the extract
 The tester trims each die at 27 C, at the die's own supply.
 
 1. Apply vdd, set every trim pin low and wait 50 us.
-2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of 12.5 mV peak about vcm, wait at least 8 us, and compare the phase of `out` with the tone over a whole number of periods (4 us or more).
-3. Keep the bit high if the phase of `out` against the tone is below the reference phase of 173.15 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
-4. Store the five bits. The trimmed centre then lies within about half a step of 1 MHz (0.77 % at worst in the crossing record, away from the two passive extremes).
+2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of 12.5 mV peak about vcm, wait 8 us (eight periods), and take the phase of `out` against the tone over the next four periods, after removing the mean of `out` over that window.
+3. Keep the bit high if the phase of `out` against the tone is below the reference of 173.15 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
+4. Store the five bits. The code runs from 0 (about 848 kHz at tt) to 31 (about 1152 kHz), in steps of 1.0 to 1.5 %, and the typical die stores 14.
 
-The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2. The phase at the centre is short of 180 degrees because of the gate and wire load on the core output, and the 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core; over the tt, ss and ff corners the tone reads 170.6 to 172.1 degrees there.
-
-## Trim coverage
-
-The trim range covers the centre's spread over process, supply, temperature and mismatch, and the three-sigma spread of the RC product (13 %). It does not cover both passive extremes at once, which lie about four sigma out each. From the crossing record (extracted core, typical transistors, 27 C):
-
-| Passives | Code 0 | Code 31 | Untrimmed centre | Trimmed centre |
-|---|---|---|---|---|
-| typical | 848.3 kHz | 1152.3 kHz | +0.10 % (code 14) | 1.001 MHz |
-| res and cap both high | 671.5 kHz | 923.5 kHz | -20.3 % | 923.5 kHz (code 31), -7.7 % |
-| res and cap both low | 1107.6 kHz | 1480.3 kHz | +29.6 % | 1107.6 kHz (code 0), +10.8 % |
-
-A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 31 or 0 and misses the 2 % of the trimmed centre.
+The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
-Over 1.62 to 1.98 V and -20 to 85 C, unless a 27 C trim condition is given. Worst values over the tt, ss and ff corners of the clean-clone run of `signoff run signoff/alfit.toml` (commit 49d332d), on the extracted core with the bias, the trim DAC and the buffer as schematics.
+CHARACTERISTICS
 
-| Parameter | Condition | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| Centre frequency after trim | 27 C, every corner | 0.992 | 1.001 | 1.010 | MHz | extracted core, trim bench |
-| Centre after trim, 40 mismatch samples | ss, 1.62 V, 27 C | | | 0.95 | % from 1 MHz | extracted core, trim bench |
-| Trim range | tt, codes 0 and 31 | 848.3 | | 1152.3 | kHz | extracted core, trim_sweep bench |
-| Largest trim step | 27 C, every corner | | 1.41 | 1.48 | % | extracted core, trim_sweep bench |
-| Nominal code | tt | | 14 | | | extracted core, trim bench |
-| Untrimmed centre at code 14 | 27 C | 0.00 | | +3.08 | % | extracted core, trim bench |
-| Untrimmed spread from mismatch, sigma | ss, 1.62 V, 27 C, 40 samples, CI seed (2.15 with seed 2) | | | 2.35 | % | extracted core, trim bench, 40-sample runs by hand |
-| Drift from the trimmed 27 C centre | -20 to 85 C | | | 2.0 | % | extracted core, drift bench |
-| Drift at -40 C | | | | 1.6 | % | extracted core, drift bench |
-| Q after trim | 27 C, every corner | 2.00 | 2.03 | 2.05 | | extracted core, trim bench |
-| HD3 | 100 mVpp at out, tone at the centre | | -47.3 | -46.5 | dBc | extracted core, hd3 bench |
-| THD to the fifth harmonic | 100 mVpp at out | | -42.0 | -38.3 | dBc | extracted core, bandpass bench |
-| Rejection at f0/4 and 4 f0 | | 17.60 | 17.68 | | dB | extracted core, bandpass bench |
-| Input-referred noise | 0.5 to 1.5 MHz, from .noise | | 64.7 | 75.6 | uVrms | extracted core, noise bench |
-| Supply current | tt, 1.8 V, trimmed, idle | | 116.3 | | uA | extracted core, supply bench |
-| Buffer loop phase margin | 2 pF load | 86.7 | | | deg | extracted core, stability bench |
-| OTA1 follower phase margin | in-filter load | 66.4 | | | deg | extracted core, stability bench |
-| Replica-tail loop phase margin | vbn, nominal code | 83.5 | | | deg | extracted core, stability bench |
-| Bias start-up | ramps of 10 us and 1 ms from 0 V | | 0 | | us after the ramp | extracted core, startup bench |
+## Trim coverage
 
-The trimmed codes are 14 (tt), 10 (ss) and 15 (ff). At tt the noise splits into the OTAs (62.5 uVrms), the buffer (10.4), the trim DAC (8.1), the bias (6.8), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts. The crossing record (doc/crossings.md) gives every figure at the 17 crossings of supply, temperature and passives; its worst THD is -36.1 dBc and its worst HD3 -43.3 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
+The trim range is about -15 % to +15 % about the typical centre. It covers the centre's spread over the corners, mismatch and the kit's process spread of the RC product, but not both passive extremes at once.
+
+COVERAGE
+
+The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.35 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt. YIELD
+
+## Distortion against amplitude
+
+![HD3 and THD against output amplitude](distortion.png)
+
+DISTORTION
+
+## The model
+
+`model/alfit.sv` is a real-number model of the macro for radio simulations, with the macro's pins: `in`, `out` and `vcm` as real voltages, `vdd` and `vss` as reals, and trim4 to trim0 as logic. It steps itself every 1 ns (parameter `step_ns`) and integrates the node equations of the core by RK4:
+
+    C1 dv1/dt = i2 - G1 (v1 - vcm)         i1 = g f(vcm - vo)          f(x) = x + a2 x^2 + a3 x^3
+    C2 dv2/dt = i4 - G2 (v2 - vcm)         i2 = s2 g f(vcm - vo), through a lag of tau2
+    Co dvo/dt = i1 + i3 - Go (vo - vcm)    i3 = s3 g f(v1 - v2),  through a lag of tau3
+                                           i4 = s4 g f(in - v1),  through a lag of tau4
+
+with C1 = 16 c_unit + c_v1_extra and C2 = 4 c_unit + c_v2_extra. vcm is the DAC's level at the code plus a share of vo through a high-pass, and `out` follows buffer_gain vo + buffer_offset through one pole. Outside the cubic's turning points the OTA current is held, so large signals compress rather than fold back. An unknown trim bit holds `out` and `vcm` at vss with a warning.
+
+Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. The model bench writes the file of a corner from block benches of that corner:
+
+| Parameter | From | tt | ss | ff |
+|---|---|---|---|---|
+| g at codes 0, 14, 31 (uS) | OTA bench, every code | 43.58, 51.46, 59.26 | 50.94, 59.36, 67.11 | 38.21, 45.55, 52.94 |
+| a3 at code 14 (1/V^2) | OTA bench, 40 and 80 mV | -8.77 | -6.77 | -10.58 |
+| c_unit (pF) | MIM unit bench | 0.981 | 1.103 | 0.866 |
+| c_v1_extra, c_v2_extra, c_vo (pF) | core-node bench, MIM units taken out | 0.687, 0.263, 0.367 | 0.693, 0.266, 0.378 | 0.684, 0.260, 0.356 |
+| G1, G2, Go (uS) | core-node bench | 0.62, 0.63, 1.26 | 0.83, 0.83, 1.77 | 0.51, 0.52, 1.01 |
+| tau2, tau3, tau4 (ns) | core-node bench, OTA transadmittance at 1 MHz | 2.82, 2.79, 3.56 | 2.34, 2.34, 3.02 | 3.32, 3.27, 4.13 |
+| vcm share of vo, its pole | core-node bench | 2.62 %, 20.2 kHz | 2.42 %, 27.1 kHz | 2.90 %, 16.3 kHz |
+| buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.827, -0.550 V | 0.824, -0.502 V |
+
+These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C, commit 7dca0b3 of the netlists). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+
+In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=173.15`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
+
+The model does not carry the tail's second-order distortion (design review F11), so its THD at small amplitudes is low by about 7 dB, and it holds vcm's DC level at each code at once where the DAC's filter takes a few microseconds.
 
 ## Area
 
-The drawn core is 200.31 x 138.4 um (27,723 um², from `make layout`), four OTAs in a column beside the 4 x 5 array of MIM units. The bias, the trim DAC and the buffer are not drawn yet, so the macro's area is not known. They hold 12 more MIM units.
+The drawn core is 200.31 x 138.4 um (27,723 um², from `make layout`), four OTAs in a column beside the 4 x 5 array of MIM units. The bias, the trim DAC and the buffer are not drawn yet. An estimate, made from their schematics as the core's OTA column came out (about 3.5 times the gate area) plus their 12 MIM units at the core's 24.8 um pitch, gives about 28,000 um² for them and 0.06 mm² for the macro. This is an estimate, not a drawn figure.
 
 ![Drawn core, from make layout-png](layout.png)
 
 ## Known limits
 
 - The trim range and the largest step are within 0.2 % and 0.02 % of their limits (848.3 / 1152.3 kHz at tt, 1.48 % at ff). The pair's moderate inversion makes alpha fall with the code, and no base count meets both with more room.
-- Mismatch spends a large part of the trim range: the untrimmed sigma is 2.2 to 2.4 % at ss. Three sigma of it (7.1 %) and of the RC product (13 %) add in root-sum-square to 14.8 %, at the edge of the ±15 % range.
-- The output sits at vcm less about 0.65 V. At ss, -20 C and code 0 the buffer's shunt device keeps 39.9 mV beyond the signal peak (headroom run), less than the 50 mV of the plan.
+- The output sits about 0.7 V below vcm. At ss, -20 C and code 0 the buffer's shunt device keeps 39.9 mV beyond the signal peak (headroom run), less than the 50 mV of the plan.
 - Both passive extremes at once are outside the trim (Trim coverage above).

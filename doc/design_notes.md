@@ -162,6 +162,26 @@ The stability bench used to break OTA1 in a copy of the schematic core made at b
 - The first start-up branch pulled only the mirror gate. The DC sweeps started, but the transient from 0 V stayed dead, because the cascode bias was dead too. A second injector pulls pcasc.
 - A `.param` named `ln` breaks the kit's model cards ("Undefined parameter [swx_nrds]").
 
+### The first model parameters missed the centre phase and Q
+
+The first parameter set took g from the OTA bench, the unit capacitance from the MIM unit bench, and the capacitance and conductance of v1, v2 and vo from the core-node bench with the MIM units taken out. Solved in the frequency domain at tt (model bench run, extracted core), it put the centre within 0.5 % of the macro's, but its phase at the centre was 177.5 degrees against the macro's 174.8, and its Q 2.06. The tester's search compares against the macro's phase, so a model 2.7 degrees high would trim about 0.6 % low, up to 2 % with the step. Two effects were missing. Each OTA's current lags its input by about 1 degree at 1 MHz (2.8 to 3.6 ns on the extracted core, 0.94 degrees on the schematic OTA bench), which raises Q to 2.28 and lowers the phase at the centre. And vcm moves with 2.6 % of vo at 1 MHz, because the inputs of OTA1 and OTA2 couple vo onto it against the DAC's 500 kOhm filter. With vcm held, the macro's Q is 2.28 and its phase unchanged (AC run at code 14, tt). The core-node bench now measures each OTA's transadmittance from each input, with the other nodes and vcm at AC ground, and vcm's share of vo with vcm let go. The model gives OTA2 to OTA4 a lag each and vcm a high-passed share of vo. OTA1 has no lag of its own, because its inn is its output, so its lag is already in the capacitance and conductance at vo. The frequency-domain solution then came within 0.35 % of the macro at codes 0, 14 and 31 at all three corners, with the phase at the centre 174.75 degrees at tt.
+
+### The core-node bench read vcm's movement as OTA g
+
+With vcm free in every measurement, the OTAs' transadmittances came out at 50.1 to 52.1 uS against the OTA bench's 51.46 uS, and g at vo 0.1 uS below the OTA's own g. vcm moved by 1.3 % of v1 (through OTA4's gates, which the bench had on vcm) and 2.6 % of vo, and OTA1 and OTA2 take vcm as an input. With vcm held at AC ground by 1 F, all five transadmittances read 51.47 uS (tt), and the share is taken in a run of its own.
+
+### A leading OTA input passed the parameter check
+
+The parameter file averages the phases of an OTA's two inputs into one lag. The check that refuses a lead was made on the averaged lag, so a test with one input at +0.5 degrees passed. The check now refuses any input that leads.
+
+### The model's distortion record stopped at 400 mVpp
+
+The model's distortion mode first raised the tone until out reached each amplitude, and stopped at 400 mVpp, which the compressed filter cannot give. The transistor benches size the tone by the small-signal gain, so at 400 mVpp the extracted core gives 330 mVpp. The model now sizes its tone the same way and prints the amplitude that out reached, so the two are compared at the same input.
+
+### The model's centre lags the solution of its equations by 1.5e-4
+
+On the test file with every term large (5 % vcm share, lags of 1 to 3 ns), the model's centre and Q came out 1.5e-4 from the frequency-domain solution at the 1 ns step and 0.4e-4 at 0.25 ns. The testbench drives in from the vcm pin of the step before, so the share of vo that rides on in arrives half a step late. The test allows 2.5e-4, which still fails a factor of 2 or a swapped sign on any term.
+
 ## Headroom run
 
 `make headroom` prints the least Vds - Vdsat of every MOS device of every block at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, and ff at 85 C. The core and buffer devices lose a further 57 mV, the signal peak of V2 at 100 mVpp out. Least margin of each block on the final cut (W = 12 / L = 8 tails, four load units a side, extracted core), with the first cut in parentheses:
@@ -198,6 +218,18 @@ The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 d
 The design targets that the final record misses are listed at its top: the largest step at ten crossings (1.478 % at worst), the THD at six cold crossings (-36.14 dBc at worst), HD3 at six cold crossings (-43.28 dBc at worst) and the range at tt.
 
 Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
+
+## Passive extremes
+
+With resistance and capacitance both high or both low, the trimmed centre stays 7.7 and 10.8 % from 1 MHz (crossing record), which the row centre_after_trim_passive_extremes of signoff/alfit_crossings.toml holds to 2 %. The centre goes with N_base + code alone: with N_base 30 the centre at code 9 equals the one with N_base 39 at code 0 (1013.4 kHz, both passives low). Both passives low need at most 39 units at code 0 to reach 1.02 MHz, and both high need about 85 units at code 31 to reach 0.98 MHz, so the two extremes together need 46 codes. A DAC whose current goes as N_base + code has its largest step at code 0, and the 1.5 % step limit with the measured exponent of about 0.58 needs N_base of at least 39, which spans at most 1.41 times over 31 codes against the 1.585 times needed. Three attempts, each trim_sweep at both extremes (`signoff sim benches/crossings.toml trim_sweep --corner tt_res_high_cap_high` and `tt_res_low_cap_low`, extracted core, N_base set in a copy of netlist/alfit_trim_dac.spice):
+
+| N_base | Both high, code 31 | Both low, code 0 | Largest step | Worst trimmed centre |
+|---|---|---|---|---|
+| 45, as built | 923.5 kHz (-7.7 %) | 1107.6 kHz (+10.8 %) | 1.48 % (crossing record) | 10.8 % |
+| 39 | 881.8 kHz (-11.8 %) | 1013.4 kHz (+1.3 %) | 1.75 % | 11.8 % |
+| 30 | 813.6 kHz (-18.6 %) | 852.6 kHz (within reach) | 2.42 % | 18.6 % |
+
+Re-centring with the bias resistor moves both extremes together and leaves their ratio of 1.65 at a fixed code. The row stays on the pending list with its best figure, 10.8 % as built.
 
 ## Block benches
 
