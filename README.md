@@ -27,7 +27,35 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-RESULTS
+From the clean-clone run of `bash .ci/run` of commit 798cd87, whose source differs from this one only in its documents. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.05 % | ff, 27 C | extracted core |
+| Centre after trim, 40 mismatch samples | at most 3 % | 0.95 % | ss, 27 C | extracted core |
+| Largest trim step | at most 1.5 % | 1.48 % | ff, 27 C | extracted core |
+| Centre at code 0 | at most 850 kHz | 848.3 kHz | tt | extracted core |
+| Centre at code 31 | at least 1150 kHz | 1152.3 kHz | tt | extracted core |
+| Nominal trim code | 8 to 23 | 14 | tt | extracted core |
+| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.04 % | ss | extracted core |
+| Drift at -40 C (stretch) | at most 12 % | 1.64 % | ff | extracted core |
+| Q after trim, distance from 2 (stretch) | at most 5 % | 2.65 % | ff | extracted core |
+| Untrimmed centre at the nominal code (reported) | none | +0.10 % (tt), +3.08 % (ss), +0.00 % (ff) | 27 C | extracted core |
+| HD3 at 100 mVpp out | at most -40 dBc | -46.5 dBc | ss | extracted core |
+| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 75.6 uVrms | ff | extracted core |
+| Supply current | at most 500 uA | 116.3 uA | tt | extracted core |
+| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.60 dB | ss | extracted core |
+| THD of a 100 mVpp tone | at most -35 dBc | -38.3 dBc | ss | extracted core |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 86.68 deg | ff | extracted core |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 66.35 deg | ff | extracted core |
+| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.53 deg | ss | extracted core |
+| Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
+| Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.34 % | ss, 27 C | model and extracted core |
+| Centre after the trim search on the model | at most 2 % | 0.84 % | ss, 27 C | model |
+
+signoff/alfit.toml ended with SIGNOFF PASS, and both planted circuit faults were caught: the missing start-up branch fails bias_startup, and C1 built from 15 MIM units fails model_agreement at every corner (7.5 to 7.7 %). The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 200.31 x 138.4 um (27,723 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two now pass, and the third (both passive extremes, trimmed centre 7.7 and 10.8 %) is on the pending list as out of reach. The whole crossing record is doc/crossings.md, and the model's long records (trim yield 99.94 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
+
+Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
 ## Using it
 
@@ -54,7 +82,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-CITIME
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 798cd87 with an empty HOME and 8 cores it took 10 min 2 s. The tests printed 49 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 

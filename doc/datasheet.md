@@ -54,21 +54,64 @@ The reference is the phase at the centre as the tone reads it (172.0 degrees) pl
 
 ## Characteristics
 
-CHARACTERISTICS
+Each figure is from the clean-clone CI run of commit 798cd87 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+
+| Parameter | Condition | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| Centre after the five-step trim, from 1.000 MHz | 27 C | at most 2 % | 0.10 % | 0.77 % | 1.05 % | extracted core, trim bench |
+| Trimmed code | 27 C | 8 to 23 at tt | 14 | 10 | 15 | extracted core, trim bench |
+| Centre after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.95 % | | extracted core, trim bench |
+| Largest trim step | 27 C | at most 1.5 % | 1.41 % | 1.31 % | 1.48 % | extracted core, trim_sweep bench |
+| Centre at code 0 and code 31 | | at most 850, at least 1150 kHz | 848.3, 1152.3 kHz | 884.7, 1169.7 kHz (27 C) | 839.6, 1161.9 kHz (27 C) | extracted core, trim_sweep bench (ss and ff from `make plots`) |
+| Untrimmed centre at code 14 | 27 C | reported | +0.10 % | +3.08 % | +0.00 % | extracted core, trim bench |
+| Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.79 % | 2.04 % | 1.64 % | extracted core, drift bench |
+| Drift at -40 C | | at most 12 % (stretch) | 1.05 % | 1.37 % | 1.64 % | extracted core, drift bench |
+| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 1.26 % | 0.08 % | 2.65 % | extracted core, trim bench |
+| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -47.4 dBc | -46.5 dBc | -48.3 dBc | extracted core, hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out | at most -35 dBc | -42.0 dBc | -38.3 dBc | -43.9 dBc | extracted core, bandpass bench |
+| Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.68 dB | 17.60 dB | 17.75 dB | extracted core, bandpass bench |
+| Input-referred noise | 0.5 to 1.5 MHz, from .noise | at most 120 uVrms | 64.7 uVrms | 56.3 uVrms | 75.6 uVrms | extracted core, noise bench |
+| Supply current | trimmed, idle | at most 500 uA | 116.3 uA | | | extracted core, supply bench |
+| Buffer loop phase margin | 2 pF load | at least 45 deg | 88.6 deg | 90.4 deg | 86.7 deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 67.0 deg | 67.8 deg | 66.4 deg | extracted core, stability bench |
+| Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.5 deg | 83.9 deg | extracted core, stability bench |
+| Bias start-up | ramps of 10 us and 1 ms from 0 V | at most 50 us | 0 us | 0 us | 0 us | extracted core, startup bench |
+| Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.17 % | 0.34 % | 0.21 % | model and extracted core, model bench |
+| Centre after the five-step search on the model | 27 C | at most 2 % | 0.12 % (code 14) | 0.84 % (code 10) | 0.04 % (code 14) | model, model bench |
+
+The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the noise splits into the OTAs (62.5 uVrms), the buffer (10.4), the trim DAC (8.1), the bias (6.8), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures at the 17 crossings of supply, temperature and passives; its worst THD is -36.1 dBc and its worst HD3 -43.3 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance. The ff trim row runs at 27 C, where the trim code is 15; the model's search at ff, also at 27 C, picks code 14, 0.04 % from 1 MHz on the model.
 
 ## Trim coverage
 
 The trim range is about -15 % to +15 % about the typical centre. It covers the centre's spread over the corners, mismatch and the kit's process spread of the RC product, but not both passive extremes at once.
 
-COVERAGE
+| Case | Untrimmed centre at code 14 | Trimmed centre | Source |
+|---|---|---|---|
+| tt, ss, ff at 27 C | +0.10, +3.08, +0.00 % | 0.10, 0.77, 1.05 % from 1 MHz | extracted core, trim bench, CI run |
+| Mismatch, 40 samples at ss, 27 C | sigma 2.35 % (2.15 % with a second seed) | at most 0.95 % | extracted core, trim bench (second seed by hand) |
+| Resistance and capacitance both high, tt transistors | -20.3 % | 923.5 kHz at code 31, -7.7 % | extracted core, crossing record |
+| Resistance and capacitance both low, tt transistors | +29.6 % | 1107.6 kHz at code 0, +10.8 % | extracted core, crossing record |
 
-The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.35 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt. YIELD
+The combined passive extremes each lie about four sigma out in the kit's process spread, and no 5-bit trim at the 1.5 % step limit can span both (design notes, Passive extremes). A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 31 or 0 and misses the 2 % of the trimmed centre.
+
+The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.35 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt.
+Of 10,000 dies, whose untrimmed centre spreads with a sigma of 5.0 %, 99.94 % trim to within 2 % of 1 MHz, the worst of them at 1.46 %. The six that miss saturate at code 0 or 31.
 
 ## Distortion against amplitude
 
 ![HD3 and THD against output amplitude](distortion.png)
 
-DISTORTION
+HD3 and THD of `out` with the tone at the centre of code 14 at tt, sized by the small-signal gain, from the model (line, `make records`) and from benches/distortion.sp on the extracted core at two amplitudes (points). The tables are in doc/records.md.
+
+| Out, nominal | Model HD3 | Model THD | Extracted core HD3 | Extracted core THD |
+|---|---|---|---|---|
+| 20 mVpp | -76.5 dBc | -67.2 dBc | | |
+| 50 mVpp | -60.5 dBc | -57.0 dBc | -59.6 dBc | -49.7 dBc |
+| 100 mVpp | -48.2 dBc | -46.9 dBc | -47.4 dBc (hd3 bench) | -42.0 dBc (bandpass bench) |
+| 200 mVpp | -35.5 dBc | -34.9 dBc | | |
+| 400 mVpp (out reaches 307 and 330 mVpp) | -22.6 dBc | -21.7 dBc | -24.1 dBc | -22.1 dBc |
+
+The model follows HD3 within 1.5 dB. Its THD is low by 5 to 7 dB at small amplitudes, because the second harmonic comes from the tails (design review F11), which the model does not carry. On the model, the HD3 limit of -40 dBc holds up to about 150 mVpp at out.
 
 ## The model
 
@@ -94,7 +137,7 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 | vcm share of vo, its pole | core-node bench | 2.62 %, 20.2 kHz | 2.42 %, 27.1 kHz | 2.90 %, 16.3 kHz |
 | buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.827, -0.550 V | 0.824, -0.502 V |
 
-These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C, commit 7dca0b3 of the netlists). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit 798cd87. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
 In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=173.15`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 

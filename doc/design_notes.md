@@ -233,15 +233,16 @@ Re-centring with the bias resistor moves both extremes together and leaves their
 
 ## Block benches
 
-The bias and the buffer were sized with design-time block decks that carried the tt model files and a one-unit bias reference. They went out of date when the reference and the buffer shunt changed, and were removed; the bias is covered by the startup bench and `make headroom`, the buffer by the stability, hd3 and headroom runs. The trim DAC was sized with a deck of stand-in OTAs that no longer matched the pair, so it is not kept; the DAC is covered by the trim_sweep bench on the whole macro. `benches/ota.sp` (g and alpha) and `benches/mim_unit.sp` (0.981 pF at tt, 1.104 pF at ss, 0.866 pF at ff) are sign-off benches without a row.
+The bias and the buffer were sized with design-time block decks that carried the tt model files and a one-unit bias reference. They went out of date when the reference and the buffer shunt changed, and were removed; the bias is covered by the startup bench and `make headroom`, the buffer by the stability, hd3 and headroom runs. The trim DAC was sized with a deck of stand-in OTAs that no longer matched the pair, so it is not kept; the DAC is covered by the trim_sweep bench on the whole macro. `benches/ota.sp` (g, the curvature a2 and a3, vcm and alpha at every code) and `benches/mim_unit.sp` (0.981 pF at tt, 1.104 pF at ss, 0.866 pF at ff) are sign-off benches without a row.
 
 ## What the benches do not cover
 
-- The OTA bench includes `netlist/alfit_ota.spice` itself, so its g and alpha are from the schematic OTA.
+- The OTA bench includes `netlist/alfit_ota.spice` itself, so its g, a2, a3 and alpha are from the schematic OTA. The model takes g from it and each OTA's scale against it from the extracted core's transadmittances, which read within 0.2 % of it at every corner.
+- The model bench runs the OTA, MIM unit, core-node and buffer decks itself at each corner, in its own run folder, so no figure passes between benches. Its buffer deck drives the buffer from an ideal source at vcm, and its core-node deck takes the MIM units out of a copy of the core.
 - signoff runs a bench only where a row reads it. The ota, mim_unit, response and headroom benches have no row and run only by hand or from make targets; the core-node bench runs in CI through its stretch rows.
 - The start-up bench's checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 4 min 16 s of wall time for commit 49d332d, against 2 min 43 s before the core was drawn. The tests printed 34 passed, 0 failed. signoff/alfit_core.toml ended with SIGNOFF PASS (DRC, LVS, extraction, the core row, and the planted layout fault caught), signoff/alfit.toml with SIGNOFF OPEN (the two model rows, on the pending list; the start-up fault caught) and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 10 min 2 s of wall time for commit 798cd87, against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (105 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 54 s. The tests printed 49 passed, 0 failed. signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
