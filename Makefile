@@ -82,7 +82,7 @@ plots: build build/model/verilator/alfit_tb
 # kit's sheet resistance and MIM density sigma.
 RECORD_DIES ?= 10000
 RECORD_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.35 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
-REFERENCE_DEG = $(shell $(PYTHON) -c 'import re; v = dict(re.findall(r"(?m)^set (\w+) = ([-0-9.]+)", open("benches/nominal.inc").read())); print(float(v["tone_phase_deg"]) + float(v["reference_offset_deg"]))')
+REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()[1])')
 records: build build/model/verilator/alfit_tb
 	rm -rf build/records
 	$(SIGNOFF) sim -j 1 --out build/records/model signoff/alfit.toml model --corner tt

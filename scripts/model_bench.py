@@ -65,11 +65,17 @@ def simulate(folder, name, deck, netlist, cells="", required=()):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
     (work / "ngspice.log").write_text(log)
+    failed = done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log)
+    return checked_figures(log, required, failed, f"{name}: ngspice", work / "ngspice.log")
+
+
+def checked_figures(log, required, failed, what, path):
+    """The figures that LOG prints; BenchError if the run FAILED or left out one of REQUIRED."""
     figures = {figure: float(value) for figure, value in FIGURE.findall(log)}
     missing = sorted(set(required) - set(figures))
-    if done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log) or missing:
-        reason = f"left out {' '.join(missing)}" if missing else f"exited with {done.returncode} or logged an error"
-        raise BenchError(f"{name}: ngspice {reason}, see {work / 'ngspice.log'}")
+    if failed or missing:
+        reason = f"left out {' '.join(missing)}" if missing else "failed or logged an error"
+        raise BenchError(f"{what} {reason}, see {path}")
     return figures
 
 
@@ -160,12 +166,8 @@ def model_run(build, name, params, required, *plusargs):
                           cwd=build, capture_output=True, text=True, timeout=1200)
     log = done.stdout + done.stderr
     (build / f"{name}.log").write_text(log)
-    figures = {figure: float(value) for figure, value in FIGURE.findall(log)}
-    missing = sorted(set(required) - set(figures))
-    if done.returncode != 0 or re.search(r"(?mi)^(fatal|error)", log) or missing:
-        raise BenchError(f"model {name}: {'left out ' + ' '.join(missing) if missing else 'failed'}, "
-                         f"see {build / name}.log")
-    return figures
+    failed = done.returncode != 0 or re.search(r"(?mi)^(fatal|error)", log)
+    return checked_figures(log, required, failed, f"model {name}:", build / f"{name}.log")
 
 
 def worst_pct(model, macro):

@@ -536,27 +536,20 @@ def known_figures():
     return ota, {"unit_pf": 0.98}, nodes, buffer
 
 
-def parameters(text):
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and not fields[0].startswith("#"):
-            values[" ".join(fields[:2]) if fields[0] == "ota" else fields[0]] = [float(x) for x in fields[1:]]
-    return values
-
-
 def test_model_parameters_of_known_figures(_space):
-    with ModelBenchCase():
-        values = parameters(model_bench.parameter_text("tt", *known_figures(), 14))
+    with ModelBenchCase() as case:
+        path = case.folder / "known.params"
+        path.write_text(model_bench.parameter_text("tt", *known_figures(), 14))
+        keys, rows = read_model_parameters(path)
     expected = {"vdd": 1.8, "c_unit": 0.98e-12, "c_v1_extra": 0.5e-12, "c_v2_extra": 0.2e-12, "c_vo": 0.4e-12,
                 "g_v1": 0.05e-6, "g_v2": 1e-6, "g_vo_extra": 2e-6, "ota_scale2": 1, "ota_scale3": 56 / 54,
                 "ota_scale4": 1, "ota_lag2": 1e-9, "ota_lag3": 2.5e-9, "ota_lag4": 2e-9,
                 "vcm_share": 0.026 / math.cos(math.radians(1.2)), "vcm_pole_hz": 1e6 * math.tan(math.radians(1.2)),
                 "code_nominal": 14, "buffer_gain": 0.8, "buffer_offset": -0.5, "buffer_pole_hz": 10e6}
     for name, value in expected.items():
-        assert abs(values[name][0] - value) <= 1e-4 * abs(value), f"{name} = {values[name][0]}, expected {value}"
-    assert values["ota 31"] == [31, 71e-6, 0.5, -6, 0.931], values["ota 31"]
-    assert len([key for key in values if key.startswith("ota ")]) == 32
+        assert abs(keys[name] - value) <= 1e-4 * abs(value), f"{name} = {keys[name]}, expected {value}"
+    assert rows[31] == [71e-6, 0.5, -6, 0.931], rows[31]
+    assert sorted(rows) == list(range(32))
 
 
 def test_model_parameters_refuse_a_wrong_sign(_space):
@@ -580,6 +573,18 @@ def test_model_agreement_is_the_worst_code_in_both_orders(_space):
     except model_bench.BenchError:
         return
     raise AssertionError("a missing code was taken")
+
+
+def test_model_bench_refuses_a_model_that_stops(_space):
+    with ModelBenchCase() as case:
+        build = model_bench.model_build(case.folder)
+        try:
+            model_bench.model_run(build, "centre_code14", case.folder / "missing.params", ["centre_code14_hz"],
+                                  "+mode=centre", "+code=14")
+        except model_bench.BenchError as error:
+            assert "centre_code14_hz" in str(error), error
+            return
+    raise AssertionError("a model that stopped was taken")
 
 
 def test_model_bench_refuses_a_missing_include(_space):
