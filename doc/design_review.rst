@@ -115,7 +115,7 @@ The first transistor cut was reviewed against the specification and the plan, wi
    * - F16
      - The model's g / (2 pi 8 C_unit) is 1.4 to 2.3 % above the centre, since no bench measures the OTAs' loading of v1, v2 and vo or their output conductance.
      - High
-     - The core-node bench (benches/core_nodes.sp) gives the capacitance and conductance at v1, v2 and vo with the OTAs biased, on the extracted core, each OTA's transadmittance from each input at 1 MHz, and the share of vo that reaches vcm. The model bench runs it on a copy of the core with the MIM units taken out, so the model adds 16 and 4 units of the MIM unit bench. The ota bench prints g, a2, a3 and vcm at every code. Two effects that no planned bench saw were needed as well: each OTA lags by about 1 degree at 1 MHz, and vcm carries 2.6 % of vo (design notes). Model against the macro's centre at codes 0, 14 and 31: 0.17, 0.34 and 0.21 % at tt, ss and ff, and the search on the model 0.12, 0.84 and 0.04 % from 1 MHz (clean-clone CI run of commit 798cd87, extracted core).
+     - The core-node bench (benches/core_nodes.sp) gives the capacitance and conductance at v1, v2 and vo with the OTAs biased, on the extracted core, each OTA's transadmittance from each input at 1 MHz, and the share of vo that reaches vcm. The model bench runs it on a copy of the core with the MIM units taken out, so the model adds 16 and 4 units of the MIM unit bench. The ota bench prints g, a2, a3 and vcm at every code. Two effects that no planned bench saw were needed as well: each OTA lags by about 1 degree at 1 MHz, and vcm carries 2.6 % of vo (design notes). Model against the macro's centre at codes 0, 14 and 31: 0.17, 0.34 and 0.21 % at tt, ss and ff, and the search on the model 0.12, 0.84 and 0.04 % from 1 MHz (clean-clone CI run of commit a3a8718, extracted core).
      - model_agreement and model_trim at tt, ss and ff (model bench, extracted core); tests of the model bench's decks and parameter file on stand-in blocks with known answers.
    * - F17
      - The replica-tail loop had no bench, and the start-up bench checked only the bias current.

@@ -161,6 +161,7 @@ The stability bench used to break OTA1 in a copy of the schematic core made at b
 - In a B-source, ngspice's `^` takes the magnitude of a negative base, so `x^3` is even. The behavioural stand-in of the tests writes powers as products.
 - The first start-up branch pulled only the mirror gate. The DC sweeps started, but the transient from 0 V stayed dead, because the cascode bias was dead too. A second injector pulls pcasc.
 - A `.param` named `ln` breaks the kit's model cards ("Undefined parameter [swx_nrds]").
+- `make plots` first stopped at the ss sweep, because `signoff sim` exits 1 where a row's limit is missed (code 0 at ss and 27 C is above the tt row's 850 kHz), and then found no log, because `--at temp=27` names the run folder `ss_temp_27.0`. The sweeps are now judged by their logs.
 
 ### The first model parameters missed the centre phase and Q
 
@@ -245,4 +246,4 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 10 min 2 s of wall time for commit 798cd87, against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (105 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 54 s. The tests printed 49 passed, 0 failed. signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 10 min 13 s of wall time for commit a3a8718 (10 min 2 s for 798cd87, the same figures), against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (115 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 51 to 54 s. The tests printed 50 passed, 0 failed. signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
