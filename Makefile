@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test unit signoff demo headroom plots crossings crossing-runs model clean
+.PHONY: all build layout layout-png test unit signoff demo headroom plots records crossings crossing-runs model clean
 
 all: build
 

@@ -24,6 +24,19 @@ def netlist_text():
     return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
+def run_ngspice(folder):
+    """Run FOLDER/run.sp; its log, also kept as ngspice.log, and whether the run failed.
+
+    A gmin stepping that fails and then gives way to true gmin or source
+    stepping is only a warning; an operating point that never converges
+    ends in an error line and leaves the figures out.
+    """
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    return log, done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log) is not None
+
+
 def run(name, deck, cells, required):
     """Run benches/DECK with the generated CELLS text; print its figures, and exit non-zero unless all REQUIRED came."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -37,16 +50,11 @@ def run(name, deck, cells, required):
                      if not defines(text + cells, block))
     (folder / "run.sp").write_text(f"* ALFIT {name}\n.include {header}\n.include {netlist}\n{blocks}"
                                    f".include {name}_cells.spice\n.include {ROOT / 'benches' / deck}\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
+    log, failed = run_ngspice(folder)
     figures = FIGURE.findall(log)
-    # A gmin stepping that fails and then gives way to true gmin or source
-    # stepping is only a warning; an operating point that never converges
-    # ends in an error line and leaves the figures out.
     missing = sorted(set(required) - {figure for figure, _ in figures})
-    if done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log) or missing:
-        reason = f"left out {' '.join(missing)}" if missing else f"exited with {done.returncode} or logged an error"
+    if failed or missing:
+        reason = f"left out {' '.join(missing)}" if missing else "exited with an error or logged one"
         sys.exit(f"{name}: ngspice {reason}, see {folder / 'ngspice.log'}")
     for figure, value in figures:
         print(f"{figure} = {value}")

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from command_bench import BLOCKS, FIGURE, ROOT, defines
+from command_bench import BLOCKS, FIGURE, ROOT, defines, run_ngspice
 from open_loop import expose, find_subckt, logical_lines
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -62,10 +62,7 @@ def simulate(folder, name, deck, netlist, cells="", required=()):
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(f"* ALFIT model bench: {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
                                  f".include {netlist}\n{cells}\n" + "\n".join(body) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=1200)
-    log = done.stdout + done.stderr
-    (work / "ngspice.log").write_text(log)
-    failed = done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log)
+    log, failed = run_ngspice(work)
     return checked_figures(log, required, failed, f"{name}: ngspice", work / "ngspice.log")
 
 

@@ -2,13 +2,13 @@
 """Runs the model's testbench in Icarus and in Verilator, and fails unless both pass the known answer,
 read the parameter file alike and agree on the centre at the given codes."""
 import argparse
-import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+from command_bench import FIGURE
+
 
 
 def run(job):

@@ -7,11 +7,11 @@ FOLDER holds yield.log and model_distortion.log (the model) and distortion.log (
 benches/distortion.sp on the extracted core).
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+from command_bench import FIGURE
+
 YIELD = ("dies", "yield_pct", "untrimmed_sigma_pct", "trimmed_error_max_pct", "edge_miss_dies")
 SIZES = (20, 50, 100, 200, 400)
 CHECKED = (50, 400)
