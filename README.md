@@ -82,7 +82,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit a3a8718 with an empty HOME and 8 cores it took 10 min 13 s. The tests printed 50 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit fcac0ba with an empty HOME and 8 cores it took 11 min 26 s. The tests printed 50 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 
