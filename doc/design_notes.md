@@ -145,6 +145,20 @@ We tried four ways to cut it:
 
 The tail is now W = 12 / L = 8 (eight units). Against W = 6 / L = 4 it took the THD at that crossing from -35.0 to -35.7 dBc on the schematic, and with four load units a side the extracted core gives -36.1 dBc there (HD2 -37.1 dBc at out, -36.5 dBc at vo; alfit_crossings bandpass). The target of -40 dBc at every crossing is not met, and this is the best figure; the crossing record gives the rest. A fully differential core would cancel the even order, but that is a change of architecture, not of sizing.
 
+### HD3 at the cold crossings
+
+HD3 at 100 mVpp out misses the target of -45 dBc at six cold crossings, worst -43.28 dBc at ss, 1.62 V, -20 C with high R and low C (crossing record, extracted core). It comes from the OTAs' input pairs: by the biquad's equations, at the centre OTA1, OTA2 and OTA3 each see the full swing of vo, 50 mV peak, since vo = v1 - v2 and OTA1 and OTA2 take vo itself, while OTA4 sees 28 mV; and HD3 at vo equals HD3 at out (-43.67 and -43.61 dBc on the schematic, below), so the buffer adds none. The pair is linearised by degeneration or by a higher overdrive, and both lower the trim exponent alpha, which the trim step and range are built on (Trim step against trim range, above). Three attempts, each on a scratch copy with the schematic core, since the drawn OTA would have to be drawn again: `signoff sim` of the hd3 bench of benches/crossings.toml at ss_cold_1v62_res_high_cap_low and of its trim_sweep bench at tt, with the layout key taken out. The schematic as built reads -43.61 dBc there (HD2 -36.94 dBc), 0.33 dB better than the extracted core, and 869.0 / 1180.5 kHz (span 1.358) with a largest step of 1.407 % at tt.
+
+| Attempt (schematic) | HD3 | HD2 | Codes 0 / 31 at tt | Span | Step at tt |
+|---|---|---|---|---|---|
+| As built, N_base 45 | -43.61 dBc | -36.94 dBc | 869.0 / 1180.5 kHz | 1.358 | 1.407 % |
+| 1. Source resistors doubled (l = 12.8 um in the OTA and the replica, g Rs about 0.2) | -47.35 dBc | -39.47 dBc | 805.7 / 1066.0 kHz | 1.323 | 1.302 % |
+| 2. Four pair units a side (replica eight, vcm generator four) | -46.21 dBc | -38.71 dBc | 820.4 / 1097.8 kHz | 1.338 | 1.344 % |
+| 3. Attempt 1 with N_base 41 and the bias resistor at l = 8.9 um | -47.27 dBc | -39.42 dBc | 868.4 / 1151.2 kHz | 1.326 | 1.361 % |
+| 3, with N_base 35 and the bias resistor at l = 8.3 um | not run | not run | 833.7 / 1151.1 kHz | 1.381 | 1.635 % |
+
+Each attempt meets the HD3 target on the schematic, and each loses span: both the locked range (1.353) and the target (1.367) need a lower N_base, which raises the step at code 0. Between the two base counts of attempt 3 the locked span comes at a step near 1.5 % at tt, and the largest step at ff, 1.62 V, 85 C with high R and low C runs about 5 % over the one at tt (1.478 against 1.407 % as built), so about 1.57 % against the locked 1.5 %. The heavier bias current of attempt 3 also moved the pair toward strong inversion, which took alpha down further: the span rose only from 1.323 to 1.326 when N_base fell from 45 to 41. The design stays as built, and -43.28 dBc (extracted core) is the best figure that meets every locked row. A DAC whose steps grow with the code, near exponential, would free alpha from the step and the span, and the pair could then be degenerated; that is a change of the DAC's architecture.
+
 ### The tester's tone reads a lower phase than the AC analysis
 
 After the core was extracted, the trim bench chose code 17 (1015.1 kHz, 1.5 % high) at tt although code 16 sat at 1005.5 kHz (the cut before the final tails and loads). At code 16 the AC phase of out at 1 MHz is 176.56 degrees, but the 12.5 mV tone of the search read 173.97 degrees. With a 1 mV tone it read 176.53 degrees, so the difference is large-signal: at the search's amplitude the filter's centre sits about 1 % lower than its small-signal centre. A longer tone (12 to 16 us), a finer time step (1 ns) and a window of exactly four periods gave the same phase, so it is not the measurement. The trim bench now prints both phases at the trimmed centre (phase_at_centre_deg from AC, tone_phase_at_centre_deg from a tone at the search's amplitude), and the tone search compares against the tone's constant. The reference is also set half a step up (F19): half of the 1.0 % step near the nominal code moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees at Q = 2, so the trimmed centre lies within half a step of 1 MHz. On the final cut the constants are 174.8 degrees (AC) and 172.0 degrees (tone), from the trim bench at tt on the extracted core, and the tone reads 170.6 to 172.1 degrees over the three corners (trim bench in the clean-clone CI run). The trimmed centre is 0.10, 0.77 and 1.05 % from 1 MHz at tt, ss and ff, so the target of 1.0 % is missed at ff by 0.05 %, after three recorded attempts: the schematic's AC constant without an offset (1.36 %), the extracted core's AC constant with the offset (1.5 % at tt, since the tone reads lower than AC) and the tone's constant with the offset (1.05 %). The rest is the spread of the tone's phase over the corners.
@@ -216,7 +230,7 @@ The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 d
 
 `make crossings` runs each block's shortest bench and the benches of the main rows at the 17 crossings of benches/crossings.toml and writes doc/crossings.md (extracted core, schematic bias, DAC and buffer). The first record, made before the final tails, loads and re-centring, missed four locked limits: code 31 at tt (1137.4 kHz), the tone THD at ss, 1.62 V, -20 C with high R and low C (-34.56 dBc), the largest step at ff, 1.62 V, 85 C with high R and low C (1.501 %), and the trimmed centre at both passive extremes. The first three are mended (1152.3 kHz, -36.14 dBc and 1.478 %), and the last two cases are kept as rows of signoff/alfit_crossings.toml, which CI runs. The passive extremes lie beyond the trim by design (design review F20); that row is on the pending list, and the datasheet gives the coverage.
 
-The design targets that the final record misses are listed at its top: the largest step at ten crossings (1.478 % at worst), the THD at six cold crossings (-36.14 dBc at worst), HD3 at six cold crossings (-43.28 dBc at worst) and the range at tt.
+The design targets that the final record misses are listed at its top: the largest step at ten crossings (1.478 % at worst), the THD at six cold crossings (-36.14 dBc at worst), HD3 at six cold crossings (-43.28 dBc at worst, with its attempts under HD3 at the cold crossings above) and the range at tt.
 
 Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
 
