@@ -54,7 +54,7 @@ The reference is the phase at the centre as the tone reads it (172.0 degrees) pl
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit a3a8718 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit c3cb52d (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -66,14 +66,14 @@ Each figure is from the clean-clone CI run of commit a3a8718 (`bash .ci/run`, wh
 | Untrimmed centre at code 14 | 27 C | reported | +0.10 % | +3.08 % | +0.00 % | extracted core, trim bench |
 | Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.79 % | 2.04 % | 1.64 % | extracted core, drift bench |
 | Drift at -40 C | | at most 12 % (stretch) | 1.05 % | 1.37 % | 1.64 % | extracted core, drift bench |
-| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 1.26 % | 0.08 % | 2.65 % | extracted core, trim bench |
-| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -47.4 dBc | -46.5 dBc | -48.3 dBc | extracted core, hd3 bench |
+| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 1.25 % | 0.08 % | 2.65 % | extracted core, trim bench |
+| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -47.3 dBc | -46.5 dBc | -48.3 dBc | extracted core, hd3 bench |
 | THD to the fifth harmonic | 100 mVpp at out | at most -35 dBc | -42.0 dBc | -38.3 dBc | -43.9 dBc | extracted core, bandpass bench |
 | Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.68 dB | 17.60 dB | 17.75 dB | extracted core, bandpass bench |
 | Input-referred noise | 0.5 to 1.5 MHz, from .noise | at most 120 uVrms | 64.7 uVrms | 56.3 uVrms | 75.6 uVrms | extracted core, noise bench |
 | Supply current | trimmed, idle | at most 500 uA | 116.3 uA | | | extracted core, supply bench |
 | Buffer loop phase margin | 2 pF load | at least 45 deg | 88.6 deg | 90.4 deg | 86.7 deg | extracted core, stability bench |
-| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 67.0 deg | 67.8 deg | 66.4 deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 66.9 deg | 67.8 deg | 66.4 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.5 deg | 83.9 deg | extracted core, stability bench |
 | Bias start-up | ramps of 10 us and 1 ms from 0 V | at most 50 us | 0 us | 0 us | 0 us | extracted core, startup bench |
 | Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.17 % | 0.34 % | 0.21 % | model and extracted core, model bench |
@@ -107,7 +107,7 @@ HD3 and THD of `out` with the tone at the centre of code 14 at tt, sized by the 
 |---|---|---|---|---|
 | 20 mVpp | -76.5 dBc | -67.2 dBc | | |
 | 50 mVpp | -60.5 dBc | -57.0 dBc | -59.6 dBc | -49.7 dBc |
-| 100 mVpp | -48.2 dBc | -46.9 dBc | -47.4 dBc (hd3 bench) | -42.0 dBc (bandpass bench) |
+| 100 mVpp | -48.2 dBc | -46.9 dBc | -47.3 dBc (hd3 bench) | -42.0 dBc (bandpass bench) |
 | 200 mVpp | -35.5 dBc | -34.9 dBc | | |
 | 400 mVpp (out reaches 307 and 330 mVpp) | -22.6 dBc | -21.7 dBc | -24.1 dBc | -22.1 dBc |
 
@@ -137,7 +137,7 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 | vcm share of vo, its pole | core-node bench | 2.62 %, 20.2 kHz | 2.42 %, 27.1 kHz | 2.90 %, 16.3 kHz |
 | buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.827, -0.550 V | 0.824, -0.502 V |
 
-These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit a3a8718. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit c3cb52d. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
 In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=173.15`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 
