@@ -157,7 +157,7 @@ HD3 at 100 mVpp out misses the target of -45 dBc at six cold crossings, worst -4
 | 3. Attempt 1 with N_base 41 and the bias resistor at l = 8.9 um | -47.27 dBc | -39.42 dBc | 868.4 / 1151.2 kHz | 1.326 | 1.361 % |
 | 3, with N_base 35 and the bias resistor at l = 8.3 um | not run | not run | 833.7 / 1151.1 kHz | 1.381 | 1.635 % |
 
-Each attempt meets the HD3 target on the schematic, and each loses span: both the locked range (1.353) and the target (1.367) need a lower N_base, which raises the step at code 0. Between the two base counts of attempt 3 the locked span comes at a step near 1.5 % at tt, and the largest step at ff, 1.62 V, 85 C with high R and low C runs about 5 % over the one at tt (1.478 against 1.407 % as built), so about 1.57 % against the locked 1.5 %. The heavier bias current of attempt 3 also moved the pair toward strong inversion, which took alpha down further: the span rose only from 1.323 to 1.326 when N_base fell from 45 to 41. The design stays as built, and -43.28 dBc (extracted core) is the best figure that meets every locked row. A DAC whose steps grow with the code, near exponential, would free alpha from the step and the span, and the pair could then be degenerated; that is a change of the DAC's architecture.
+Each attempt meets the HD3 target on the schematic where HD3 was run, and each loses span: both the locked range (1.353) and the target (1.367) need a lower N_base, which raises the step at code 0. Interpolated linearly between the two base counts of attempt 3, the locked span comes at a step near 1.5 % at tt, and the largest step at ff, 1.62 V, 85 C with high R and low C runs about 5 % over the one at tt (1.478 against 1.407 % as built), so about 1.57 % against the locked 1.5 %. The heavier bias current of attempt 3 also moved the pair toward strong inversion, which took alpha down further: the span rose only from 1.323 to 1.326 when N_base fell from 45 to 41. The design stays as built, and -43.28 dBc (extracted core) is the best figure that meets every locked row. A DAC whose steps grow with the code, near exponential, would free alpha from the step and the span, and the pair could then be degenerated; that is a change of the DAC's architecture.
 
 ### The tester's tone reads a lower phase than the AC analysis
 
