@@ -15,6 +15,10 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 BLOCKS = ("alfit_ota", "alfit_bias", "alfit_trim_dac", "alfit_buffer", "alfit_wires")
 
 
+class BenchError(Exception):
+    """A bench run that failed, or a bench that cannot be built."""
+
+
 def defines(text, cell):
     """Whether TEXT holds a .subckt of CELL."""
     return re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text) is not None
@@ -37,6 +41,16 @@ def run_ngspice(folder):
     return log, done.returncode != 0 or re.search(r"(?mi)^error|no such vector|singular matrix", log) is not None
 
 
+def checked_figures(log, required, failed, what, path):
+    """The figures that LOG prints, in order; BenchError if the run FAILED or left out one of REQUIRED."""
+    figures = FIGURE.findall(log)
+    missing = sorted(set(required) - {figure for figure, _ in figures})
+    if failed or missing:
+        reason = f"left out {' '.join(missing)}" if missing else "exited with an error or logged one"
+        raise BenchError(f"{what} {reason}, see {path}")
+    return figures
+
+
 def run(name, deck, cells, required):
     """Run benches/DECK with the generated CELLS text; print its figures, and exit non-zero unless all REQUIRED came."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -51,10 +65,9 @@ def run(name, deck, cells, required):
     (folder / "run.sp").write_text(f"* ALFIT {name}\n.include {header}\n.include {netlist}\n{blocks}"
                                    f".include {name}_cells.spice\n.include {ROOT / 'benches' / deck}\n")
     log, failed = run_ngspice(folder)
-    figures = FIGURE.findall(log)
-    missing = sorted(set(required) - {figure for figure, _ in figures})
-    if failed or missing:
-        reason = f"left out {' '.join(missing)}" if missing else "exited with an error or logged one"
-        sys.exit(f"{name}: ngspice {reason}, see {folder / 'ngspice.log'}")
+    try:
+        figures = checked_figures(log, required, failed, f"{name}: ngspice", folder / "ngspice.log")
+    except BenchError as error:
+        sys.exit(str(error))
     for figure, value in figures:
         print(f"{figure} = {value}")

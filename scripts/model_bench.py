@@ -12,16 +12,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from command_bench import BLOCKS, FIGURE, ROOT, defines, run_ngspice
+from command_bench import BLOCKS, ROOT, BenchError, checked_figures, defines, run_ngspice
 from open_loop import expose, find_subckt, logical_lines
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 NETLIST = (ROOT / "netlist").resolve()
 INCLUDE = re.compile(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$')
-
-
-class BenchError(Exception):
-    pass
 
 
 def inline(path, skip, seen):
@@ -63,17 +59,12 @@ def simulate(folder, name, deck, netlist, cells="", required=()):
     (work / "run.sp").write_text(f"* ALFIT model bench: {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
                                  f".include {netlist}\n{cells}\n" + "\n".join(body) + "\n")
     log, failed = run_ngspice(work)
-    return checked_figures(log, required, failed, f"{name}: ngspice", work / "ngspice.log")
+    return figure_values(log, required, failed, f"{name}: ngspice", work / "ngspice.log")
 
 
-def checked_figures(log, required, failed, what, path):
-    """The figures that LOG prints; BenchError if the run FAILED or left out one of REQUIRED."""
-    figures = {figure: float(value) for figure, value in FIGURE.findall(log)}
-    missing = sorted(set(required) - set(figures))
-    if failed or missing:
-        reason = f"left out {' '.join(missing)}" if missing else "failed or logged an error"
-        raise BenchError(f"{what} {reason}, see {path}")
-    return figures
+def figure_values(log, required, failed, what, path):
+    """checked_figures as numbers by name."""
+    return {figure: float(value) for figure, value in checked_figures(log, required, failed, what, path)}
 
 
 def without_mim(text):
@@ -164,7 +155,7 @@ def model_run(build, name, params, required, *plusargs):
     log = done.stdout + done.stderr
     (build / f"{name}.log").write_text(log)
     failed = done.returncode != 0 or re.search(r"(?mi)^(fatal|error)", log)
-    return checked_figures(log, required, failed, f"model {name}:", build / f"{name}.log")
+    return figure_values(log, required, failed, f"model {name}:", build / f"{name}.log")
 
 
 def worst_pct(model, macro):
