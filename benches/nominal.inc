@@ -14,3 +14,9 @@ set tone_phase_deg = 172.0
 * step below it. Half of the 1.0 % step near the nominal code, at Q = 2,
 * moves the phase at 1 MHz by 2 Q 0.5 % rad, 1.15 degrees.
 set reference_offset_deg = 1.15
+
+* The tester's timing (datasheet, trim procedure): 50 us after the supply is
+* up, then for each bit 8 us (eight periods) from its edge to the phase
+* window, which takes the next four periods.
+set power_up_wait = 50e-6
+set bit_wait = 8e-6

@@ -1,9 +1,7 @@
 * in-phase and quadrature parts of out against the source at phase_hz, and phase_deg in 0 to 360
 * By AC analysis, or, with the variable search_tone set, from a tone that
-* starts at a settled operating point: the last four of twelve periods,
-* taken at a 200th of a period, less their mean, against sin(wt) and cos(wt).
-* The mean is taken out because a window one point longer than four periods
-* lets the DC level of out into the quadrature part.
+* starts at a settled operating point: the last four of twelve periods
+* (tone_window.inc).
 if $?search_tone
   alterparam ftone = $phase_hz
   reset
@@ -15,11 +13,7 @@ if $?search_tone
   set tone_stop = "$&tone_stop"
   set window_start = "$&window_start"
   tran $tone_step $tone_stop 0 $tone_step
-  linearize v(out)
-  let window = time ge $window_start
-  let level = mean(window*v(out))/mean(window)
-  let in_phase = mean(window*(v(out) - level)*sin(2*pi*$phase_hz*time))
-  let quadrature = mean(window*(v(out) - level)*cos(2*pi*$phase_hz*time))
+  .include tone_window.inc
 else
   ac lin 1 $phase_hz $phase_hz
   let response = v(out)/(v(source) - v(reference))

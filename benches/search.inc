@@ -3,16 +3,7 @@
 * at 1 MHz (phase.inc), by AC or from a tone. Above the centre the phase
 * falls below the centre phase, so a positive sin(reference - phase) means
 * the centre is still under 1 MHz plus half a step, and the bit is kept.
-.include nominal.inc
-if $?search_tone
-  let centre_rad = ($tone_phase_deg + $reference_offset_deg)*pi/180
-else
-  let centre_rad = ($centre_phase_deg + $reference_offset_deg)*pi/180
-end
-let centre_sin = sin(centre_rad)
-let centre_cos = cos(centre_rad)
-set centre_sin = "$&centre_sin"
-set centre_cos = "$&centre_cos"
+.include search_reference.inc
 set phase_hz = 1e6
 set code = 0
 set step = 16

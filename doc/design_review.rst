@@ -137,3 +137,38 @@ The first transistor cut was reviewed against the specification and the plan, wi
      - None for the rows, high for the datasheet
      - No circuit change. Both passives high give 671.5 to 923.5 kHz over the codes (untrimmed -20.3 %) and both low 1107.6 to 1480.3 kHz (+29.6 %), so the trimmed centre stays 7.7 and 10.8 % away (crossing record). The case is kept as a row of signoff/alfit_crossings.toml and listed in signoff/pending, and the datasheet states the coverage.
      - The crossing record (tt_res_high_cap_high, tt_res_low_cap_low); the datasheet's trim coverage.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was reviewed on its netlists, benches, layout script, model and documents, with a clean-clone CI run. Findings F21 to F24 are on the trim range and the tester's search; F25 to F28, on the lowpass mode, are taken up with that mode. None of the fixes below changed the OTA's, the bias's or the DAC's architecture: the one change of architecture that the analysis points to, a base leg whose share follows the corner, was tried as per-corner base counts in copies of the DAC and not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F21
+     - The trim range was judged at tt alone: at ss and 27 C code 0 gives 884.7 kHz, and ss's own span of 1.322 is short of 1.353.
+     - High
+     - The locked rows trim_range_low and trim_range_high now hold at tt, ss and ff at 27 C. trim_range_low misses at ss, and after the analysis and three attempts of F24 it is on the pending list as out of reach, with its best figure of 884.7 kHz (trim_sweep at ss, extracted core). trim_range_high holds at every corner (1152.3, 1169.7 and 1161.9 kHz at tt, ss and ff).
+     - trim_range_low and trim_range_high at tt, ss and ff; signoff/pending.
+   * - F22
+     - The tester's 8 us wait after each trim edge had never been simulated: the trim bench takes an operating point at every step, while vcm, vbn and the bias settle behind the code.
+     - Medium
+     - The timed_trim bench runs the five-step search in the datasheet's timing from a supply ramp, each step one transient from time zero with the decisions so far as pin edges, and compares each step's phase with a settled tone at that code. The largest timing error is 0.17 degrees (about 0.04 % of centre) and the centre error 0.096, 0.765 and 0.005 % at tt, ss and ff (extracted core, design notes, tester timing), so the 8 us wait stands.
+     - The project's row timed_trim_centre at tt, ss and ff at 27 C; tests of the bench on the behavioural stand-in, settled and with a code that settles in 5 us.
+   * - F23
+     - ``signoff run --release signoff/alfit_crossings.toml`` failed on centre_after_trim_passive_extremes, analysed but without ``out_of_reach`` records.
+     - Low
+     - The row has ``out_of_reach`` with the records of its three attempts (doc/attempts/passive_extremes_1.md to 3), which repeat the figures of the design notes (passive extremes).
+     - ``signoff run --release`` on each configuration, with its last line in the README.
+   * - F24
+     - A linear DAC cannot give the range at every corner with the present alpha spread: alpha at ff and code 0 over ss's mean is 0.674 / 0.520 = 1.30 (ota bench at 27 C), against at most 1.067 at N_base 45.
+     - High
+     - Not met. The ota bench printed alpha at every code at tt, ss and ff, and three attempts were run at the three corners (design notes, range at every corner): one base count from 39 to 48 (span at every corner 1.302 at the 1.5 % step, against 1.353), a wider pair of seven and ten units (about 1.303 and 1.284), and a base share that follows the corner (1.358 with ideal shares, 1.3530 with the nearest measured current, no margin and not built). trim_range_low is listed as out of reach with its best figure; the step and every other row are as before.
+     - trim_range_low, trim_range_high and trim_step at every corner; the ota bench's alpha at every code and corner; signoff/pending.

@@ -146,6 +146,44 @@ def test_searches_compare_against_the_centre_phase(space):
         space.centre_phase(180, offset=nominal_constant("reference_offset_deg"))
 
 
+def biquad_phase(f0, f=1e6, q=2):
+    """Phase of the stand-in's out against its input, in degrees: 180 at the centre, falling above it."""
+    return 180 - math.degrees(math.atan(q * (f / f0 - f0 / f)))
+
+
+def test_timed_trim_lands_where_the_settled_search_does(space):
+    # The stand-in settles within a microsecond of a code change, so each step's phase is
+    # the settled one and the search takes 16 (dropped), 8, 12, 14 and 15, as the trim bench does.
+    figures, log, code = space.run("timed_trim", "fake_f_low=853k")
+    assert not failed(log, code), log[-2000:]
+    for bit, trial in zip((4, 3, 2, 1, 0), (16, 8, 12, 14, 15)):
+        near(figures, f"bit{bit}_code", trial, 0)
+        near(figures, f"bit{bit}_settled_deg", biquad_phase(centre(trial)), 0.2)
+        near(figures, f"bit{bit}_timing_error_deg", 0, 0.05)
+    near(figures, "code", 15, 0)
+    near(figures, "f0_error_pct", 100 * (centre(15) / 1e6 - 1), 0.05)
+    near(figures, "decisions_changed", 0, 0)
+
+
+def test_timed_trim_reads_a_code_that_settles_late(space):
+    # The centre follows the code with a time constant of 5 us. Bit 4 rises 50 us after the
+    # supply ramp, so over the window of 8 to 12 us after its edge the code has only reached
+    # 16 (1 - exp(-t / 5 us)), and the phase reads high above the centre: a negative timing
+    # error, which turns the first decision. The stand-in's own response is much faster than
+    # 5 us, so the expected phase is the mean of the static phase over the window.
+    tau = 5e-6
+    figures, log, code = space.run("timed_trim", f"fake_f_low=853k fake_code_tau={tau}")
+    assert not failed(log, code), log[-2000:]
+    times = [8e-6 + 4e-6 * k / 400 for k in range(401)]
+    timed = statistics.mean(biquad_phase(centre(16 * (1 - math.exp(-t / tau)), 99)) for t in times)
+    expected = timed - biquad_phase(centre(16))
+    assert expected < -5, expected
+    near(figures, "bit4_timing_error_deg", expected, 0.15 * abs(expected))
+    assert figures["decisions_changed"] >= 1, figures
+    found = int(figures["code"])
+    near(figures, "f0_error_pct", 100 * abs(centre(found) / 1e6 - 1), 0.05)
+
+
 def test_trim_saturates_at_both_ends(space):
     figures, log, code = space.run("trim", "fake_f_low=1.1meg")
     assert not failed(log, code), log[-2000:]
@@ -228,7 +266,7 @@ def test_a_missing_output_fails(space):
     original = netlist.read_text()
     try:
         netlist.write_text(original.replace("Bout out vss", "Bout dangling vss"))
-        for bench in ("trim", "hd3", "noise"):
+        for bench in ("trim", "timed_trim", "hd3", "noise"):
             figures, log, code = space.run(bench, "fake_f_low=853k")
             assert failed(log, code) or not figures, f"{bench} ran on a macro with no output"
     finally:

@@ -3,12 +3,14 @@
 * Q, distortion, noise, supply current and drift are set here.
 .param fake_f_low=850k fake_slope=10k fake_jump_code=16 fake_jump=6k
 .param fake_q=2 fake_k2=0 fake_k3=0 fake_rnoise=99k fake_idd=100u
-.param fake_tc_hot=0 fake_tc_cold=0 fake_lag=1e-18 fake_dc=0
+.param fake_tc_hot=0 fake_tc_cold=0 fake_lag=1e-18 fake_dc=0 fake_code_tau=1e-18
 
 .subckt alfit vdd vss in out vcm trim0 trim1 trim2 trim3 trim4
 Vvcm vcm vss 0.9
-Bcode code vss v='(v(trim0)>0.9) + 2*(v(trim1)>0.9) + 4*(v(trim2)>0.9) + 8*(v(trim3)>0.9) + 16*(v(trim4)>0.9)'
-Rcode code vss 1meg noisy=0
+* the code that the pins set, which the centre follows with a known time constant
+Bcode code_set vss v='(v(trim0)>0.9) + 2*(v(trim1)>0.9) + 4*(v(trim2)>0.9) + 8*(v(trim3)>0.9) + 16*(v(trim4)>0.9)'
+Rcode code_set code 1 noisy=0
+Ccode code vss {fake_code_tau}
 
 * centre: a straight line in the code with one larger step, and a drift
 Bcentre centre vss v='(fake_f_low + fake_slope*v(code) + fake_jump*(v(code) > fake_jump_code - 0.5))

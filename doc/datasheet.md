@@ -50,6 +50,8 @@ The tester trims each die at 27 C, at the die's own supply.
 3. Keep the bit high if the phase of `out` against the tone is below the reference of 173.15 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits. The code runs from 0 (about 848 kHz at tt) to 31 (about 1152 kHz), in steps of 1.0 to 1.5 %, and the typical die stores 14.
 
+The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 8 us wait each step's phase is within 0.17 degrees of a settled tone's at the same code (about 0.04 % of centre) at tt, ss and ff, so the wait is long enough for the bias, vbn and vcm to follow each code.
+
 The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
@@ -60,9 +62,11 @@ Each figure is from the clean-clone CI run of commit 994c62f (`bash .ci/run`, wh
 |---|---|---|---|---|---|---|
 | Centre after the five-step trim, from 1.000 MHz | 27 C | at most 2 % | 0.10 % | 0.77 % | 1.05 % | extracted core, trim bench |
 | Trimmed code | 27 C | 8 to 23 at tt | 14 | 10 | 15 | extracted core, trim bench |
+| Centre after the search in the tester's timing, from 1.000 MHz | 27 C, 8 us wait | at most 2 % (the project's own row) | 0.10 % (code 14) | 0.77 % (code 10) | 0.005 % (code 14) | extracted core, timed_trim bench |
+| Largest phase error of a step after the 8 us wait | 27 C, against a settled tone | reported | 0.165 deg | 0.122 deg | 0.174 deg | extracted core, timed_trim bench |
 | Centre after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.95 % | | extracted core, trim bench |
 | Largest trim step | 27 C | at most 1.5 % | 1.41 % | 1.31 % | 1.48 % | extracted core, trim_sweep bench |
-| Centre at code 0 and code 31 | | at most 850, at least 1150 kHz | 848.3, 1152.3 kHz | 884.7, 1169.7 kHz (27 C) | 839.6, 1161.9 kHz (27 C) | extracted core, trim_sweep bench (ss and ff from `make plots`) |
+| Centre at code 0 and code 31 | 27 C | at most 850, at least 1150 kHz | 848.3, 1152.3 kHz | 884.7 (missed), 1169.7 kHz | 839.6, 1161.9 kHz | extracted core, trim_sweep bench |
 | Untrimmed centre at code 14 | 27 C | reported | +0.10 % | +3.08 % | +0.00 % | extracted core, trim bench |
 | Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.79 % | 2.04 % | 1.64 % | extracted core, drift bench |
 | Drift at -40 C | | at most 12 % (stretch) | 1.05 % | 1.37 % | 1.64 % | extracted core, drift bench |
@@ -151,6 +155,6 @@ The drawn core is 200.31 x 138.4 um (27,723 um², from `make layout`), four OTAs
 
 ## Known limits
 
-- The trim range and the largest step are within 0.2 % and 0.02 % of their limits (848.3 / 1152.3 kHz at tt, 1.48 % at ff). The pair's moderate inversion makes alpha fall with the code, and no base count meets both with more room.
+- The trim range misses at ss: code 0 gives 884.7 kHz at ss and 27 C, against at most 850 kHz, so at the slow corner a die whose centre lies more than 15.3 % above the corner's own (1020 / 884.7 kHz) saturates at code 0 and misses 2 %, where the limit allows 20 % (1020 / 850 kHz). tt and ff hold (848.3 and 839.6 kHz at code 0), and code 31 holds at every corner. The pair's exponent alpha differs by corner (0.52 mean at ss against 0.67 at ff and code 0), and with the binary-weighted DAC and the 1.5 % step limit no base count gives the range at every corner; the row is pending as out of reach after analysis and three recorded attempts (design notes, range at every corner). The largest step is 0.02 % inside its limit (1.48 % at ff).
 - The output sits about 0.7 V below vcm. At ss, -20 C and code 0 the buffer's shunt device keeps 39.9 mV beyond the signal peak (headroom run), less than the 50 mV of the plan.
 - Both passive extremes at once are outside the trim (Trim coverage above).

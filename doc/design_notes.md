@@ -234,6 +234,49 @@ The design targets that the final record misses are listed at its top: the large
 
 Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
 
+## Range at every corner
+
+The locked range rows hold at tt, ss and ff at 27 C. As built (N_base 45), the clean-clone CI run of 994c62f gave code 0 at 884.7 kHz at ss, against at most 850 kHz; tt and ff hold. ss's own span, 1169.7 / 884.7 = 1.322, is short of 1150 / 850 = 1.353 even about its own centre.
+
+The OTA bench prints the local alpha (from each code to the next, against the tail current that the DAC gives) at every code. At 27 C (`signoff sim signoff/alfit.toml ota --corner tt --at temp=27 --schematic`, and ss and ff; schematic OTA, bias and DAC):
+
+| From code | 0 | 3 | 7 | 11 | 15 | 19 | 23 | 27 | 30 | Mean | Codes 0 to 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.641 | 0.628 | 0.611 | 0.596 | 0.581 | 0.567 | 0.554 | 0.541 | 0.531 | 0.583 | 0.588 |
+| ss | 0.594 | 0.580 | 0.562 | 0.544 | 0.525 | 0.505 | 0.482 | 0.451 | 0.419 | 0.520 | 0.527 |
+| ff | 0.674 | 0.662 | 0.646 | 0.631 | 0.617 | 0.604 | 0.591 | 0.579 | 0.570 | 0.619 | 0.624 |
+
+alpha at ff and code 0 over ss's mean is 0.674 / 0.520 = 1.30, against the at most 1.067 at N_base 45 that the condition of the design review (range at every corner) asks. At ss alpha also falls faster with the code, to 0.42 at code 30.
+
+With one base count and the bias resistor to centre it, the range reachable at every corner is the lowest centre at code 31 over the highest at code 0 (the centre scales with the bias resistor, about 0.8 % for each 1 %), against 1.353 for the locked ends and 1.367 for the design targets (845 / 1155 kHz). Each figure is trim_sweep at 27 C on the extracted core (`signoff sim signoff/alfit.toml trim_sweep --corner C --at temp=27`, N_base set in a copy of netlist/alfit_trim_dac.spice):
+
+| N_base | tt code 0 / 31, step | ss code 0 / 31, step | ff code 0 / 31, step | Span at every corner | Largest step |
+|---|---|---|---|---|---|
+| 39 | 772.8 / 1102.5 kHz, 1.69 % | 811.0 / 1125.1 kHz, 1.58 % | 761.3 / 1108.3 kHz, 1.77 % | 1.359 | 1.77 % |
+| 42 | 811.4 / 1127.8 kHz, 1.54 % | 848.8 / 1148.0 kHz, 1.43 % | 801.3 / 1135.5 kHz, 1.62 % | 1.329 | 1.62 % |
+| 45, as built | 848.3 / 1152.3 kHz, 1.407 % | 884.7 / 1169.7 kHz, 1.307 % | 839.6 / 1161.9 kHz, 1.482 % | 1.302 | 1.482 % |
+| 48 | 883.6 / 1175.9 kHz, 1.29 % | 918.9 / 1190.1 kHz, 1.20 % | 876.5 / 1187.5 kHz, 1.36 % | 1.280 | 1.36 % |
+
+Only N_base of about 39 or less gives the span, and it takes the step at ff to 1.77 %. The step limit needs N_base of at least about 44.5 at ff, where the span is 1.30, 3.7 % short. We made three attempts, each at tt, ss and ff at 27 C:
+
+1. One base count and the bias resistor, N_base 39 to 48 (table above, extracted core). Best with the step met: N_base 45, span 1.302, largest step 1.482 %, code 0 at 884.7 kHz at ss.
+2. A wider pair, seven and ten W = 2 / L = 4 units a side, with the replica pair and the vcm generator widened to match, on the schematic (`--schematic`, since the drawn OTA cell has five units). Five units at N_base 45 on the schematic give 869.0 / 1180.5 kHz at tt, 904.0 / 1195.2 kHz at ss and 862.9 / 1194.1 kHz at ff, span 1.306, largest step 1.481 %. Seven units: N_base 45 gives span 1.315 but 1.564 % at ff, N_base 50 span 1.277 at 1.370 %. Ten units: N_base 48 gives span 1.286 at 1.515 %, N_base 54 span 1.247 at 1.309 %. alpha rises at every corner (0.68 / 0.64 / 0.71 at codes 0 to 31 with seven units), but the step at code 0 rises with it, and at a largest step of 1.5 % the span is about 1.303 (seven units) and 1.284 (ten), below the five units' 1.306.
+3. A base leg whose share of the tail current follows the corner. No circuit was drawn: the share was applied as a base count of each corner in a copy of the DAC, on the extracted core. The best shares, N_base 41 at ss, 44 at tt and 45 at ff (0.932 and 1.023 of tt's), give 836.5 / 1140.5 kHz at ss (1.480 %), 836.1 / 1144.2 kHz at tt (1.449 %) and 839.6 / 1161.9 kHz at ff (1.482 %), span 1.358. That is 0.2 % inside each locked end after re-centring with the bias resistor (a computed scale, not a run), short of the 1.367 of the design targets. The share must stay within about 0.92 to 0.95 at ss and 1.01 to 1.03 at ff, where the step limit and the ends bind. The nearest current that we measured is the source-gate voltage of a PMOS mirror diode (1.07 V at tt) over a res_high_po resistor: against the constant-gm current at code 14 it is 4.6 % lower at ss and 2.9 % higher at ff (operating points at 27 C, schematic). Applied the same way to N_base 43.5 at tt, it gives 842.7 / 1144.2 kHz at ss (41.5 units, 1.457 %), 830.0 / 1140.2 kHz at tt (1.470 %) and 837.1 / 1160.2 kHz at ff (44.8 units, 1.490 %), span 1.3530 against 1.3529: the locked ends with no margin, at 27 C only, before its temperature and supply dependence and its mismatch are known. Applied to N_base 45 (43 at ss, 46 at ff), the span is 1.338.
+
+The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss, and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
+
+## Tester timing
+
+The timed_trim bench runs the tester's five-step search in the datasheet's timing: the supply ramps from 0 V in 10 us with every trim pin low and the 12.5 mV tone at 1 MHz running, the first bit rises 50 us after the ramp, and each bit's phase is taken over the four periods after an 8 us wait, with the next bit's edge (and a dropped bit's falling edge) at the end of the window. A tester decides between steps, so each step is one transient from time zero with the decisions so far in the pins' waveforms (benches/trim_pins.inc gives each pin a rising and a falling edge of 10 ns). Each step's phase is compared with the phase of a settled tone at the same code (phase.inc), and the centre at the found code is taken by AC. Runs `signoff sim signoff/alfit.toml timed_trim --corner C --at temp=27`, extracted core, about 3 min each:
+
+| Corner | Code | Centre error | Largest timing error | Decisions that differ from a settled tone |
+|---|---|---|---|---|
+| tt | 14 | 0.096 % | 0.165 degrees (bit 3) | 0 |
+| ss | 10 | 0.765 % | 0.122 degrees (bit 3) | 0 |
+| ff | 14 | 0.005 % | 0.174 degrees (bit 3) | 1 |
+
+A timing error of 0.17 degrees is about 0.04 % of centre frequency at Q = 2, so the 8 us wait is long enough at every corner and the datasheet keeps it. At ff, the last step (code 15) read 173.153 degrees after the wait and 173.141 degrees settled, against the reference of 173.15: the two sides of a tie. The search kept code 14, 1000.05 kHz, where the settled search keeps 15.
+
 ## Passive extremes
 
 With resistance and capacitance both high or both low, the trimmed centre stays 7.7 and 10.8 % from 1 MHz (crossing record), which the row centre_after_trim_passive_extremes of signoff/alfit_crossings.toml holds to 2 %. The centre goes with N_base + code alone: with N_base 30 the centre at code 9 equals the one with N_base 39 at code 0 (1013.4 kHz, both passives low). Both passives low need at most 39 units at code 0 to reach 1.02 MHz, and both high need about 85 units at code 31 to reach 0.98 MHz, so the two extremes together need 46 codes. A DAC whose current goes as N_base + code has its largest step at code 0, and the 1.5 % step limit with the measured exponent of about 0.58 needs N_base of at least 39, which spans at most 1.41 times over 31 codes against the 1.585 times needed. Three attempts, each trim_sweep at both extremes (`signoff sim benches/crossings.toml trim_sweep --corner tt_res_high_cap_high` and `tt_res_low_cap_low`, extracted core, N_base set in a copy of netlist/alfit_trim_dac.spice):
