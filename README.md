@@ -34,8 +34,8 @@ From the clean-clone run of `bash .ci/run` of commit 994c62f, whose source diffe
 | Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.05 % | ff, 27 C | extracted core |
 | Centre after trim, 40 mismatch samples | at most 3 % | 0.95 % | ss, 27 C | extracted core |
 | Largest trim step | at most 1.5 % | 1.48 % | ff, 27 C | extracted core |
-| Centre at code 0 | at most 850 kHz | 848.3 kHz | tt | extracted core |
-| Centre at code 31 | at least 1150 kHz | 1152.3 kHz | tt | extracted core |
+| Centre at code 0, at tt, ss and ff | at most 850 kHz | 884.7 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
+| Centre at code 31, at tt, ss and ff | at least 1150 kHz | 1152.3 kHz | tt, 27 C | extracted core |
 | Nominal trim code | 8 to 23 | 14 | tt | extracted core |
 | Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.04 % | ss | extracted core |
 | Drift at -40 C (stretch) | at most 12 % | 1.64 % | ff | extracted core |
@@ -52,14 +52,21 @@ From the clean-clone run of `bash .ci/run` of commit 994c62f, whose source diffe
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
 | Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.34 % | ss, 27 C | model and extracted core |
 | Centre after the trim search on the model | at most 2 % | 0.84 % | ss, 27 C | model |
+| Centre after the search in the tester's own timing (the project's own row) | at most 2 % | 0.77 % | ss, 27 C | extracted core |
 
-signoff/alfit.toml ended with SIGNOFF PASS, and both planted circuit faults were caught: the missing start-up branch fails bias_startup, and C1 built from 15 MIM units fails model_agreement at every corner (7.5 to 7.7 %). The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 200.31 x 138.4 um (27,723 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two now pass, and the third (both passive extremes, trimmed centre 7.7 and 10.8 %) is on the pending list as out of reach. The whole crossing record is doc/crossings.md, and the model's long records (trim yield 99.94 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
+signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low, which is on the pending list (below), and both planted circuit faults were caught: the missing start-up branch fails bias_startup, and C1 built from 15 MIM units fails model_agreement at every corner (7.5 to 7.7 %). The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 200.31 x 138.4 um (27,723 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two now pass, and the third (both passive extremes, trimmed centre 7.7 and 10.8 %) is on the pending list as out of reach. The whole crossing record is doc/crossings.md, and the model's long records (trim yield 99.94 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
+`signoff run --release` was run once on each configuration, on commit 9bd91fc (the same sources as the CI run above), and ended:
+
+- signoff/alfit.toml: `SIGNOFF FAIL alfit (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. At a release only a row with `out_of_reach` records may stay open, and trim_range_low is a row of the locked limits, which the project does not edit; its three attempts are in the design notes (range at every corner) for the specification's owner to mark.
+- signoff/alfit_core.toml: `SIGNOFF PASS alfit_core: 6 passed; not applicable: lef, rebuilt, goals`.
+- signoff/alfit_crossings.toml: `SIGNOFF OPEN alfit_crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, with the passive extremes standing on their three records.
+
 ## Using it
 
-The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 173.15 degrees, which means that the centre is still below 1 MHz plus half a step. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 173.15 degrees, which means that the centre is still below 1 MHz plus half a step. It takes each phase over four periods after waiting 8 us from the bit's edge; the timed_trim bench runs the search in that timing from the supply ramp on transistors, and each step reads within 0.17 degrees of a settled tone. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
 
 ## Running it
 
@@ -99,4 +106,4 @@ The main job and the tests are two commands:
 
 ## Open items
 
-`signoff/pending` holds one row: the trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml), which analysis and three recorded attempts show out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %. The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds two rows, each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 884.7 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.

@@ -26,6 +26,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 
 ## Limits missed
 
+- Centre at code 0, at most 850 kHz: ss_cold_1v62 856.8 kHz, ss_cold_1v98 878.4 kHz, ss_hot_1v62 856.8 kHz, ss_hot_1v98 878.4 kHz, ss_cold_1v62_res_high_cap_low 857.5 kHz, ss_cold_1v62_res_low_cap_high 884.7 kHz, tt_res_low_cap_low 1107.6 kHz
+- Centre at code 31, at least 1150 kHz: ff_hot_1v62 1114.2 kHz, ff_hot_1v98 1147.7 kHz, ff_cold_1v62 1114.2 kHz, ff_cold_1v98 1147.7 kHz, sf_cold_1v62 1135.1 kHz, fs_cold_1v62 1132.8 kHz, ff_hot_1v62_res_high_cap_low 1128.1 kHz, ff_hot_1v62_res_low_cap_high 1132.9 kHz, tt_res_high_cap_high 923.5 kHz
 - Trimmed centre from 1.000 MHz, at most 2 %: tt_res_high_cap_high 7.655 %, tt_res_low_cap_low 10.76 %
 
 ## Targets missed
@@ -87,8 +89,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v62 | stability | Buffer phase margin | 88.15 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62 | stability | OTA1 follower phase margin | 67.57 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62 | stability | Replica-tail loop phase margin | 83.54 deg | at least 45 deg | met |  |  |
-| ss_cold_1v62 | trim_sweep | Centre at code 0 | 856.8 kHz |  |  |  |  |
-| ss_cold_1v62 | trim_sweep | Centre at code 31 | 1153.3 kHz |  |  |  |  |
+| ss_cold_1v62 | trim_sweep | Centre at code 0 | 856.8 kHz | at most 850 kHz | **missed** |  |  |
+| ss_cold_1v62 | trim_sweep | Centre at code 31 | 1153.3 kHz | at least 1150 kHz | met |  |  |
 | ss_cold_1v62 | trim_sweep | Largest trim step | 1.377 % | at most 1.5 % | met | at most 1.4 % | met |
 | ss_cold_1v62 | trim | Centre at the nominal code against 1.000 MHz | 0.6958 % |  |  |  |  |
 | ss_cold_1v62 | trim | Trim code | 13 |  |  |  |  |
@@ -104,8 +106,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v98 | stability | Buffer phase margin | 88.19 deg | at least 45 deg | met |  |  |
 | ss_cold_1v98 | stability | OTA1 follower phase margin | 66.71 deg | at least 45 deg | met |  |  |
 | ss_cold_1v98 | stability | Replica-tail loop phase margin | 83.52 deg | at least 45 deg | met |  |  |
-| ss_cold_1v98 | trim_sweep | Centre at code 0 | 878.4 kHz |  |  |  |  |
-| ss_cold_1v98 | trim_sweep | Centre at code 31 | 1186.7 kHz |  |  |  |  |
+| ss_cold_1v98 | trim_sweep | Centre at code 0 | 878.4 kHz | at most 850 kHz | **missed** |  |  |
+| ss_cold_1v98 | trim_sweep | Centre at code 31 | 1186.7 kHz | at least 1150 kHz | met |  |  |
 | ss_cold_1v98 | trim_sweep | Largest trim step | 1.382 % | at most 1.5 % | met | at most 1.4 % | met |
 | ss_cold_1v98 | trim | Centre at the nominal code against 1.000 MHz | 3.348 % |  |  |  |  |
 | ss_cold_1v98 | trim | Trim code | 11 |  |  |  |  |
@@ -121,8 +123,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_hot_1v62 | stability | Buffer phase margin | 88.35 deg | at least 45 deg | met |  |  |
 | ss_hot_1v62 | stability | OTA1 follower phase margin | 67.95 deg | at least 45 deg | met |  |  |
 | ss_hot_1v62 | stability | Replica-tail loop phase margin | 83.71 deg | at least 45 deg | met |  |  |
-| ss_hot_1v62 | trim_sweep | Centre at code 0 | 856.8 kHz |  |  |  |  |
-| ss_hot_1v62 | trim_sweep | Centre at code 31 | 1153.3 kHz |  |  |  |  |
+| ss_hot_1v62 | trim_sweep | Centre at code 0 | 856.8 kHz | at most 850 kHz | **missed** |  |  |
+| ss_hot_1v62 | trim_sweep | Centre at code 31 | 1153.3 kHz | at least 1150 kHz | met |  |  |
 | ss_hot_1v62 | trim_sweep | Largest trim step | 1.377 % | at most 1.5 % | met | at most 1.4 % | met |
 | ss_hot_1v62 | trim | Centre at the nominal code against 1.000 MHz | 0.6958 % |  |  |  |  |
 | ss_hot_1v62 | trim | Trim code | 13 |  |  |  |  |
@@ -138,8 +140,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_hot_1v98 | stability | Buffer phase margin | 88.38 deg | at least 45 deg | met |  |  |
 | ss_hot_1v98 | stability | OTA1 follower phase margin | 67.02 deg | at least 45 deg | met |  |  |
 | ss_hot_1v98 | stability | Replica-tail loop phase margin | 83.71 deg | at least 45 deg | met |  |  |
-| ss_hot_1v98 | trim_sweep | Centre at code 0 | 878.4 kHz |  |  |  |  |
-| ss_hot_1v98 | trim_sweep | Centre at code 31 | 1186.7 kHz |  |  |  |  |
+| ss_hot_1v98 | trim_sweep | Centre at code 0 | 878.4 kHz | at most 850 kHz | **missed** |  |  |
+| ss_hot_1v98 | trim_sweep | Centre at code 31 | 1186.7 kHz | at least 1150 kHz | met |  |  |
 | ss_hot_1v98 | trim_sweep | Largest trim step | 1.382 % | at most 1.5 % | met | at most 1.4 % | met |
 | ss_hot_1v98 | trim | Centre at the nominal code against 1.000 MHz | 3.348 % |  |  |  |  |
 | ss_hot_1v98 | trim | Trim code | 11 |  |  |  |  |
@@ -155,8 +157,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v62 | stability | Buffer phase margin | 89 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62 | stability | OTA1 follower phase margin | 67.49 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62 | stability | Replica-tail loop phase margin | 83.87 deg | at least 45 deg | met |  |  |
-| ff_hot_1v62 | trim_sweep | Centre at code 0 | 816.4 kHz |  |  |  |  |
-| ff_hot_1v62 | trim_sweep | Centre at code 31 | 1114.2 kHz |  |  |  |  |
+| ff_hot_1v62 | trim_sweep | Centre at code 0 | 816.4 kHz | at most 850 kHz | met |  |  |
+| ff_hot_1v62 | trim_sweep | Centre at code 31 | 1114.2 kHz | at least 1150 kHz | **missed** |  |  |
 | ff_hot_1v62 | trim_sweep | Largest trim step | 1.43 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | ff_hot_1v62 | trim | Centre at the nominal code against 1.000 MHz | -3.403 % |  |  |  |  |
 | ff_hot_1v62 | trim | Trim code | 18 |  |  |  |  |
@@ -172,8 +174,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v98 | stability | Buffer phase margin | 89.04 deg | at least 45 deg | met |  |  |
 | ff_hot_1v98 | stability | OTA1 follower phase margin | 66.54 deg | at least 45 deg | met |  |  |
 | ff_hot_1v98 | stability | Replica-tail loop phase margin | 83.87 deg | at least 45 deg | met |  |  |
-| ff_hot_1v98 | trim_sweep | Centre at code 0 | 839.1 kHz |  |  |  |  |
-| ff_hot_1v98 | trim_sweep | Centre at code 31 | 1147.7 kHz |  |  |  |  |
+| ff_hot_1v98 | trim_sweep | Centre at code 0 | 839.1 kHz | at most 850 kHz | met |  |  |
+| ff_hot_1v98 | trim_sweep | Centre at code 31 | 1147.7 kHz | at least 1150 kHz | **missed** |  |  |
 | ff_hot_1v98 | trim_sweep | Largest trim step | 1.434 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | ff_hot_1v98 | trim | Centre at the nominal code against 1.000 MHz | -0.6519 % |  |  |  |  |
 | ff_hot_1v98 | trim | Trim code | 15 |  |  |  |  |
@@ -189,8 +191,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_cold_1v62 | stability | Buffer phase margin | 88.76 deg | at least 45 deg | met |  |  |
 | ff_cold_1v62 | stability | OTA1 follower phase margin | 67.12 deg | at least 45 deg | met |  |  |
 | ff_cold_1v62 | stability | Replica-tail loop phase margin | 83.66 deg | at least 45 deg | met |  |  |
-| ff_cold_1v62 | trim_sweep | Centre at code 0 | 816.4 kHz |  |  |  |  |
-| ff_cold_1v62 | trim_sweep | Centre at code 31 | 1114.2 kHz |  |  |  |  |
+| ff_cold_1v62 | trim_sweep | Centre at code 0 | 816.4 kHz | at most 850 kHz | met |  |  |
+| ff_cold_1v62 | trim_sweep | Centre at code 31 | 1114.2 kHz | at least 1150 kHz | **missed** |  |  |
 | ff_cold_1v62 | trim_sweep | Largest trim step | 1.43 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | ff_cold_1v62 | trim | Centre at the nominal code against 1.000 MHz | -3.403 % |  |  |  |  |
 | ff_cold_1v62 | trim | Trim code | 18 |  |  |  |  |
@@ -206,8 +208,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_cold_1v98 | stability | Buffer phase margin | 88.82 deg | at least 45 deg | met |  |  |
 | ff_cold_1v98 | stability | OTA1 follower phase margin | 66.21 deg | at least 45 deg | met |  |  |
 | ff_cold_1v98 | stability | Replica-tail loop phase margin | 83.65 deg | at least 45 deg | met |  |  |
-| ff_cold_1v98 | trim_sweep | Centre at code 0 | 839.1 kHz |  |  |  |  |
-| ff_cold_1v98 | trim_sweep | Centre at code 31 | 1147.7 kHz |  |  |  |  |
+| ff_cold_1v98 | trim_sweep | Centre at code 0 | 839.1 kHz | at most 850 kHz | met |  |  |
+| ff_cold_1v98 | trim_sweep | Centre at code 31 | 1147.7 kHz | at least 1150 kHz | **missed** |  |  |
 | ff_cold_1v98 | trim_sweep | Largest trim step | 1.434 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | ff_cold_1v98 | trim | Centre at the nominal code against 1.000 MHz | -0.6519 % |  |  |  |  |
 | ff_cold_1v98 | trim | Trim code | 15 |  |  |  |  |
@@ -223,8 +225,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | sf_cold_1v62 | stability | Buffer phase margin | 88.67 deg | at least 45 deg | met |  |  |
 | sf_cold_1v62 | stability | OTA1 follower phase margin | 67.31 deg | at least 45 deg | met |  |  |
 | sf_cold_1v62 | stability | Replica-tail loop phase margin | 83.66 deg | at least 45 deg | met |  |  |
-| sf_cold_1v62 | trim_sweep | Centre at code 0 | 837.4 kHz |  |  |  |  |
-| sf_cold_1v62 | trim_sweep | Centre at code 31 | 1135.1 kHz |  |  |  |  |
+| sf_cold_1v62 | trim_sweep | Centre at code 0 | 837.4 kHz | at most 850 kHz | met |  |  |
+| sf_cold_1v62 | trim_sweep | Centre at code 31 | 1135.1 kHz | at least 1150 kHz | **missed** |  |  |
 | sf_cold_1v62 | trim_sweep | Largest trim step | 1.405 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | sf_cold_1v62 | trim | Centre at the nominal code against 1.000 MHz | -1.231 % |  |  |  |  |
 | sf_cold_1v62 | trim | Trim code | 15 |  |  |  |  |
@@ -240,8 +242,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | fs_cold_1v62 | stability | Buffer phase margin | 88.25 deg | at least 45 deg | met |  |  |
 | fs_cold_1v62 | stability | OTA1 follower phase margin | 67.37 deg | at least 45 deg | met |  |  |
 | fs_cold_1v62 | stability | Replica-tail loop phase margin | 83.54 deg | at least 45 deg | met |  |  |
-| fs_cold_1v62 | trim_sweep | Centre at code 0 | 836 kHz |  |  |  |  |
-| fs_cold_1v62 | trim_sweep | Centre at code 31 | 1132.8 kHz |  |  |  |  |
+| fs_cold_1v62 | trim_sweep | Centre at code 0 | 836 kHz | at most 850 kHz | met |  |  |
+| fs_cold_1v62 | trim_sweep | Centre at code 31 | 1132.8 kHz | at least 1150 kHz | **missed** |  |  |
 | fs_cold_1v62 | trim_sweep | Largest trim step | 1.402 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | fs_cold_1v62 | trim | Centre at the nominal code against 1.000 MHz | -1.439 % |  |  |  |  |
 | fs_cold_1v62 | trim | Trim code | 15 |  |  |  |  |
@@ -257,8 +259,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v62_res_high_cap_low | stability | Buffer phase margin | 85.57 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_high_cap_low | stability | OTA1 follower phase margin | 67.37 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_high_cap_low | stability | Replica-tail loop phase margin | 83.56 deg | at least 45 deg | met |  |  |
-| ss_cold_1v62_res_high_cap_low | trim_sweep | Centre at code 0 | 857.5 kHz |  |  |  |  |
-| ss_cold_1v62_res_high_cap_low | trim_sweep | Centre at code 31 | 1169.5 kHz |  |  |  |  |
+| ss_cold_1v62_res_high_cap_low | trim_sweep | Centre at code 0 | 857.5 kHz | at most 850 kHz | **missed** |  |  |
+| ss_cold_1v62_res_high_cap_low | trim_sweep | Centre at code 31 | 1169.5 kHz | at least 1150 kHz | met |  |  |
 | ss_cold_1v62_res_high_cap_low | trim_sweep | Largest trim step | 1.428 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | ss_cold_1v62_res_high_cap_low | trim | Centre at the nominal code against 1.000 MHz | 1.433 % |  |  |  |  |
 | ss_cold_1v62_res_high_cap_low | trim | Trim code | 13 |  |  |  |  |
@@ -274,8 +276,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v62_res_low_cap_high | stability | Buffer phase margin | 90.42 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_low_cap_high | stability | OTA1 follower phase margin | 67.83 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_low_cap_high | stability | Replica-tail loop phase margin | 83.53 deg | at least 45 deg | met |  |  |
-| ss_cold_1v62_res_low_cap_high | trim_sweep | Centre at code 0 | 884.7 kHz |  |  |  |  |
-| ss_cold_1v62_res_low_cap_high | trim_sweep | Centre at code 31 | 1169.7 kHz |  |  |  |  |
+| ss_cold_1v62_res_low_cap_high | trim_sweep | Centre at code 0 | 884.7 kHz | at most 850 kHz | **missed** |  |  |
+| ss_cold_1v62_res_low_cap_high | trim_sweep | Centre at code 31 | 1169.7 kHz | at least 1150 kHz | met |  |  |
 | ss_cold_1v62_res_low_cap_high | trim_sweep | Largest trim step | 1.307 % | at most 1.5 % | met | at most 1.4 % | met |
 | ss_cold_1v62_res_low_cap_high | trim | Centre at the nominal code against 1.000 MHz | 3.083 % |  |  |  |  |
 | ss_cold_1v62_res_low_cap_high | trim | Trim code | 10 |  |  |  |  |
@@ -291,8 +293,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v62_res_high_cap_low | stability | Buffer phase margin | 86.59 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_high_cap_low | stability | OTA1 follower phase margin | 67.26 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_high_cap_low | stability | Replica-tail loop phase margin | 83.89 deg | at least 45 deg | met |  |  |
-| ff_hot_1v62_res_high_cap_low | trim_sweep | Centre at code 0 | 816.8 kHz |  |  |  |  |
-| ff_hot_1v62_res_high_cap_low | trim_sweep | Centre at code 31 | 1128.1 kHz |  |  |  |  |
+| ff_hot_1v62_res_high_cap_low | trim_sweep | Centre at code 0 | 816.8 kHz | at most 850 kHz | met |  |  |
+| ff_hot_1v62_res_high_cap_low | trim_sweep | Centre at code 31 | 1128.1 kHz | at least 1150 kHz | **missed** |  |  |
 | ff_hot_1v62_res_high_cap_low | trim_sweep | Largest trim step | 1.478 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | ff_hot_1v62_res_high_cap_low | trim | Centre at the nominal code against 1.000 MHz | -2.78 % |  |  |  |  |
 | ff_hot_1v62_res_high_cap_low | trim | Trim code | 17 |  |  |  |  |
@@ -308,8 +310,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v62_res_low_cap_high | stability | Buffer phase margin | 91.15 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_low_cap_high | stability | OTA1 follower phase margin | 67.8 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_low_cap_high | stability | Replica-tail loop phase margin | 83.87 deg | at least 45 deg | met |  |  |
-| ff_hot_1v62_res_low_cap_high | trim_sweep | Centre at code 0 | 843.6 kHz |  |  |  |  |
-| ff_hot_1v62_res_low_cap_high | trim_sweep | Centre at code 31 | 1132.9 kHz |  |  |  |  |
+| ff_hot_1v62_res_low_cap_high | trim_sweep | Centre at code 0 | 843.6 kHz | at most 850 kHz | met |  |  |
+| ff_hot_1v62_res_low_cap_high | trim_sweep | Centre at code 31 | 1132.9 kHz | at least 1150 kHz | **missed** |  |  |
 | ff_hot_1v62_res_low_cap_high | trim_sweep | Largest trim step | 1.366 % | at most 1.5 % | met | at most 1.4 % | met |
 | ff_hot_1v62_res_low_cap_high | trim | Centre at the nominal code against 1.000 MHz | -0.9856 % |  |  |  |  |
 | ff_hot_1v62_res_low_cap_high | trim | Trim code | 15 |  |  |  |  |
@@ -325,8 +327,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_high_cap_high | stability | Buffer phase margin | 90.58 deg | at least 45 deg | met |  |  |
 | tt_res_high_cap_high | stability | OTA1 follower phase margin | 66.86 deg | at least 45 deg | met |  |  |
 | tt_res_high_cap_high | stability | Replica-tail loop phase margin | 83.75 deg | at least 45 deg | met |  |  |
-| tt_res_high_cap_high | trim_sweep | Centre at code 0 | 671.5 kHz |  |  |  |  |
-| tt_res_high_cap_high | trim_sweep | Centre at code 31 | 923.5 kHz |  |  |  |  |
+| tt_res_high_cap_high | trim_sweep | Centre at code 0 | 671.5 kHz | at most 850 kHz | met |  |  |
+| tt_res_high_cap_high | trim_sweep | Centre at code 31 | 923.5 kHz | at least 1150 kHz | **missed** |  |  |
 | tt_res_high_cap_high | trim_sweep | Largest trim step | 1.459 % | at most 1.5 % | met | at most 1.4 % | **missed** |
 | tt_res_high_cap_high | trim | Centre at the nominal code against 1.000 MHz | -20.26 % |  |  |  |  |
 | tt_res_high_cap_high | trim | Trim code | 31 |  |  |  |  |
@@ -342,8 +344,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_low_cap_low | stability | Buffer phase margin | 86.31 deg | at least 45 deg | met |  |  |
 | tt_res_low_cap_low | stability | OTA1 follower phase margin | 67.11 deg | at least 45 deg | met |  |  |
 | tt_res_low_cap_low | stability | Replica-tail loop phase margin | 83.58 deg | at least 45 deg | met |  |  |
-| tt_res_low_cap_low | trim_sweep | Centre at code 0 | 1107.6 kHz |  |  |  |  |
-| tt_res_low_cap_low | trim_sweep | Centre at code 31 | 1480.3 kHz |  |  |  |  |
+| tt_res_low_cap_low | trim_sweep | Centre at code 0 | 1107.6 kHz | at most 850 kHz | **missed** |  |  |
+| tt_res_low_cap_low | trim_sweep | Centre at code 31 | 1480.3 kHz | at least 1150 kHz | met |  |  |
 | tt_res_low_cap_low | trim_sweep | Largest trim step | 1.339 % | at most 1.5 % | met | at most 1.4 % | met |
 | tt_res_low_cap_low | trim | Centre at the nominal code against 1.000 MHz | 29.61 % |  |  |  |  |
 | tt_res_low_cap_low | trim | Trim code | 0 |  |  |  |  |
@@ -353,4 +355,4 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_low_cap_low | bandpass | THD of the 100 mVpp tone | -40.59 dBc | at most -35 dBc | met | at most -40 dBc | met |
 | tt_res_low_cap_low | hd3 | HD3 at 100 mVpp out | -46.22 dBc | at most -40 dBc | met | at most -45 dBc | met |
 
-The whole run took 9 min 32 s.
+The whole run took 13 min 17 s.

@@ -232,6 +232,8 @@ The loop crosses unity once at each corner, and its gain at 10 kHz is 61 to 62 d
 
 The design targets that the final record misses are listed at its top: the largest step at ten crossings (1.478 % at worst), the THD at six cold crossings (-36.14 dBc at worst), HD3 at six cold crossings (-43.28 dBc at worst, with its attempts under HD3 at the cold crossings above) and the range at tt.
 
+Since the locked range rows hold at every corner, the record (`make crossings CROSSING_JOBS=4`, 13 min 17 s, same circuit) judges code 0 and code 31 at every crossing as well. Code 0 misses 850 kHz at the six ss crossings (856.8 to 884.7 kHz) and code 31 misses 1150 kHz at the ff, sf and fs crossings (1114.2 to 1147.7 kHz), besides the passive extremes; the supply moves the range by 2.5 to 3 % between 1.62 and 1.98 V. That is the same shortfall of span as at the three corners (range at every corner, below), and the largest step and every other figure are as before.
+
 Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
 
 ## Range at every corner
@@ -262,6 +264,8 @@ Only N_base of about 39 or less gives the span, and it takes the step at ff to 1
 1. One base count and the bias resistor, N_base 39 to 48 (table above, extracted core). Best with the step met: N_base 45, span 1.302, largest step 1.482 %, code 0 at 884.7 kHz at ss.
 2. A wider pair, seven and ten W = 2 / L = 4 units a side, with the replica pair and the vcm generator widened to match, on the schematic (`--schematic`, since the drawn OTA cell has five units). Five units at N_base 45 on the schematic give 869.0 / 1180.5 kHz at tt, 904.0 / 1195.2 kHz at ss and 862.9 / 1194.1 kHz at ff, span 1.306, largest step 1.481 %. Seven units: N_base 45 gives span 1.315 but 1.564 % at ff, N_base 50 span 1.277 at 1.370 %. Ten units: N_base 48 gives span 1.286 at 1.515 %, N_base 54 span 1.247 at 1.309 %. alpha rises at every corner (0.68 / 0.64 / 0.71 at codes 0 to 31 with seven units), but the step at code 0 rises with it, and at a largest step of 1.5 % the span is about 1.303 (seven units) and 1.284 (ten), below the five units' 1.306.
 3. A base leg whose share of the tail current follows the corner. No circuit was drawn: the share was applied as a base count of each corner in a copy of the DAC, on the extracted core. The best shares, N_base 41 at ss, 44 at tt and 45 at ff (0.932 and 1.023 of tt's), give 836.5 / 1140.5 kHz at ss (1.480 %), 836.1 / 1144.2 kHz at tt (1.449 %) and 839.6 / 1161.9 kHz at ff (1.482 %), span 1.358. That is 0.2 % inside each locked end after re-centring with the bias resistor (a computed scale, not a run), short of the 1.367 of the design targets. The share must stay within about 0.92 to 0.95 at ss and 1.01 to 1.03 at ff, where the step limit and the ends bind. The nearest current that we measured is the source-gate voltage of a PMOS mirror diode (1.07 V at tt) over a res_high_po resistor: against the constant-gm current at code 14 it is 4.6 % lower at ss and 2.9 % higher at ff (operating points at 27 C, schematic). Applied the same way to N_base 43.5 at tt, it gives 842.7 / 1144.2 kHz at ss (41.5 units, 1.457 %), 830.0 / 1140.2 kHz at tt (1.470 %) and 837.1 / 1160.2 kHz at ff (44.8 units, 1.490 %), span 1.3530 against 1.3529: the locked ends with no margin, at 27 C only, before its temperature and supply dependence and its mismatch are known. Applied to N_base 45 (43 at ss, 46 at ff), the span is 1.338.
+
+A pair deep in weak inversion would have alpha near 1 at every corner, where a linear DAC gives the span (N_base about 64 for a 1.4 % step, span about 1.43 at alpha 0.9), but its linear range of about 2 n UT = 72 mV against the 57 mV peak at an OTA's inputs would take one OTA's HD3 from about -45 dBc (four units a side, above) to the order of -26 dBc, far past the HD3 row; degeneration that restores it divides alpha by 1 + g Rs. This is a hand estimate, not a run.
 
 The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss, and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
 
