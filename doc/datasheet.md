@@ -56,7 +56,7 @@ The reference is the phase at the centre as the tone reads it (172.0 degrees) pl
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit 994c62f (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit d3515c5 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 | vcm share of vo, its pole | core-node bench | 2.62 %, 20.2 kHz | 2.42 %, 27.1 kHz | 2.90 %, 16.3 kHz |
 | buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.827, -0.550 V | 0.824, -0.502 V |
 
-These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit 994c62f. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit 994c62f; the CI run of d3515c5 gave them again. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
 In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=173.15`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 

@@ -271,7 +271,7 @@ The range at every corner is therefore out of reach of this binary-weighted DAC 
 
 ## Tester timing
 
-The timed_trim bench runs the tester's five-step search in the datasheet's timing: the supply ramps from 0 V in 10 us with every trim pin low and the 12.5 mV tone at 1 MHz running, the first bit rises 50 us after the ramp, and each bit's phase is taken over the four periods after an 8 us wait, with the next bit's edge (and a dropped bit's falling edge) at the end of the window. A tester decides between steps, so each step is one transient from time zero with the decisions so far in the pins' waveforms (benches/trim_pins.inc gives each pin a rising and a falling edge of 10 ns). Each step's phase is compared with the phase of a settled tone at the same code (phase.inc), and the centre at the found code is taken by AC. Runs `signoff sim signoff/alfit.toml timed_trim --corner C --at temp=27`, extracted core, about 3 min each:
+The timed_trim bench runs the tester's five-step search in the datasheet's timing: the supply ramps from 0 V in 10 us with every trim pin low and the 12.5 mV tone at 1 MHz running, the first bit rises 50 us after the ramp, and each bit's phase is taken over the four periods after an 8 us wait, with the next bit's edge (and a dropped bit's falling edge) at the end of the window. A tester decides between steps, so each step is one transient from time zero with the decisions so far in the pins' waveforms (benches/trim_pins.inc gives each pin a rising and a falling edge of 10 ns). Each step's phase is compared with the phase of a settled tone at the same code (phase.inc), and the centre at the found code is taken by AC. Runs `signoff sim signoff/alfit.toml timed_trim --corner C --at temp=27`, extracted core, about 3 min each; the clean-clone CI run of d3515c5 gave the same figures:
 
 | Corner | Code | Centre error | Largest timing error | Decisions that differ from a settled tone |
 |---|---|---|---|---|
@@ -307,4 +307,4 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## CI time
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 8 min 59 s of wall time for commit 994c62f (9 min 59 s for c3cb52d, 11 min 26 s for fcac0ba, 10 min 13 s for a3a8718 and 10 min 2 s for 798cd87, the same figures), against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (115 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 51 to 54 s. The tests printed 50 passed, 0 failed. signoff/alfit.toml and signoff/alfit_core.toml ended with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 12 min 18 s of wall time for commit d3515c5, which adds the timed_trim bench at three corners (about 3 min of one core each) and the range rows at ss and ff. Before it, 8 min 59 s for commit 994c62f (9 min 59 s for c3cb52d, 11 min 26 s for fcac0ba, 10 min 13 s for a3a8718 and 10 min 2 s for 798cd87, the same figures), against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (115 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 51 to 54 s. For d3515c5 the tests printed 52 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
