@@ -106,4 +106,4 @@ The main job and the tests are two commands:
 
 ## Open items
 
-`signoff/pending` holds two rows, each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 884.7 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds three rows. The lowpass mode, which the specification names as later work, is not built (a row with no colon, the project's own). The other two are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 884.7 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
