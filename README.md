@@ -27,7 +27,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` of commit d3515c5, whose source differs from this one only in its documents. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` of commit b40b6ce (d3515c5 gave the same figures), whose source differs from this one only in its documents. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit d3515c5 with an empty HOME and 8 cores it took 12 min 18 s. The tests printed 52 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit b40b6ce with an empty HOME and 8 cores it took 12 min 14 s (12 min 18 s for d3515c5). The tests printed 52 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 

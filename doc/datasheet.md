@@ -56,7 +56,7 @@ The reference is the phase at the centre as the tone reads it (172.0 degrees) pl
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit d3515c5 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit b40b6ce (the same figures as d3515c5; `bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
