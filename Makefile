@@ -43,7 +43,7 @@ signoff: build
 demo: build
 	$(SIGNOFF) sim -j 1 --samples 0 signoff/alfit.toml trim --corner tt
 
-# least Vds - Vdsat of every MOS device at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, ff at 85 C
+# least Vds - Vdsat of every MOS device at 1.62 V, codes 0 and 31 in both modes: ss at -20 C and 27 C, ff at 85 C
 # A run that printed no figure fails the target.
 headroom: build
 	rm -rf build/headroom
@@ -55,6 +55,7 @@ headroom: build
 	  echo "== $$log"; \
 	  grep -h "least margin\|headroom_.*mv =" $$log || exit 1; \
 	  test "$$(grep -c '^headroom_mv =' $$log)" = 2 || { echo "headroom not measured"; exit 1; }; \
+	  test "$$(grep -c '^lowpass_headroom_mv =' $$log)" = 2 || { echo "lowpass headroom not measured"; exit 1; }; \
 	done
 
 # the datasheet's plots (needs matplotlib): the response at codes 0, 14 and 31, the centre against the code at
@@ -81,7 +82,7 @@ plots: build build/model/verilator/alfit_tb
 # The mismatch sigma is the untrimmed spread of 40 samples at ss on the extracted core, and the RC spread is the
 # kit's sheet resistance and MIM density sigma.
 RECORD_DIES ?= 10000
-RECORD_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.35 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
+RECORD_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.18 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
 REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()[1])')
 records: build build/model/verilator/alfit_tb
 	rm -rf build/records
@@ -99,7 +100,7 @@ records: build build/model/verilator/alfit_tb
 # Outside CI. A run that printed no figure is kept in the table as failed to run, and fails the target.
 CROSSING_JOBS ?= 2
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_LIMITS := signoff/alfit.limits.toml signoff/alfit_core.limits.toml
+CROSSING_LIMITS := signoff/alfit.limits.toml signoff/alfit_core.limits.toml signoff/alfit.toml
 CROSSINGS := $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSING_CONFIG)", "rb"))["corner"]))')
 CROSSING_BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSING_CONFIG)", "rb"))["bench"]))')
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).done))

@@ -15,12 +15,12 @@ Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
 Ereference reference 0 vcm 0 1
 Vtone source reference dc 0 ac 1
 Rsource source in 1k
-Xdut vdd 0 vcm vcm in vo vbn alfit_core
+Xdut vdd 0 vcm vcm in vo vbn v1 lowpass alfit_core
 
 * vo loaded by the buffer and its sampling load
-Xbuffer vdd 0 vo out ibuf alfit_buffer
+Xbuffer vdd 0 vo out ibuf v1 lowpass alfit_buffer
 Cload out 0 2p
-Xwires 0 vbn vcm vo alfit_wires
+Xwires 0 vbn vcm vo v1 alfit_wires
 
 .control
 .include nominal.inc

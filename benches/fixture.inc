@@ -14,4 +14,4 @@ Vtone source reference dc 0 ac 1 sin(0 {amp} {ftone})
 Rsource source in 1k
 
 Cload out 0 2p
-Xdut vdd 0 in out vcm trim0 trim1 trim2 trim3 trim4 alfit
+Xdut vdd 0 in out vcm trim0 trim1 trim2 trim3 trim4 lowpass alfit

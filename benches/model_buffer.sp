@@ -6,7 +6,7 @@ Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
 
 Edrive drive 0 vcm 0 1
 Vinput in drive dc 0 ac 1
-Xbuffer vdd 0 in out ibuf alfit_buffer
+Xbuffer vdd 0 in out ibuf in lowpass alfit_buffer
 Cload out 0 2p
 
 .control

@@ -5,7 +5,7 @@ Vsupply vdd 0 {vdd}
 .include trim_pins.inc
 Xbias vdd 0 idac ibuf alfit_bias
 Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 vbn vcm alfit_trim_dac
-Xbuffer vdd 0 vcm buffer_out ibuf alfit_buffer
+Xbuffer vdd 0 vcm buffer_out ibuf vcm lowpass alfit_buffer
 Cbuffer_load buffer_out 0 2p
 
 * output held at vcm, so the source current is g times the input

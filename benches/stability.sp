@@ -1,4 +1,4 @@
-* ALFIT stability: buffer loop, OTA1 as a follower and the replica-tail loop on vbn, each broken at its gates
+* ALFIT stability: buffer loop, OTA1 as a follower and the replica-tail loop on vbn, each broken at its gates, in both modes
 * scripts/stability.py runs this with the open copies of the core, the buffer and the DAC.
 
 Vsupply vdd 0 {vdd}
@@ -19,62 +19,79 @@ Creplica replica_gate replica_inject 1
 Vreplica replica_inject 0 dc 0 ac 0
 
 * filter with OTA1's inn gates on their own node
-Xcore vdd 0 vcm vcm vcm vo vbn follower_gate alfit_core_open
+Xcore vdd 0 vcm vcm vcm vo vbn v1 lowpass follower_gate alfit_core_open
 Lfollower vo follower_gate 1G
 Cfollower follower_gate follower_inject 1
 Vfollower follower_inject 0 dc 0 ac 0
 
 * buffer with the gate of its shunt device on its own node
-Xbuffer vdd 0 vo out ibuf buffer_drive buffer_gate alfit_buffer_open
+Xbuffer vdd 0 vo out ibuf v1 lowpass buffer_drive buffer_gate alfit_buffer_open
 Lbuffer buffer_drive buffer_gate 1G
 Cbuffer buffer_gate buffer_inject 1
 Vbuffer buffer_inject 0 dc 0 ac 0
 Cload out 0 2p
-Xwires 0 vbn vcm vo alfit_wires
+Xwires 0 vbn vcm vo v1 alfit_wires
 
 .control
 .include nominal.inc
 set trial = $code_nominal
 .include set_code.inc
 
-* buffer loop
-alter lfollower 1e-12
-alter cfollower 1e-18
-alter lreplica 1e-12
-alter creplica 1e-18
-alter vbuffer acmag=1
-ac dec 50 10k 2g
-let loop_gain = -v(buffer_drive)/v(buffer_gate)
-.include loop_margin.inc
-let buffer_pm_deg = phase_margin
-print buffer_pm_deg
-destroy all
+* In lowpass the buffer follows v1 and the arrays are rebuilt, so each loop
+* is measured again with the figures named lowpass_*.
+set prefix = ""
+foreach mode bandpass lowpass
+  strcmp other_mode $mode "lowpass"
+  if $other_mode = 0
+    alterparam lp = 1
+    reset
+    set prefix = lowpass_
+  end
 
-* follower loop
-alter lbuffer 1e-12
-alter cbuffer 1e-18
-alter vbuffer acmag=0
-alter lfollower 1g
-alter cfollower 1
-alter vfollower acmag=1
-ac dec 50 10k 2g
-let loop_gain = -v(vo)/v(follower_gate)
-.include loop_margin.inc
-let follower_pm_deg = phase_margin
-print follower_pm_deg
-destroy all
+  * buffer loop
+  alter lfollower 1e-12
+  alter cfollower 1e-18
+  alter vfollower acmag=0
+  alter lreplica 1e-12
+  alter creplica 1e-18
+  alter vreplica acmag=0
+  alter lbuffer 1g
+  alter cbuffer 1
+  alter vbuffer acmag=1
+  ac dec 50 10k 2g
+  let loop_gain = -v(buffer_drive)/v(buffer_gate)
+  .include loop_margin.inc
+  let {$prefix}buffer_pm_deg = phase_margin
+  print {$prefix}buffer_pm_deg
+  destroy all
 
-* replica-tail loop
-alter lfollower 1e-12
-alter cfollower 1e-18
-alter vfollower acmag=0
-alter lreplica 1g
-alter creplica 1
-alter vreplica acmag=1
-ac dec 50 10k 2g
-let loop_gain = -v(vbn)/v(replica_gate)
-.include loop_margin.inc
-let replica_pm_deg = phase_margin
-print replica_pm_deg
+  * follower loop
+  alter lbuffer 1e-12
+  alter cbuffer 1e-18
+  alter vbuffer acmag=0
+  alter lfollower 1g
+  alter cfollower 1
+  alter vfollower acmag=1
+  ac dec 50 10k 2g
+  let loop_gain = -v(vo)/v(follower_gate)
+  .include loop_margin.inc
+  let {$prefix}follower_pm_deg = phase_margin
+  print {$prefix}follower_pm_deg
+  destroy all
+
+  * replica-tail loop
+  alter lfollower 1e-12
+  alter cfollower 1e-18
+  alter vfollower acmag=0
+  alter lreplica 1g
+  alter creplica 1
+  alter vreplica acmag=1
+  ac dec 50 10k 2g
+  let loop_gain = -v(vbn)/v(replica_gate)
+  .include loop_margin.inc
+  let {$prefix}replica_pm_deg = phase_margin
+  print {$prefix}replica_pm_deg
+  destroy all
+end
 .endc
 .end

@@ -38,7 +38,9 @@ foreach ramp_time 10u 1m
   alterparam ramp=$ramp_time
   reset
   save @m.xdut.xbias.xp5cas.msky130_fd_pr__pfet_01v8[id] xdut.vbn vcm out
-  let stop = $ramp_time + 60u
+  * vcm settles behind its two-section filter with a time constant of about
+  * 12 us, so the run goes 150 us past the ramp before vcm and out are checked.
+  let stop = $ramp_time + 150u
   let step = $ramp_time/2000
   tran $&step $&stop
 

@@ -1,4 +1,4 @@
-# ALFIT filter core: four OTAs beside the C1/C2 MIM array, written to build/layout/alfit_core.gds
+# ALFIT filter core: four OTAs beside the switched C1/C2 MIM array, written to build/layout/alfit_core.gds
 
 # OTA unit sizes and counts (netlist/alfit_ota.spice)
 set pair_w 2.0
@@ -342,25 +342,63 @@ proc draw_ota {} {
 }
 
 # core floor plan, lengths in um
-# The MIM units stand on a square pitch with odd columns mirrored, so the
-# bottom-plate contacts of columns 0 and 1 (and of 2 and 3) share one strip.
-set mim_size 22
-set mim_columns 4
+# Every MIM unit faces the same way, its bottom-plate contact on the right, so
+# that neighbours can sit on different bottom plates. With 3.2 um between
+# plates across, a contact stays over 1.34 um (capm.11) from the next unit's
+# plate.
+set mim_size 21.2
+set mim_columns 8
 set mim_rows 5
-set mim_pitch 24.8
-set c2_units {{1 1} {1 2} {2 2} {2 3}}
-set v2_row 2
+set column_pitch [expr {$mim_size + 3.2}]
+set row_pitch [expr {$mim_size + 2.8}]
+
+# MIM groups as {column row}, rows counted upwards, C1 fixed on every place not listed
+# C2 fixed and C2 switched are each point symmetric about the array's centre.
+# C1 is split eleven and five, so only its sixteen units together are. The
+# odd fixed unit {4 3} and the odd switched unit {3 1} are each other's mates,
+# which leaves the lowpass C1 off centre by half a column and one row pitch
+# over eleven (1.1 um across, 2.2 um up).
+# Every fixed unit must keep a side on the sheet, and two holes must not meet
+# at a corner only (m3.3d), so the fifth switched pair sits at the row ends.
+set c1_switched {{0 1} {3 1} {4 1} {3 3} {7 3}}
+set c2_fixed {{2 1} {5 1} {2 3} {5 3}}
+set c2_switched {
+    {0 0} {1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {7 0}
+    {2 2} {3 2} {4 2} {5 2}
+    {0 4} {1 4} {2 4} {3 4} {4 4} {5 4} {6 4} {7 4}
+}
+
+# balancing units on v1, at the two ends of row 2
+# They sit on the vss sheet, the left one turned half round, so that the pair
+# is point symmetric about the array's centre and each joins a v1 strap over
+# its own side of the array (row 3 on the left, row 1 on the right). At 21 um
+# from the outer column's centre a plate stays 1.34 um (capm.11) clear of
+# the bottom-plate contact of column 7.
+set balance_size 14
+set balance_offset 21
+set balance_link 2.4
+
+# top plates: metal5 straps from the tracks along these rows, metal4 links up the columns
+# No metal4 ring runs round the array. Over the vss sheet it would add about
+# 0.2 pF to a top plate.
+set strap_rows {v1 {1 3} v2 {0 2 4}}
+
+# bottom-plate buses in metal2, their bands about the row's centre
+set bus_bands {b2 {-10.8 -4.0} b1 {5.6 10.8}}
+set plate_clearance 1.4
+set contact_clearance 0.45
 set plate_contact 20
 set plate_inset 0.195
-set sheet_margin 0.2
-set sheet_inset 0.4
+set sheet_frame 2
 set link_width 4
-set ring_gap 2.8
-set ring_width 3
 set ota_gap 2
 set track_width 0.8
 set left_channel {v1 1.2 vdd 3.2 vbn 5.5 edge 7}
-set right_channel {vo 2 v2 4 v1 6 ring 7}
+set right_channel {vo 2 v1 4 v2 6 sheet 7}
+
+# switch column right of the sheet, offsets from its left edge and heights about the array's centre
+set switch_column {b2 {0.6 5.6} b1 {6.2 9.2} lowpass 10.2 lowpass_b 11.2 devices 12.6}
+set switch_heights {b2 -5 b1 5 inverter 12}
 
 # OTA nets, top to bottom: instance, inp, inn, out
 set ota_nets {
@@ -394,6 +432,31 @@ proc horizontal {layer x1 x2 y {width 0.8}} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $width/2}] [expr {max($x1, $x2)}] [expr {$y + $width/2}]
 }
 
+proc hole {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+# via1 along a diffusion column, from y1 to y2
+proc via1_column {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+    rect m2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# diffusion contact columns of a device, left to right, about its channel's centre
+proc columns {device contact fingers} {
+    lassign $device cell cx
+    lassign [measure $cell $contact] centre - width
+    set first [expr {$centre - $cx - $width/2 + 0.085}]
+    set pitch [expr {($width - 0.17)/$fingers}]
+    set offsets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend offsets [expr {$first + $k*$pitch}]
+    }
+    return $offsets
+}
+
 proc pin_box {cell name} {
     load $cell
     findlabel $name
@@ -423,6 +486,30 @@ foreach name {vdd vss inp inn out vbn} {
 set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w $mim_size l $mim_size ccov $plate_contact]
 lassign [measure $mim_cell capm] plate_x plate_y
+lassign [measure $mim_cell m3] bottom_x - bottom_width bottom_height
+set bottom_left [expr {$bottom_x - $bottom_width/2 - $plate_x}]
+set bottom_right [expr {$bottom_x + $bottom_width/2 - $plate_x}]
+set bottom_half [expr {$bottom_height/2}]
+
+# balancing unit cell
+set balance_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+                      w $balance_size l $balance_size ccov $plate_contact]
+lassign [measure $balance_cell capm] balance_plate_x balance_plate_y
+lassign [measure $balance_cell m3] balance_bottom_x - balance_bottom_width
+set balance_reach [expr {$balance_bottom_x + $balance_bottom_width/2 - $balance_plate_x}]
+
+# switches and inverter
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set common {guard 0 full_metal 1}
+set switch(b2) [device $nfet nfet w 5 l 0.15 nf 8 topc 1 botc 0 viagate 0 {*}$common]
+set switch(b1) [device $nfet nfet w 5 l 0.15 nf 4 topc 1 botc 0 viagate 0 {*}$common]
+set inverter_n [device $nfet pc w 0.42 l 0.15 nf 1 topc 1 botc 0 viagate 100 {*}$common]
+set inverter_p [device $pfet pc w 0.84 l 0.15 nf 1 topc 1 botc 0 viagate 100 {*}$common]
+set columns(b2) [columns $switch(b2) ndc 8]
+set columns(b1) [columns $switch(b1) ndc 4]
+set columns(inverter_n) [columns $inverter_n ndc 1]
+set columns(inverter_p) [columns $inverter_p pdc 1]
 
 cellname create alfit_core
 load alfit_core
@@ -450,72 +537,258 @@ proc ota_pin {name pin} {
 }
 
 # array floor plan
-set array_x [expr {$ota_width + [dict get $right_channel ring] + $ring_width + $ring_gap + $mim_size/2}]
-set array_y [expr {$column_height/2 - ($mim_rows - 1)*$mim_pitch/2}]
-proc unit_x {column} { global array_x mim_pitch; expr {$array_x + $column*$mim_pitch} }
-proc unit_y {row} { global array_y mim_pitch; expr {$array_y + $row*$mim_pitch} }
+set reach [expr {$mim_size/2 + $plate_clearance}]
+set sheet_left [expr {$ota_width + [dict get $right_channel sheet]}]
+set array_x [expr {$sheet_left + $sheet_frame + $balance_offset + $balance_reach}]
+set array_y [expr {$column_height/2 - ($mim_rows - 1)*$row_pitch/2}]
+proc unit_x {column} { global array_x column_pitch; expr {$array_x + $column*$column_pitch} }
+proc unit_y {row} { global array_y row_pitch; expr {$array_y + $row*$row_pitch} }
 set last_column [expr {$mim_columns - 1}]
 set last_row [expr {$mim_rows - 1}]
 set plate_half [expr {$mim_size/2 - $plate_inset}]
-set ring_in [expr {$mim_size/2 + $ring_gap}]
-set ring_left [expr {[unit_x 0] - $ring_in}]
-set ring_right [expr {[unit_x $last_column] + $ring_in}]
-set ring_bottom [expr {[unit_y 0] - $ring_in}]
-set ring_top [expr {[unit_y $last_row] + $ring_in}]
-set core_bottom [expr {min(0, $ring_bottom - $ring_width)}]
-set core_top [expr {max($column_height, $ring_top + $ring_width)}]
+set core_bottom [expr {min(0, [unit_y 0] - $reach - $sheet_frame)}]
+set core_top [expr {max($column_height, [unit_y $last_row] + $reach + $sheet_frame)}]
 set core_left [expr {-[dict get $left_channel edge]}]
+set centre_y [expr {$array_y + ($mim_rows - 1)*$row_pitch/2}]
+# balancing units as centre x, orientation and the row of the v1 strap they join
+set balance_units [list \
+    [expr {[unit_x 0] - $balance_offset}] 180 3 \
+    [expr {[unit_x $last_column] + $balance_offset}] 0 1]
 
-# MIM units, each its own instance
-set c1_count 0
-set c2_count 0
+# MIM units, each its own instance, and the nets of their plates
+foreach group {c1 c1s c2 c2s} {
+    set units($group) 0
+}
 for {set row 0} {$row < $mim_rows} {incr row} {
     for {set column 0} {$column < $mim_columns} {incr column} {
-        if {[list $column $row] in $c2_units} {
-            set name Xc2_[incr c2_count]
-            set net($column,$row) v2
+        set place [list $column $row]
+        if {$place in $c1_switched} {
+            lassign {c1s v1 b1} group top bottom
+        } elseif {$place in $c2_fixed} {
+            lassign {c2 v2 vss} group top bottom
+        } elseif {$place in $c2_switched} {
+            lassign {c2s v2 b2} group top bottom
         } else {
-            set name Xc1_[incr c1_count]
-            set net($column,$row) v1
+            lassign {c1 v1 vss} group top bottom
         }
-        set mirror [expr {$column % 2 ? "h" : "0"}]
+        set top_net($column,$row) $top
+        set bottom_net($column,$row) $bottom
         box 0 0 0 0
-        getcell $mim_cell $mirror child [um $plate_x] [um $plate_y] \
+        getcell $mim_cell child [um $plate_x] [um $plate_y] \
             parent [um [unit_x $column]] [um [unit_y $row]]
-        identify $name
+        identify X${group}_[incr units($group)]
     }
 }
 select clear
 
-# bottom plates and OTA grounds on one metal3 sheet, its left margin inside the ring
-set sheet_left [expr {$ring_left + $sheet_inset}]
-set sheet_right [expr {[unit_x $last_column] + $mim_size/2 + $sheet_margin}]
-set sheet_bottom [expr {min(0, [unit_y 0] - $mim_size/2 - $sheet_margin)}]
-set sheet_top [expr {max($column_height, [unit_y $last_row] + $mim_size/2 + $sheet_margin)}]
-rect m3 $sheet_left $sheet_bottom $sheet_right $sheet_top
+# balancing units at the ends of row 2
+set index 0
+foreach {x orientation row} $balance_units {
+    box 0 0 0 0
+    getcell $balance_cell $orientation child [um $balance_plate_x] [um $balance_plate_y] \
+        parent [um $x] [um $centre_y]
+    identify Xbalance_[incr index]
+}
+select clear
+
+# fixed and balancing bottom plates and OTA grounds on one metal3 sheet, which runs round the array
+# The switched units stand in holes, their plates 1.4 um clear of the sheet
+# (capm.11) and their contacts 0.45 um (m3.3d).
+set sheet_right [expr {[unit_x $last_column] + $balance_offset + $balance_reach + $sheet_frame}]
+rect m3 $sheet_left $core_bottom $sheet_right $core_top
+foreach place [concat $c1_switched $c2_switched] {
+    lassign $place column row
+    set x [unit_x $column]
+    set y [unit_y $row]
+    hole m3 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $bottom_right + $contact_clearance}] [expr {$y + $reach}]
+}
+
+# switched bottom plates joined to their neighbours on the same net
+foreach place [concat $c1_switched $c2_switched] {
+    lassign $place column row
+    set x [unit_x $column]
+    set y [unit_y $row]
+    set net $bottom_net($column,$row)
+    if {$column < $last_column && $bottom_net([expr {$column + 1}],$row) eq $net} {
+        rect m3 [expr {$x + $bottom_right}] [expr {$y - $bottom_half}] \
+            [expr {$x + $column_pitch + $bottom_left}] [expr {$y + $bottom_half}]
+    }
+    if {$row < $last_row && $bottom_net($column,[expr {$row + 1}]) eq $net} {
+        rect m3 [expr {$x + $bottom_left}] [expr {$y + $bottom_half}] \
+            [expr {$x + $bottom_right}] [expr {$y + $row_pitch - $bottom_half}]
+    }
+}
+
+# bottom-plate buses out to the spines
+# A row's bus starts under the last unit of the net's leftmost run, as the
+# units of a run are already joined in metal3. The vias sit beside the
+# plates, because via2 must keep off capm.
+set column_left $sheet_right
+foreach net {b2 b1} {
+    lassign [dict get $switch_column $net] x1 x2
+    set spine($net) [list [expr {$column_left + $x1}] [expr {$column_left + $x2}]]
+    set spine_ys($net) {}
+}
+set via_left [expr {$mim_size/2 + 0.15}]
+set via_right [expr {$mim_size/2 + 0.95}]
+for {set row 0} {$row < $mim_rows} {incr row} {
+    foreach {net band} $bus_bands {
+        set on {}
+        for {set column 0} {$column < $mim_columns} {incr column} {
+            if {$bottom_net($column,$row) eq $net} {
+                lappend on $column
+            }
+        }
+        if {![llength $on]} {
+            continue
+        }
+        set start [lindex $on 0]
+        while {$start + 1 in $on} {
+            incr start
+        }
+        lassign $band low high
+        set y1 [expr {[unit_y $row] + $low}]
+        set y2 [expr {[unit_y $row] + $high}]
+        lassign $spine($net) x1 x2
+        rect m2 [expr {[unit_x $start] + $mim_size/2}] $y1 $x2 $y2
+        foreach column $on {
+            if {$column >= $start} {
+                set x [unit_x $column]
+                rect via2 [expr {$x + $via_left}] [expr {$y1 + 0.2}] [expr {$x + $via_right}] [expr {$y2 - 0.2}]
+            }
+        }
+        rect via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        lappend spine_ys($net) $y1 $y2
+        set bus_band($net,$row) [list $y1 $y2]
+    }
+}
+
+# switch column floor plan
+set device_left [expr {$column_left + [dict get $switch_column devices]}]
+foreach gate {lowpass lowpass_b} {
+    set gate_x($gate) [expr {$column_left + [dict get $switch_column $gate]}]
+}
+foreach net {b2 b1} {
+    set switch_x($net) [expr {$device_left - [lindex $columns($net) 0]}]
+}
+set tap_x [expr {$switch_x(b2) + [lindex $columns(b2) end] + 0.8}]
+set rail_left [expr {$tap_x + 0.8}]
+set rail_right [expr {$rail_left + 2}]
+set vdd_line [expr {$rail_left + 1}]
+set core_right $rail_right
+foreach {name height} $switch_heights {
+    set switch_y($name) [expr {$centre_y + $height}]
+}
+
+# switches, on b2 (gate lowpass) and b1 (gate lowpass_b)
+# Sources come down into a vss strap below the centre, drains up into a strap
+# above it, which runs left to the spine. The short gates are contacted at
+# both ends in turn, so li joins the two gate rows round the left side.
+foreach {net gate} {b2 lowpass b1 lowpass_b} {
+    set y $switch_y($net)
+    set xs [lmap offset $columns($net) {expr {$switch_x($net) + $offset}}]
+    place $switch($net) $switch_x($net) $y
+    lassign $spine($net) x1 x2
+    if {$net eq "b2"} {
+        foreach row [array names bus_band b1,*] {
+            lassign $bus_band($row) low high
+            if {$y + 2.35 > $low - 0.3 && $y - 2.35 < $high + 0.3} {
+                error "the b2 switch at $y um crosses the b1 bus at $low to $high um"
+            }
+        }
+    }
+    rect m2 $x1 [expr {$y - 2.35}] [expr {$device_left - 0.8}] [expr {$y + 2.35}]
+    rect via2 [expr {$x1 + 0.2}] [expr {$y - 2.15}] [expr {$x2 - 0.2}] [expr {$y + 2.15}]
+    lappend spine_ys($net) [expr {$y - 2.35}] [expr {$y + 2.35}]
+    rect m2 [expr {$device_left - 0.16}] [expr {$y - 2.35}] $rail_right [expr {$y - 0.25}]
+    rect via2 [expr {$rail_left + 0.2}] [expr {$y - 2.15}] [expr {$rail_right - 0.2}] [expr {$y - 0.45}]
+    set k 0
+    foreach x $xs {
+        if {$k % 2} {
+            via1_column $x [expr {$y + 0.45}] [expr {$y + 2.15}]
+            set drain_x $x
+        } else {
+            via1_column $x [expr {$y - 2.15}] [expr {$y - 0.45}]
+        }
+        incr k
+    }
+    rect m2 $x1 [expr {$y + 0.25}] [expr {$drain_x + 0.16}] [expr {$y + 2.35}]
+
+    # gate rows joined round the left, out to the gate line in metal1
+    set left [expr {[lindex $xs 0] - 0.6}]
+    set right [expr {[lindex $xs end] - 0.075}]
+    rect li $left [expr {$y + 2.69}] $right [expr {$y + 2.86}]
+    rect li $left [expr {$y - 2.86}] $right [expr {$y - 2.69}]
+    rect li $left [expr {$y - 2.86}] [expr {[lindex $xs 0] - 0.27}] [expr {$y + 2.86}]
+    set contact_y [expr {$y + 1.2}]
+    mcon [expr {[lindex $xs 0] - 0.435}] $contact_y
+    rect m1 [expr {$gate_x($gate) - 0.15}] [expr {$contact_y - 0.165}] \
+        [expr {[lindex $xs 0] - 0.29}] [expr {$contact_y + 0.165}]
+    set gate_ys($gate) $contact_y
+
+    # substrate tap
+    tap psd psc $tap_x [expr {$y - 2.5}] [expr {$tap_x + 0.6}] [expr {$y + 2.5}] 1
+    rect m1 $tap_x [expr {$y - 2.5}] [expr {$tap_x + 0.6}] [expr {$y + 2.5}]
+    via1 [expr {$tap_x + 0.3}] [expr {$y - 1.3}]
+}
+
+# spines
+foreach net {b2 b1} {
+    lassign $spine($net) x1 x2
+    rect m3 $x1 [tcl::mathfunc::min {*}$spine_ys($net)] $x2 [tcl::mathfunc::max {*}$spine_ys($net)]
+}
+
+# inverter lowpass to lowpass_b, nfet left and pfet right
+# Both are placed by their gate contacts, on one line above the diffusions,
+# and the drains face each other.
+set gate_y $switch_y(inverter)
+set nmos_x [expr {$device_left + 0.3}]
+set pmos_x [expr {$nmos_x + 2.2}]
+place $inverter_n $nmos_x $gate_y
+place $inverter_p $pmos_x $gate_y
+horizontal m1 $nmos_x $pmos_x $gate_y 0.23
+set middle [expr {($nmos_x + $pmos_x)/2}]
+via1 $middle $gate_y
+lassign [lmap offset $columns(inverter_n) {expr {$nmos_x + $offset}}] nmos_source nmos_drain
+lassign [lmap offset $columns(inverter_p) {expr {$pmos_x + $offset}}] pmos_drain pmos_source
+horizontal m1 [expr {$nmos_drain - 0.115}] [expr {$pmos_drain + 0.115}] [expr {$gate_y - 0.5}] 0.3
+via1 $middle [expr {$gate_y - 0.5}]
+vertical m1 $nmos_source [expr {$gate_y - 0.5}] [expr {$gate_y - 2.05}] 0.23
+via1 $nmos_source [expr {$gate_y - 1.9}]
+horizontal m2 [expr {$nmos_source - 0.16}] $rail_right [expr {$gate_y - 1.9}] 0.3
+rect via2 [expr {$rail_left + 0.2}] [expr {$gate_y - 2.05}] [expr {$rail_right - 0.2}] [expr {$gate_y - 1.75}]
+
+# pfet well, its tap and vdd
+set tap_left [expr {$pmos_x + 0.8}]
+rect nwell [expr {$pmos_x - 0.545}] [expr {$gate_y - 1.9}] [expr {$tap_left + 0.8}] [expr {$gate_y + 0.8}]
+tap nsd nsc $tap_left [expr {$gate_y - 1.5}] [expr {$tap_left + 0.6}] [expr {$gate_y - 0.1}] 1
+rect m1 $tap_left [expr {$gate_y - 1.5}] [expr {$tap_left + 0.6}] [expr {$gate_y - 0.1}]
+horizontal m1 [expr {$pmos_source - 0.115}] [expr {$vdd_line + 0.4}] [expr {$gate_y - 0.8}] 0.4
+
+# gate lines: lowpass up to the inverter's gates, lowpass_b up to its drains
+vertical m1 $gate_x(lowpass) $gate_ys(lowpass) $gate_y 0.3
+via1 $gate_x(lowpass) $gate_y
+horizontal m2 [expr {$gate_x(lowpass) - 0.16}] $core_right $gate_y 0.3
+vertical m1 $gate_x(lowpass_b) $gate_ys(lowpass_b) [expr {$gate_y - 0.5}] 0.3
+via1 $gate_x(lowpass_b) [expr {$gate_y - 0.5}]
+horizontal m2 [expr {$gate_x(lowpass_b) - 0.16}] $middle [expr {$gate_y - 0.5}] 0.26
+
+# vss round the spines to the rail on the right edge
+rect m3 $rail_left $core_bottom $rail_right $core_top
+set spine_low [tcl::mathfunc::min {*}$spine_ys(b2) {*}$spine_ys(b1)]
+set spine_high [tcl::mathfunc::max {*}$spine_ys(b2) {*}$spine_ys(b1)]
+rect m3 $sheet_right $core_bottom $rail_left [expr {$spine_low - 1}]
+rect m3 $sheet_right [expr {$spine_high + 1}] $rail_left $core_top
 
 # top-plate links between units of one net, up the columns
 for {set column 0} {$column < $mim_columns} {incr column} {
     for {set row 0} {$row < $last_row} {incr row} {
         set above [expr {$row + 1}]
-        if {$net($column,$row) eq $net($column,$above)} {
+        if {$top_net($column,$row) eq $top_net($column,$above)} {
             vertical m4 [unit_x $column] [expr {[unit_y $row] + $plate_half}] \
                 [expr {[unit_y $above] - $plate_half}] $link_width
         }
     }
-}
-
-# C1 ring, joined to the top and bottom rows
-rect m4 [expr {$ring_left - $ring_width}] [expr {$ring_bottom - $ring_width}] \
-    [expr {$ring_right + $ring_width}] $ring_bottom
-rect m4 [expr {$ring_left - $ring_width}] $ring_top \
-    [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]
-rect m4 [expr {$ring_left - $ring_width}] $ring_bottom $ring_left $ring_top
-rect m4 $ring_right $ring_bottom [expr {$ring_right + $ring_width}] $ring_top
-for {set column 0} {$column < $mim_columns} {incr column} {
-    set x [unit_x $column]
-    vertical m4 $x $ring_bottom [expr {[unit_y 0] - $plate_half}] $link_width
-    vertical m4 $x [expr {[unit_y $last_row] + $plate_half}] $ring_top $link_width
 }
 
 # supplies: vdd rails to a strap on the left, vss rails into the sheet
@@ -530,12 +803,20 @@ foreach {name inp inn out} $ota_nets {
     stack $vss_x [expr {($y1 + $y2)/2}] 1 3
 }
 
-# left channel: vbn track, inputs out to the edge, OTA3's v1 input across to the ring
-set ring_x [expr {$ota_width + [dict get $right_channel ring]}]
+# vdd on to the inverter, along the top edge
+lassign [ota_pin [lindex $ota_nets 0] vdd] x1 y1 x2 y2
+rect m1 $x2 $y1 [expr {$vdd_line + 0.4}] $y2
+vertical m1 $vdd_line [expr {$gate_y - 1}] $y2
+
+# left channel: vbn track, inputs out to the edge, OTA3's v1 input across to its track
+foreach track {vo v1 v2} {
+    set track_x($track) [expr {$ota_width + [dict get $right_channel $track]}]
+    set track_ys($track) {}
+    set crossing_ys($track) {}
+}
 set vbn_x [expr {-[dict get $left_channel vbn]}]
 set cross_x [expr {-[dict get $left_channel v1]}]
 set vbn_ys {}
-set cross_ys {}
 foreach {name inp inn out} $ota_nets {
     lassign [ota_pin $name vbn] x1 y1 x2 y2
     set y [expr {($y1 + $y2)/2}]
@@ -544,11 +825,13 @@ foreach {name inp inn out} $ota_nets {
     lappend vbn_ys $y
     lassign [ota_pin $name inp] x1 y1 x2 y2
     set y [expr {($y1 + $y2)/2}]
-    if {$inp eq "v1"} {
+    if {$inp in {v1 v2}} {
         rect m2 [expr {$cross_x - 0.4}] $y1 $x2 $y2
         stack $cross_x $y 2 4
-        horizontal m4 $cross_x $ring_x $y
-        lappend cross_ys $y
+        horizontal m4 $cross_x $track_x($inp) $y
+        stack $track_x($inp) $y 3 4
+        lappend track_ys($inp) $y
+        lappend crossing_ys($inp) $y
     } else {
         rect m2 $core_left $y1 $x2 $y2
         set input_pin($inp) [list $core_left $y1 [expr {$core_left + 0.3}] $y2]
@@ -556,11 +839,7 @@ foreach {name inp inn out} $ota_nets {
 }
 vertical m3 $vbn_x [tcl::mathfunc::min {*}$vbn_ys] $core_top $track_width
 
-# right channel: vo, v2 and v1 tracks, v1 joined to the ring at each pin
-foreach track {vo v2 v1} {
-    set track_x($track) [expr {$ota_width + [dict get $right_channel $track]}]
-    set track_ys($track) {}
-}
+# right channel: vo, v1 and v2 tracks
 foreach {name inp inn out} $ota_nets {
     foreach pin {inn out} {
         set track [set $pin]
@@ -570,52 +849,65 @@ foreach {name inp inn out} $ota_nets {
         rect m2 $x1 $y1 [expr {$x + 0.4}] $y2
         stack $x $y 2 3
         lappend track_ys($track) $y
-        if {$track eq "v1"} {
-            stack $x $y 3 4
-            horizontal m4 $x $ring_x $y
+    }
+}
+
+# metal5 straps from the tracks along rows, down onto the units of their net
+# A strap keeps 3 um clear of the metal4 crossing at its track, moving along
+# the plate stripes if it has to, so that their pads stay apart. The
+# balancing units come up to their v1 strap in metal4 beside the array.
+foreach {net rows} $strap_rows {
+    foreach row $rows {
+        set y [unit_y $row]
+        foreach crossing $crossing_ys($net) {
+            if {abs($y - $crossing) < 3} {
+                set y [expr {$y >= $crossing ? $crossing + 3 : $crossing - 3}]
+            }
         }
+        if {abs($y - [unit_y $row]) > $plate_half - 1} {
+            error "the $net strap at $y um is off the plates of row $row"
+        }
+        set drop_xs {}
+        for {set column 0} {$column < $mim_columns} {incr column} {
+            if {$top_net($column,$row) eq $net} {
+                stack [unit_x $column] $y 4 5
+                lappend drop_xs [unit_x $column]
+            }
+        }
+        if {$net eq "v1"} {
+            foreach {x orientation strap_row} $balance_units {
+                if {$strap_row == $row} {
+                    vertical m4 $x $centre_y $y $balance_link
+                    stack $x $y 4 5
+                    lappend drop_xs $x
+                }
+            }
+        }
+        stack $track_x($net) $y 3 5
+        lappend track_ys($net) $y
+        horizontal m5 $track_x($net) [tcl::mathfunc::max {*}$drop_xs] $y 1.6
     }
 }
 
-# v2 over the ring in metal5, down onto the C2 units of one row
-# The metal4 pad of the v2 stack lies on the path of OTA3's v1 crossing, so
-# the strap moves along the plate stripes to stay 3 um clear of it.
-set drop_y [unit_y $v2_row]
-foreach y $cross_ys {
-    if {abs($drop_y - $y) < 3} {
-        set drop_y [expr {$drop_y >= $y ? $y + 3 : $y - 3}]
-    }
+foreach track {vo v1} {
+    vertical m3 $track_x($track) [tcl::mathfunc::min {*}$track_ys($track)] $core_top $track_width
 }
-if {abs($drop_y - [unit_y $v2_row]) > $plate_half - 1} {
-    error "the v2 strap at $drop_y um is off the plates of row $v2_row"
-}
-set drop_xs {}
-foreach place $c2_units {
-    lassign $place column row
-    if {$row == $v2_row} {
-        stack [unit_x $column] $drop_y 4 5
-        lappend drop_xs [unit_x $column]
-    }
-}
-lappend track_ys(v2) $drop_y
-stack $track_x(v2) $drop_y 3 5
-horizontal m5 $track_x(v2) [tcl::mathfunc::max {*}$drop_xs] $drop_y 1.6
-
-vertical m3 $track_x(vo) [tcl::mathfunc::min {*}$track_ys(vo)] $core_top $track_width
-foreach track {v2 v1} {
-    vertical m3 $track_x($track) [tcl::mathfunc::min {*}$track_ys($track)] \
-        [tcl::mathfunc::max {*}$track_ys($track)] $track_width
-}
+vertical m3 $track_x(v2) [tcl::mathfunc::min {*}$track_ys(v2)] \
+    [tcl::mathfunc::max {*}$track_ys(v2)] $track_width
 
 # ports, at the core's edges
 set half [expr {$track_width/2}]
 pin vdd m1 [expr {$vdd_x - 0.8}] [expr {$core_top - 0.8}] [expr {$vdd_x + 0.8}] $core_top
-pin vss m3 $sheet_left $sheet_bottom [expr {$sheet_left + 0.8}] [expr {$sheet_bottom + 0.8}]
+pin vss m3 $sheet_left $core_bottom [expr {$sheet_left + 0.8}] [expr {$core_bottom + 0.8}]
 foreach inp {in1 in2 in3} {
     pin $inp m2 {*}$input_pin($inp)
 }
-pin vo m3 [expr {$track_x(vo) - $half}] [expr {$core_top - 0.8}] [expr {$track_x(vo) + $half}] $core_top
+foreach track {vo v1} {
+    pin $track m3 [expr {$track_x($track) - $half}] [expr {$core_top - 0.8}] \
+        [expr {$track_x($track) + $half}] $core_top
+}
 pin vbn m3 [expr {$vbn_x - $half}] [expr {$core_top - 0.8}] [expr {$vbn_x + $half}] $core_top
+pin lowpass m2 [expr {$core_right - 0.3}] [expr {$gate_y - 0.15}] $core_right [expr {$gate_y + 0.15}]
 
 # origin at the lower left corner
 select top cell

@@ -44,27 +44,28 @@ xn2_27 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xn2_28 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * R, four strings of four segments, centres the trim range on the extracted core
-* l = 10.675 puts codes 0 and 31 at 848.3 and 1152.3 kHz at tt.
+* l = 10.59 puts codes 0 and 31 at 848.3 and 1151.2 kHz at tt, and the
+* lowpass cutoffs at 424.2 and 576.2 kHz.
 * A single w = 0.35 strip gave 1.0 % of untrimmed sigma. Sixteen segments of
 * that strip keep its resistance and its corners and quarter the sigma. One
 * wide strip of the same area moved the untrimmed centre at ss by -1.8 %, and
 * vcm with it, as it stopped tracking Xrvcm and xrtop.
-xrdegen_1_1 kdegen degen_1_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_1_2 degen_1_1 degen_1_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_1_3 degen_1_2 degen_1_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_1_4 degen_1_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_2_1 kdegen degen_2_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_2_2 degen_2_1 degen_2_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_2_3 degen_2_2 degen_2_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_2_4 degen_2_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_3_1 kdegen degen_3_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_3_2 degen_3_1 degen_3_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_3_3 degen_3_2 degen_3_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_3_4 degen_3_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_4_1 kdegen degen_4_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_4_2 degen_4_1 degen_4_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_4_3 degen_4_2 degen_4_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.675
-xrdegen_4_4 degen_4_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.675
+xrdegen_1_1 kdegen degen_1_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_1_2 degen_1_1 degen_1_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_1_3 degen_1_2 degen_1_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_1_4 degen_1_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_2_1 kdegen degen_2_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_2_2 degen_2_1 degen_2_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_2_3 degen_2_2 degen_2_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_2_4 degen_2_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_3_1 kdegen degen_3_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_3_2 degen_3_1 degen_3_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_3_3 degen_3_2 degen_3_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_3_4 degen_3_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_4_1 kdegen degen_4_1 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_4_2 degen_4_1 degen_4_2 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_4_3 degen_4_2 degen_4_3 vss sky130_fd_pr__res_high_po w=0.35 l=10.59
+xrdegen_4_4 degen_4_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.59
 
 * K side cascode
 * Without it the DIBL of the L = 4 units moves the current by 2 % from 1.62 to

@@ -126,16 +126,45 @@ Xvgen4 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as
 Xvgen5 vcm_raw vcm_raw vcm_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrvcm vcm_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
-* vcm filter, 500 kOhm and 5 pF (pole near 64 kHz)
+* vcm filter, two sections of 500 kOhm: 15 pF (pole near 21 kHz), then 5 pF
+* In lowpass, vcm reaches out at unity gain below the cutoff, through the
+* driver of in, which follows the vcm pin. With the second section alone
+* (pole near 64 kHz) the bias and DAC current noise on vcm_raw gave 140
+* uVrms of lowpass noise at tt; the first section takes it to 92.
+* The second section alone faces vo's coupling into vcm through the gates
+* of OTA1 and OTA2 at 1 MHz, so the bandpass Q stays as tuned. With all 20
+* pF on vcm the share of vo fell from 2.6 to 0.7 % and Q rose 8.6 %.
+* vcm now settles with a time constant of about 10 us, so the tester waits
+* 40 us after each trim edge.
 Xfilter1 vcm_raw filter1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 Xfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 Xfilter3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 Xfilter4 filter3 filter4 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-Xfilter5 filter4 vcm vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-Xcfilter1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xcfilter2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xcfilter3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xcfilter4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xcfilter5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xfilter5 filter4 vcm_quiet vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xcfilter1 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter2 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter3 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter4 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter5 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter6 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter7 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter8 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter9 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter10 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter11 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter12 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter13 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter14 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter15 vcm_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xfilter6 vcm_quiet filter6 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter7 filter6 filter7 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter8 filter7 filter8 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter9 filter8 filter9 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xfilter10 filter9 vcm vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+Xcfilter16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter18 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter19 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcfilter20 vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends alfit_trim_dac

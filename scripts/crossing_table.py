@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Crossing record: every figure of the crossing runs against the locked limits and the design targets."""
+"""Crossing record: every figure of the crossing runs against its limits and the design targets."""
 import argparse
 import csv
 import math
@@ -345,7 +345,7 @@ def build(configuration, runs, command, seconds, config_path, limits_paths):
         "scripts/crossing_table.py. " + sources(configuration, runs),
         "",
         "Each crossing pairs a transistor corner with a supply, a temperature and a passive corner that the "
-        f"specification's ranges allow. {temperatures(configuration)} Limits are the locked rows of "
+        f"specification's ranges allow. {temperatures(configuration)} Limits are the rows of "
         f"{listed(limits_paths)} that hold at the crossing, and targets are the design targets of the "
         "crossing configuration.",
         "",
@@ -358,7 +358,7 @@ def build(configuration, runs, command, seconds, config_path, limits_paths):
 
     text += ["", "## Limits missed", ""]
     text += [f"- {about}, {bound}: {', '.join(where)}" for (about, bound), where in misses.items()] \
-        or ["No locked limit is missed."]
+        or ["No limit is missed."]
     text += ["", "## Targets missed", ""]
     text += [f"- {about}, {bound}: {', '.join(where)}" for (about, bound), where in targets.items()] \
         or ["Every target is met."]
@@ -392,7 +392,7 @@ def main():
     parser.add_argument("config", help="the crossing configuration (benches/crossings.toml)")
     parser.add_argument("runs", help="folder of the runs (build/crossings)")
     parser.add_argument("output", help="markdown file to write")
-    parser.add_argument("--limits", nargs="+", required=True, help="the project's locked limits files")
+    parser.add_argument("--limits", nargs="+", required=True, help="the locked limits files and the configurations with the project's own rows")
     parser.add_argument("--command", default="make crossings", help="the command line named in the table")
     parser.add_argument("--seconds", type=float, help="time that the runs took")
     arguments = parser.parse_args()

@@ -67,22 +67,46 @@ def figure_values(log, required, failed, what, path):
     return {figure: float(value) for figure, value in checked_figures(log, required, failed, what, path)}
 
 
+def sizes(words):
+    """The w and l of a device line's parameters, as numbers."""
+    found = dict(re.findall(r"(?i)\b([wl])=([0-9.eE+-]+)", " ".join(words)))
+    return tuple(float(found[key]) for key in ("w", "l") if key in found)
+
+
+def unit_size():
+    """The w and l of the MIM unit that the MIM unit bench measures."""
+    deck = (ROOT / "benches" / "mim_unit.sp").read_text()
+    line = next((line for line in deck.splitlines() if MIM in line), "")
+    size = sizes(line.split())
+    if len(size) != 2:
+        raise BenchError("benches/mim_unit.sp gives no unit with w and l")
+    return size
+
+
 def without_mim(text):
-    """The core as alfit_core_nodes, v1 and v2 made ports and its MIM units taken out; and their count on each net."""
+    """The core as alfit_core_nodes, v2 made a port and its bandpass MIM units taken out; and their count on each net.
+
+    The bandpass units are every unit on v1 and the units from v2 to vss, of the size that the MIM
+    unit bench measures. The units of the lowpass part of C2 stay in, because in bandpass they hang
+    from v2 through their idle bottom plates, and that load belongs to v2's own capacitance, as
+    does any MIM of another size (the balancing load on v1).
+    """
+    size = unit_size()
     lines = logical_lines(text)
     start, end = find_subckt(lines, "alfit_core")
     units = {}
     kept = lines[:start + 1]
     for line in lines[start + 1:end]:
         fields = line.split()
-        if len(fields) > 3 and fields[0][0] in "xX" and fields[3] == MIM:
+        if len(fields) > 3 and fields[0][0] in "xX" and fields[3] == MIM and sizes(fields[4:]) == size \
+                and (fields[1] == "v1" or fields[1:3] == ["v2", "vss"]):
             units[fields[1]] = units.get(fields[1], 0) + 1
         else:
             kept.append(line)
     kept.extend(lines[end:])
     if not units:
         raise BenchError(f"the core has no {MIM} units")
-    return expose("\n".join(kept), "alfit_core", ["v1", "v2"], "alfit_core_nodes"), units
+    return expose("\n".join(kept), "alfit_core", ["v2"], "alfit_core_nodes"), units
 
 
 def tester_constants():

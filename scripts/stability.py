@@ -36,4 +36,5 @@ if __name__ == "__main__":
         cells = open_cells(netlist_text())
     except ValueError as error:
         sys.exit(f"stability: {error}")
-    run("stability", "stability.sp", cells, ["buffer_pm_deg", "follower_pm_deg", "replica_pm_deg"])
+    run("stability", "stability.sp", cells, [f"{mode}{loop}_pm_deg" for mode in ("", "lowpass_")
+                                              for loop in ("buffer", "follower", "replica")])

@@ -33,14 +33,21 @@ class Workspace:
         shutil.copy(netlist, self.folder / "netlist" / "alfit.spice")
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.centre_phase(180)
+        self.cutoff_phase(270)
 
     def centre_phase(self, degrees, offset=None):
         """The stand-in is a linear, ideal biquad, whose phase at the centre is exactly 180 degrees to AC and tone alike."""
         path = self.folder / "benches" / "nominal.inc"
-        text = (ROOT / "benches" / "nominal.inc").read_text()
+        text = path.read_text()
         text = re.sub(r"(?m)^set (centre|tone)_phase_deg = .*$", rf"set \1_phase_deg = {degrees}", text)
         if offset is not None:
             text = re.sub(r"(?m)^set reference_offset_deg = .*$", f"set reference_offset_deg = {offset}", text)
+        path.write_text(text)
+
+    def cutoff_phase(self, degrees):
+        """In lowpass the stand-in lags its DC phase by exactly 90 degrees at the cutoff, to AC and tone alike."""
+        path = self.folder / "benches" / "nominal.inc"
+        text = re.sub(r"(?m)^set lowpass_(tone_)?phase_deg = .*$", rf"set lowpass_\1phase_deg = {degrees}", path.read_text())
         path.write_text(text)
 
     def run(self, bench, params="", edit=None):
@@ -166,15 +173,16 @@ def test_timed_trim_lands_where_the_settled_search_does(space):
 
 
 def test_timed_trim_reads_a_code_that_settles_late(space):
-    # The centre follows the code with a time constant of 5 us. Bit 4 rises 50 us after the
-    # supply ramp, so over the window of 8 to 12 us after its edge the code has only reached
-    # 16 (1 - exp(-t / 5 us)), and the phase reads high above the centre: a negative timing
-    # error, which turns the first decision. The stand-in's own response is much faster than
-    # 5 us, so the expected phase is the mean of the static phase over the window.
-    tau = 5e-6
+    # The centre follows the code with a time constant of the tester's wait over 1.6. Over the
+    # window of four periods after the wait, the code after bit 4's edge has only reached
+    # 16 (1 - exp(-t / tau)), about 13, and the phase reads high above the centre: a negative
+    # timing error, which turns the first decision. The stand-in's own response is much faster
+    # than tau, so the expected phase is the mean of the static phase over the window.
+    wait = float(nominal_constant("bit_wait"))
+    tau = wait / 1.6
     figures, log, code = space.run("timed_trim", f"fake_f_low=853k fake_code_tau={tau}")
     assert not failed(log, code), log[-2000:]
-    times = [8e-6 + 4e-6 * k / 400 for k in range(401)]
+    times = [wait + 4e-6 * k / 400 for k in range(401)]
     timed = statistics.mean(biquad_phase(centre(16 * (1 - math.exp(-t / tau)), 99)) for t in times)
     expected = timed - biquad_phase(centre(16))
     assert expected < -5, expected
@@ -185,12 +193,13 @@ def test_timed_trim_reads_a_code_that_settles_late(space):
 
 
 def test_trim_saturates_at_both_ends(space):
-    figures, log, code = space.run("trim", "fake_f_low=1.1meg")
-    assert not failed(log, code), log[-2000:]
-    near(figures, "code", 0, 0)
-    figures, log, code = space.run("trim", "fake_f_low=500k")
-    assert not failed(log, code), log[-2000:]
-    near(figures, "code", 31, 0)
+    for bench in ("trim", "lowpass_trim"):
+        figures, log, code = space.run(bench, "fake_f_low=1.1meg")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "code", 0, 0)
+        figures, log, code = space.run(bench, "fake_f_low=500k")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "code", 31, 0)
 
 
 def test_trim_reads_q(space):
@@ -227,11 +236,12 @@ def test_drift_hot_and_cold(space):
 
 
 def test_hd3_of_a_known_cubic(space):
-    figures, log, code = space.run("hd3", "fake_f_low=853k fake_k3=8 fake_k2=0.4")
-    assert not failed(log, code), log[-2000:]
-    # out = v + k3 v^3 at 50 mV peak: HD3 = (k3 A^3/4) / (A + 3 k3 A^3/4)
-    amplitude = 0.05
-    near(figures, "hd3_dbc", 20 * math.log10((8 * amplitude**3 / 4) / (amplitude + 6 * amplitude**3 / 4)), 0.2)
+    for bench in ("hd3", "lowpass_hd3"):
+        figures, log, code = space.run(bench, "fake_f_low=853k fake_k3=8 fake_k2=0.4")
+        assert not failed(log, code), log[-2000:]
+        # out = v + k3 v^3 at 50 mV peak: HD3 = (k3 A^3/4) / (A + 3 k3 A^3/4)
+        amplitude = 0.05
+        near(figures, "hd3_dbc", 20 * math.log10((8 * amplitude**3 / 4) / (amplitude + 6 * amplitude**3 / 4)), 0.2)
 
 
 def test_bandpass_rejection_and_distortion(space):
@@ -266,7 +276,7 @@ def test_a_missing_output_fails(space):
     original = netlist.read_text()
     try:
         netlist.write_text(original.replace("Bout out vss", "Bout dangling vss"))
-        for bench in ("trim", "timed_trim", "hd3", "noise"):
+        for bench in ("trim", "timed_trim", "hd3", "noise", "lowpass_trim", "lowpass", "lowpass_noise", "mode_change"):
             figures, log, code = space.run(bench, "fake_f_low=853k")
             assert failed(log, code) or not figures, f"{bench} ran on a macro with no output"
     finally:
@@ -275,6 +285,151 @@ def test_a_missing_output_fails(space):
 
 def test_a_garbled_include_fails(space):
     figures, log, code = space.run("trim_sweep", "", lambda text: text.replace(".include centre.inc", ".include centre_missing.inc"))
+    assert failed(log, code) or "step_max_pct" not in figures
+
+
+# Known answers of the stand-in in lowpass: an ideal biquad at fake_lp_ratio of its centre.
+def cutoff(code, f_low=853e3, ratio=0.5, jump_code=16):
+    return ratio * (f_low + 10e3 * code + 6e3 * (code >= jump_code))
+
+
+def lowpass_lag(hertz, f0, q=0.7071, lag=0.0):
+    """Lag of the stand-in's out behind its DC phase in lowpass, in degrees."""
+    x = hertz / f0
+    return math.degrees(math.atan2(x / q, 1 - x * x) + 2 * math.pi * hertz * lag)
+
+
+def lowpass_code(offset=None, lag=0.0, **stand_in):
+    """The highest code whose lag at 500 kHz is over the reference, which the five steps find."""
+    offset = nominal_constant("lowpass_offset_deg") if offset is None else offset
+    kept = [code for code in range(32) if lowpass_lag(500e3, cutoff(code, **stand_in), lag=lag) > 90 - offset]
+    return max(kept, default=0)
+
+
+def test_lowpass_trim_lands_within_half_a_step_of_500khz(space):
+    # The reference lags half a step less than the cutoff, so 501.5 kHz (code 15) is kept
+    # and 509.5 kHz is not. Without the offset the search would stop at code 14.
+    assert lowpass_code() == 15 and lowpass_code(offset=0) == 14
+    figures, log, code = space.run("lowpass_trim", "fake_f_low=853k")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "code", 15, 0)
+    near(figures, "cutoff_khz", cutoff(15) / 1e3, 0.3)
+    near(figures, "cutoff_error_pct", 100 * (cutoff(15) / 500e3 - 1), 0.05)
+    assert abs(figures["cutoff_khz"] - 500) < (cutoff(16) - cutoff(15)) / 2e3, figures["cutoff_khz"]
+    # Butterworth: the -3 dB point is the cutoff
+    near(figures, "f3db_khz", cutoff(15) / 1e3, 0.3)
+    near(figures, "q_value", 0.7071, 0.002)
+    near(figures, "q_error_pct", 0, 0.3)
+    nominal = int(nominal_constant("lowpass_code_nominal"))
+    near(figures, "untrimmed_pct", 100 * (cutoff(nominal) / 500e3 - 1), 0.05)
+
+
+def test_lowpass_trim_reads_q_of_a_known_biquad(space):
+    # At Q = 1 the gain at the cutoff is 1 and the -3 dB point lies 1.272 times above it.
+    figures, log, code = space.run("lowpass_trim", "fake_f_low=850k fake_lp_q=1")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "code", 15, 0)
+    near(figures, "q_value", 1, 0.003)
+    near(figures, "q_error_pct", 100 * (1 / 0.7071 - 1), 0.4)
+    near(figures, "f3db_khz", math.sqrt(0.5 + math.sqrt(1.25)) * cutoff(15, 850e3) / 1e3, 0.5)
+
+
+def test_lowpass_trim_prints_the_phase_at_the_cutoff(space):
+    # A lag of 50 ns at the output takes 9 degrees at 500 kHz, so the cutoff, where out lags
+    # 90 degrees in all, lies well under the biquad's own, and out reads 270 degrees there.
+    lag = 50e-9
+    expected = lowpass_code(lag=lag)
+    assert expected != lowpass_code(), expected
+    figures, log, code = space.run("lowpass_trim", f"fake_f_low=853k fake_lag={lag}")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "code", expected, 0)
+    low, high = 0.5 * cutoff(expected), cutoff(expected)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if lowpass_lag(middle, cutoff(expected), lag=lag) < 90 else (low, middle)
+    near(figures, "cutoff_khz", low / 1e3, 0.003 * low / 1e3)
+    assert figures["cutoff_khz"] < 0.95 * cutoff(expected) / 1e3, figures
+    near(figures, "phase_at_cutoff_deg", 270, 0.1)
+    near(figures, "tone_phase_at_cutoff_deg", 270, 0.3)
+
+
+def test_lowpass_sweep_finds_the_largest_step_late_and_early(space):
+    for jump_code in (16, 3):
+        figures, log, code = space.run("lowpass_sweep", f"fake_f_low=853k fake_jump_code={jump_code}")
+        assert not failed(log, code), log[-2000:]
+        steps = [100 * (cutoff(k + 1, jump_code=jump_code) / cutoff(k, jump_code=jump_code) - 1) for k in range(31)]
+        near(figures, "step_max_pct", max(steps), 0.02)
+        near(figures, "f_low_khz", cutoff(0, jump_code=jump_code) / 1e3, 0.3)
+        near(figures, "f_high_khz", cutoff(31, jump_code=jump_code) / 1e3, 0.3)
+
+
+def test_lowpass_peaking_stopband_and_distortion(space):
+    # Q = 1 peaks by Q / sqrt(1 - 1 / 4 Q^2), 1.25 dB, and Q = 0.7071 not at all
+    for q, peaking in ((1, 20 * math.log10(1 / math.sqrt(0.75))), (0.7071, 0)):
+        figures, log, code = space.run("lowpass", f"fake_f_low=853k fake_lp_q={q}")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "peaking_db", peaking, 0.01)
+        x = 2e6 / cutoff(int(figures["code"]))
+        near(figures, "stopband_db", 10 * math.log10((1 - x * x) ** 2 + (x / q) ** 2), 0.05)
+
+    # 50 mV peak at out through known second and third order terms, as for the bandpass
+    figures, log, code = space.run("lowpass", "fake_f_low=853k fake_k2=0.2 fake_k3=8")
+    assert not failed(log, code), log[-2000:]
+    amplitude = 0.05
+    distortion = math.hypot(0.2 * amplitude**2 / 2, 8 * amplitude**3 / 4)
+    fundamental = amplitude + 6 * amplitude**3 / 4
+    near(figures, "tone_thd_dbc", 20 * math.log10(distortion / fundamental), 0.2)
+    near(figures, "hd2_out_dbc", 20 * math.log10(0.2 * amplitude**2 / 2 / fundamental), 0.2)
+
+
+def test_lowpass_noise_of_a_known_resistor(space):
+    figures, log, code = space.run("lowpass_noise", "fake_f_low=853k fake_rnoise=99k")
+    assert not failed(log, code), log[-2000:]
+    # source 1 kOhm and 99 kOhm in series, 490 kHz wide, at 27 C
+    near(figures, "vn_in_uv", 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * 100e3 * 490e3), 0.15)
+
+
+def test_lowpass_drift_hot_and_cold(space):
+    # The deck trims at 27 C even under a header at -20 C, as signoff writes it at ss.
+    # Trimmed at -20 C, the cold case would read 4.9 and 2.1 %.
+    at_minus_20 = lambda text: text.replace("\n", "\n.temp -20\n", 1)
+    figures, log, code = space.run("lowpass_drift", "fake_f_low=853k fake_tc_hot=-1m", at_minus_20)
+    assert not failed(log, code), log[-2000:]
+    near(figures, "drift_pct", 5.8, 0.02)
+    near(figures, "drift_cold_pct", 0, 0.01)
+    figures, log, code = space.run("lowpass_drift", "fake_f_low=853k fake_tc_cold=1m", at_minus_20)
+    assert not failed(log, code), log[-2000:]
+    near(figures, "drift_pct", 4.7, 0.02)
+    near(figures, "drift_cold_pct", 6.7, 0.02)
+
+
+def test_mode_change_takes_the_slower_change_in_both_orders(space):
+    # out steps by 0.2 V into lowpass and back, so each change settles to 10 mV in tau ln 20.
+    # The lowpass cutoff is 0.45 of the centre, so the two searches find different codes.
+    expected_code = lowpass_code(ratio=0.45)
+    assert expected_code == 25, expected_code
+    for tau_on, tau_off in ((10e-6, 3e-6), (3e-6, 10e-6)):
+        figures, log, code = space.run("mode_change", f"fake_f_low=853k fake_lp_ratio=0.45 fake_lp_level=0.2 "
+                                                      f"fake_lp_tau_on={tau_on} fake_lp_tau_off={tau_off}")
+        assert not failed(log, code), log[-2000:]
+        near(figures, "bandpass_code", 15, 0)
+        near(figures, "lowpass_code", expected_code, 0)
+        near(figures, "out_lowpass_v", figures["out_bandpass_v"] + 0.2, 0.001)
+        near(figures, "out_back_v", figures["out_bandpass_v"], 0.001)
+        near(figures, "settle_lowpass_us", 1e6 * tau_on * math.log(20), 0.1)
+        near(figures, "settle_bandpass_us", 1e6 * tau_off * math.log(20), 0.1)
+        near(figures, "settle_us", 1e6 * max(tau_on, tau_off) * math.log(20), 0.1)
+
+
+def test_mode_change_that_never_settles_prints_no_time(space):
+    # With a time constant of 1 ms, out is still 180 mV short of its lowpass level after 100 us.
+    figures, log, code = space.run("mode_change", "fake_f_low=853k fake_lp_level=0.2 fake_lp_tau_on=1m")
+    assert not failed(log, code), log[-2000:]
+    assert "out_lowpass_v" in figures and "settle_us" not in figures and "settle_lowpass_us" not in figures, figures
+
+
+def test_lowpass_sweep_fails_without_its_include(space):
+    figures, log, code = space.run("lowpass_sweep", "", lambda text: text.replace(".include lowpass_cutoff.inc", ".include cutoff_missing.inc"))
     assert failed(log, code) or "step_max_pct" not in figures
 
 
@@ -469,10 +624,19 @@ def run_core_nodes(netlist):
 def test_core_nodes_of_known_nodes(_space):
     figures, done = run_core_nodes(CASES / "fake_core_nodes.spice")
     assert done.returncode == 0, done.stdout + done.stderr
-    # 16 and 4 units of 0.968 pF; vo also carries the 15 fF wire of netlist/alfit_wires.spice and 0.1 pF to vcm
-    for net, picofarads, microsiemens in (("v1", 15.988, 0.05), ("v2", 4.072, 1), ("vo", 0.465, 50)):
-        near(figures, f"c_{net}_pf", picofarads, 0.002 * picofarads)
-        near(figures, f"g_{net}_us", microsiemens, 0.002 * microsiemens)
+    # 16 and 4 units of 0.89888 pF and a 0.392 pF balancing unit on v1; v1 and vo also carry their 15 fF wires
+    # of netlist/alfit_wires.spice, vo 0.1 pF to vcm. In bandpass the 20 idle units on v2 add their 10 fF plate
+    # in series; in lowpass they join v2 through 1 Ohm, whose loss at 1 MHz is (w 17.98 pF)^2 1 Ohm.
+    unit = 21.2 * 21.2 * 2e-3
+    v1 = 16 * unit + 0.5 + 0.392 + 0.015
+    idle = 1 / (1 / (20 * unit) + 1 / 0.01)
+    loss = (2 * math.pi * 1e6 * 20 * unit * 1e-12) ** 2 * 1e6
+    for mode, net, picofarads, microsiemens in (("", "v1", v1, 0.05), ("", "v2", 4 * unit + 0.2 + idle, 1),
+                                                ("", "vo", 0.465, 50), ("lowpass_", "v1", v1, 0.05),
+                                                ("lowpass_", "v2", 24 * unit + 0.2, 1 + loss),
+                                                ("lowpass_", "vo", 0.465, 50)):
+        near(figures, f"{mode}c_{net}_pf", picofarads, 0.002 * picofarads)
+        near(figures, f"{mode}g_{net}_us", microsiemens, 0.002 * microsiemens)
     for pin, microsiemens, seconds in (("2_inn", 40, 1e-9), ("3_inp", 50, 2e-9), ("3_inn", 50, 2e-9),
                                        ("4_inp", 60, 3e-9), ("4_inn", 60, 3e-9)):
         late = microsiemens / (1 + 2j * math.pi * 1e6 * seconds)
@@ -490,7 +654,7 @@ def test_core_nodes_refuse_a_core_without_the_nets(_space):
     folder = Path(tempfile.mkdtemp(prefix="alfit_core_nodes_case_"))
     try:
         for broken in (text.replace("v2", "w2"), text.replace("alfit_core ", "other_core "),
-                       text.replace("in3 vo vbn", "in3 vo vbn v1")):
+                       text.replace("vbn v1 lowpass", "vbn v1 lowpass v2")):
             (folder / "broken.spice").write_text(broken)
             figures, done = run_core_nodes(folder / "broken.spice")
             assert done.returncode != 0 and not figures, done.stdout
@@ -547,11 +711,13 @@ def test_model_bench_takes_the_mim_units_out(_space):
     with ModelBenchCase() as case:
         cell, units = model_bench.without_mim(case.netlist.read_text())
         assert units == {"v1": 16, "v2": 4}, units
-        assert re.search(r"(?m)^\.subckt alfit_core_nodes vdd vss in1 in2 in3 vo vbn v1 v2$", cell), cell
-        assert "cap_mim" not in cell
+        assert re.search(r"(?m)^\.subckt alfit_core_nodes vdd vss in1 in2 in3 vo vbn v1 lowpass v2$", cell), cell
+        kept = re.findall(r"(?m)^X\S+ (?:v1 \S+|v2 vss) sky130_fd_pr__cap_mim_m3_1 .*$", cell)
+        assert kept == ["Xbalance v1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14"], kept
+        assert len(re.findall(r"(?m)^X\S+ v2 b2 sky130_fd_pr__cap_mim_m3_1", cell)) == 20, cell
         figures = case.simulate("core_nodes.sp", cell)
-        near(figures, "c_v1_pf", 0.5, 0.001)
-        near(figures, "c_v2_pf", 0.2, 0.001)
+        near(figures, "c_v1_pf", 0.5 + 0.392 + 0.015, 0.001)
+        near(figures, "c_v2_pf", 0.2 + 1 / (1 / (20 * 21.2 * 21.2 * 2e-3) + 1 / 0.01), 0.001)
         near(figures, "c_vo_pf", 0.465, 0.001)
     bare = re.sub(r"(?m)^Xc\d_\d+ .*$", "", (CASES / "fake_core_nodes.spice").read_text())
     for text in (bare, bare.replace("alfit_core", "other_core")):
@@ -560,6 +726,25 @@ def test_model_bench_takes_the_mim_units_out(_space):
         except (model_bench.BenchError, ValueError):
             continue
         raise AssertionError("a core without MIM units was taken")
+
+
+def test_model_bench_reads_the_unit_size(_space):
+    assert model_bench.unit_size() == model_bench.sizes(["w=21.2", "l=21.2"])
+    folder = Path(tempfile.mkdtemp(prefix="alfit_unit_size_"))
+    saved = model_bench.ROOT
+    try:
+        (folder / "benches").mkdir()
+        model_bench.ROOT = folder
+        for deck in ("* no unit\n.end\n", "Xunit top 0 sky130_fd_pr__cap_mim_m3_1 w=22\n"):
+            (folder / "benches" / "mim_unit.sp").write_text(deck)
+            try:
+                model_bench.unit_size()
+            except model_bench.BenchError:
+                continue
+            raise AssertionError(f"a unit was read from {deck!r}")
+    finally:
+        model_bench.ROOT = saved
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 def known_figures():

@@ -12,8 +12,8 @@ Rvcm source vcm 100k
 Cvcm vcm vss 5p
 .ends alfit_trim_dac
 
-* gain 0.8, -0.5 V offset, one pole at 10 MHz
-.subckt alfit_buffer vdd vss in out ibuf
+* gain 0.8, -0.5 V offset, one pole at 10 MHz, from in in both modes
+.subckt alfit_buffer vdd vss in out ibuf in_lowpass lowpass
 Egain scaled vss in vss 0.8
 Rpole scaled late 1k
 Cpole late vss 15.9155p
@@ -27,28 +27,53 @@ Cunit c0 c1 {w*l*2f}
 .ends sky130_fd_pr__cap_mim_m3_1
 
 * v1: 16 units, 0.5 pF and 20 MOhm; v2: 4 units, 0.2 pF and 1 MOhm; vo: 0.35 pF and 20 kOhm, 0.1 pF to vcm
+* v1 also holds a 14 um balancing unit; v2 holds 20 units on the bottom plate b2, with 10 fF to vss, which
+* a 1 Ohm switch takes to vss in lowpass.
 * OTA2, OTA3 and OTA4 as 40, 50 and 60 uS behind lags of 1, 2 and 3 ns; OTA1 is left out.
-.subckt alfit_core vdd vss in1 in2 in3 vo vbn
-Xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_9 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_10 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_11 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_12 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_13 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_14 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_15 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc1_16 v1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc2_1 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc2_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc2_3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc2_4 v2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.subckt alfit_core vdd vss in1 in2 in3 vo vbn v1 lowpass
+Xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_9 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_10 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_11 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_12 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_13 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_14 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_15 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_16 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2_1 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2_3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2_4 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_1 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_2 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_3 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_4 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_5 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_6 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_7 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_8 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_9 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_10 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_11 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_12 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_13 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_14 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_15 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_16 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_17 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_18 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_19 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc2s_20 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xbalance v1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Cb2 b2 vss 10f
+Bswitch b2 vss i='v(b2)*(v(lowpass) > 0.9 ? 1 : 1e-15)'
 Cv1 v1 vss 0.5p
 Rv1 v1 vss 20meg
 Cv2 v2 vss 0.2p

@@ -3,17 +3,21 @@
 ALFIT is a hard macro for SKY130 (sky130A): a 1.000 MHz, Q = 2 bandpass gm-C channel filter for the low-IF receiver of a short-range radio. It is a four-OTA voltage-mode universal biquad with two grounded MIM capacitors (C1 = 4 C2, which sets Q = 2 and a centre gain of -4), and its centre is trimmed at final test by a 5-bit word on pins. A constant-gm bias makes the OTAs' transconductance follow 1/R, so the centre follows 1/(RC), and the trim DAC scales all four OTA currents together to take out the rest.
 
 ```
-                    trim4..trim0
-                         |
- +------+  idac   +----------+  vbn   +------------------------+  vo   +--------+
- | bias |-------->| trim DAC |------->| core: OTA1-4, C1, C2   |------>| buffer |---> out (2 pF)
- +------+         +----------+        +------------------------+       +--------+
-    |                  | vcm              ^ in3 = in   ^ in1 = in2 = vcm     ^
-    |                  +------------------+------------+----> vcm pin        |
-    +------- ibuf -----------------------------------------------------------+
+                    trim4..trim0                                   lowpass
+                         |                                            |
+ +------+  idac   +----------+  vbn   +-----------------------------+  vo   +--------+
+ | bias |-------->| trim DAC |------->| core: OTA1-4                |------>| buffer |---> out (2 pF)
+ +------+         +----------+        | C1: 11 + 5 switched units   |  v1   | vo/v1  |
+    |                  | vcm          | C2: 4 + 20 switched units   |------>| switch |
+    |                  |              +-----------------------------+       +--------+
+    |                  |                 ^ in3 = in   ^ in1 = in2 = vcm         ^
+    |                  +-----------------+------------+----> vcm pin            |
+    +------- ibuf --------------------------------------------------------------+
 ```
 
-Everything here is on transistors. The core (four OTAs with common-centroid input pairs, C1 and C2) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. A SystemVerilog real-number model (model/alfit.sv) takes its parameters from block benches of the same corner, for radio simulations and for records too long for ngspice. There is no on-chip logic: the trim word comes in on pins and the search runs on the tester, so there is no OpenROAD flow and no logic fault.
+With `lowpass` high the same biquad gives a second-order Butterworth lowpass on its V1 node: bottom-plate NMOS switches take C1 from 16 to 11 MIM units and C2 from 4 to 24, which sets Q near 0.707 and a cutoff of half the bandpass centre at the same code (about 500 kHz trimmed), and two transmission gates move the buffer's input from vo to V1. The OTA currents, the trim DAC and the bias are the same in both modes. The tester trims each mode with its own five-step search and stores two codes, and the radio's controller drives the trim pins with the code of the active mode.
+
+Everything here is on transistors. The core (four OTAs with common-centroid input pairs, the switched C1 and C2 arrays in common centroid) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. A SystemVerilog real-number model (model/alfit.sv) takes its parameters from block benches of the same corner, for radio simulations and for records too long for ngspice. There is no on-chip logic: the trim word comes in on pins and the search runs on the tester, so there is no OpenROAD flow and no logic fault.
 
 ## Pins
 
@@ -22,8 +26,9 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | in | input | IF input about vcm, driven from a 1 kOhm source |
 | out | output | filter output, about 0.2 to 0.45 V DC, drives a 2 pF sampling load |
-| vcm | output | common-mode reference for the driver of `in` (gates only, 500 kOhm source) |
+| vcm | output | common-mode reference for the driver of `in` (gates only, 1 MOhm source through a two-section filter) |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels |
+| lowpass | input | mode, static CMOS level: low gives the 1 MHz, Q = 2 bandpass, high a 500 kHz Butterworth lowpass from the same OTAs |
 
 ## Results
 
@@ -66,7 +71,7 @@ Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
 ## Using it
 
-The tester trims each die at 27 C. It sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 173.15 degrees, which means that the centre is still below 1 MHz plus half a step. It takes each phase over four periods after waiting 8 us from the bit's edge; the timed_trim bench runs the search in that timing from the supply ramp on transistors, and each step reads within 0.17 degrees of a settled tone. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.85 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. The radio's controller then drives the trim pins with the code of the mode that it selects. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
 
 ## Running it
 
@@ -84,7 +89,7 @@ The main job and the tests are two commands:
 | `make model` | builds the SystemVerilog model in Icarus and Verilator, runs its known-answer check in both, and fails unless their centres at codes 0, 14 and 31 agree within 0.1 % |
 | `make demo` | runs the tester's trim search on the typical die and prints the code, the centre (centre_khz) and Q (q_trimmed) |
 | `make test` | runs the short tests, `make model`, then `signoff run` on every configuration in `signoff/` |
-| `make headroom` | least Vds - Vdsat of every MOS device of every block at ss (1.62 V, -20 C and 27 C) and ff (1.62 V), codes 0 and 31 (outside CI) |
+| `make headroom` | least Vds - Vdsat of every MOS device of every block at ss (1.62 V, -20 C and 27 C) and ff (1.62 V), codes 0 and 31, in both modes (outside CI) |
 | `make records` | the model's trim yield over 10,000 dies and its distortion from 20 to 400 mVpp, with two transistor points, into doc/records.md (outside CI, about 7 minutes) |
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
@@ -106,4 +111,4 @@ The main job and the tests are two commands:
 
 ## Open items
 
-`signoff/pending` holds three rows. The lowpass mode, which the specification names as later work, is not built (a row with no colon, the project's own). The other two are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 884.7 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds four rows. The model's lowpass mode, with its two rows and the datasheet's lowpass section, is not built yet (a row with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 888.6 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 441.9 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.

@@ -38,21 +38,24 @@ The centre at every code, at 27 C, from the trim_sweep bench on the extracted co
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | in | input | IF input, biased at vcm by the driver, from a 1 kOhm source |
 | out | output | filter output at about 0.2 to 0.45 V DC (0.29 V at tt, code 14), drives a 2 pF sampling load |
-| vcm | output | common-mode reference for the driver of `in`, 0.85 to 1.16 V depending on code and corner, through 500 kOhm, so it must see gates only. It carries about 2.6 % of the core output at 1 MHz. |
+| vcm | output | common-mode reference for the driver of `in`, 0.85 to 1.16 V depending on code and corner, through two filter sections of 500 kOhm, so it must see gates only. It carries about 2.6 % of the core output at 1 MHz. |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels (0 V or vdd) |
+| lowpass | input | mode, static CMOS level (0 V or vdd): low gives the 1 MHz bandpass, high the 500 kHz lowpass. The trim pins carry the code of the active mode. |
 
 ## Trim procedure
 
 The tester trims each die at 27 C, at the die's own supply.
 
-1. Apply vdd, set every trim pin low and wait 50 us.
-2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of 12.5 mV peak about vcm, wait 8 us (eight periods), and take the phase of `out` against the tone over the next four periods, after removing the mean of `out` over that window.
-3. Keep the bit high if the phase of `out` against the tone is below the reference of 173.15 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
+1. Apply vdd, set every trim pin low and `lowpass` low, and wait 100 us.
+2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of 12.5 mV peak about vcm, wait 40 us, and take the phase of `out` against the tone over the next four periods, after removing the mean of `out` over that window.
+3. Keep the bit high if the phase of `out` against the tone is below the reference of 172.85 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits. The code runs from 0 (about 848 kHz at tt) to 31 (about 1152 kHz), in steps of 1.0 to 1.5 %, and the typical die stores 14.
+
+The lowpass code is found the same way with `lowpass` high and a 500 kHz tone of 12.5 mV. At its cutoff the lowpass output lags its DC phase by 90 degrees, and the tone reads 269.9 degrees there. A bit is kept if the phase of `out` is below 270.32 degrees (the cutoff still below 500 kHz plus half a step, 0.42 degrees at Q = 0.74). The lowpass code runs from 0 (about 424 kHz at tt) to 31 (about 576 kHz), and the typical die stores 14. The radio's controller stores both codes and drives the trim pins with the code of the active mode whenever it changes `lowpass`; out settles within the mode-change time in the characteristics below.
 
 The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 8 us wait each step's phase is within 0.17 degrees of a settled tone's at the same code (about 0.04 % of centre) at tt, ss and ff, so the wait is long enough for the bias, vbn and vcm to follow each code.
 
-The reference is the phase at the centre as the tone reads it (172.0 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.8 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
+The reference is the phase at the centre as the tone reads it (171.7 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.6 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
@@ -93,13 +96,13 @@ The trim range is about -15 % to +15 % about the typical centre. It covers the c
 |---|---|---|---|
 | tt, ss, ff at 27 C | +0.10, +3.08, +0.00 % | 0.10, 0.77, 1.05 % from 1 MHz | extracted core, trim bench, CI run |
 | Mismatch, 40 samples at ss, 27 C | sigma 2.35 % (2.15 % with a second seed) | at most 0.95 % | extracted core, trim bench (second seed by hand) |
-| Resistance and capacitance both high, tt transistors | -20.3 % | 923.5 kHz at code 31, -7.7 % | extracted core, crossing record |
-| Resistance and capacitance both low, tt transistors | +29.6 % | 1107.6 kHz at code 0, +10.8 % | extracted core, crossing record |
+| Resistance and capacitance both high, tt transistors | -19.8 % | 928.0 kHz at code 31, -7.2 % | extracted core, crossing record |
+| Resistance and capacitance both low, tt transistors | +29.0 % | 1102.7 kHz at code 0, +10.3 % | extracted core, crossing record |
 
 The combined passive extremes each lie about four sigma out in the kit's process spread, and no 5-bit trim at the 1.5 % step limit can span both (design notes, Passive extremes). A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 31 or 0 and misses the 2 % of the trimmed centre.
 
-The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.35 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt.
-Of 10,000 dies, whose untrimmed centre spreads with a sigma of 5.0 %, 99.94 % trim to within 2 % of 1 MHz, the worst of them at 1.46 %. The six that miss saturate at code 0 or 31.
+The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.18 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt.
+Of 10,000 dies, whose untrimmed centre spreads with a sigma of 4.95 %, 99.95 % trim to within 2 % of 1 MHz, the worst of them at 1.70 %. The five that miss saturate at code 0 or 31.
 
 ## Distortion against amplitude
 
@@ -109,11 +112,11 @@ HD3 and THD of `out` with the tone at the centre of code 14 at tt, sized by the 
 
 | Out, nominal | Model HD3 | Model THD | Extracted core HD3 | Extracted core THD |
 |---|---|---|---|---|
-| 20 mVpp | -76.5 dBc | -67.2 dBc | | |
-| 50 mVpp | -60.5 dBc | -57.0 dBc | -59.6 dBc | -49.7 dBc |
+| 20 mVpp | -76.0 dBc | -67.2 dBc | | |
+| 50 mVpp | -60.0 dBc | -56.8 dBc | -59.1 dBc | -49.7 dBc |
 | 100 mVpp | -48.2 dBc | -46.9 dBc | -47.3 dBc (hd3 bench) | -42.0 dBc (bandpass bench) |
-| 200 mVpp | -35.5 dBc | -34.9 dBc | | |
-| 400 mVpp (out reaches 307 and 330 mVpp) | -22.6 dBc | -21.7 dBc | -24.1 dBc | -22.1 dBc |
+| 200 mVpp | -34.9 dBc | -34.4 dBc | | |
+| 400 mVpp (out reaches 307 and 329 mVpp) | -22.6 dBc | -21.7 dBc | -23.8 dBc | -21.9 dBc |
 
 The model follows HD3 within 1.5 dB. Its THD is low by 5 to 7 dB at small amplitudes, because the second harmonic comes from the tails (design review F11), which the model does not carry. On the model, the HD3 limit of -40 dBc holds up to about 150 mVpp at out.
 
@@ -143,13 +146,13 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 
 These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit 994c62f; the CI run of d3515c5 gave them again. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
-In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=173.15`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
+In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=172.85`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 
 The model does not carry the tail's second-order distortion (design review F11), so its THD at small amplitudes is low by about 7 dB, and it holds vcm's DC level at each code at once where the DAC's filter takes a few microseconds.
 
 ## Area
 
-The drawn core is 200.31 x 138.4 um (27,723 um², from `make layout`), four OTAs in a column beside the 4 x 5 array of MIM units. The bias, the trim DAC and the buffer are not drawn yet. An estimate, made from their schematics as the core's OTA column came out (about 3.5 times the gate area) plus their 12 MIM units at the core's 24.8 um pitch, gives about 28,000 um² for them and 0.06 mm² for the macro. This is an estimate, not a drawn figure.
+The drawn core is 346.47 x 138.4 um (47,951 um², the figure alfit_core.area_um2 of `signoff run signoff/alfit_core.toml`), four OTAs in a column beside the 5 x 8 array of 21.2 um MIM units, with the two balancing units at the ends of its middle row and the bottom-plate switches and their inverter in a column on the right. The array is in common centroid for both modes: the C2 groups and bandpass C1 are point-symmetric about its centre, and the eleven fixed C1 units sit 2.5 um off it. The bias, the trim DAC and the buffer are not drawn yet. An estimate, made from their schematics as the core's OTA column came out (about 3.5 times the gate area) plus their 27 MIM units at a 24.8 um pitch, gives about 37,000 um² for them and 0.085 mm² for the macro. This is an estimate, not a drawn figure.
 
 ![Drawn core, from make layout-png](layout.png)
 

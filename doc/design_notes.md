@@ -234,6 +234,8 @@ The design targets that the final record misses are listed at its top: the large
 
 Since the locked range rows hold at every corner, the record (`make crossings CROSSING_JOBS=4`, 13 min 17 s, same circuit) judges code 0 and code 31 at every crossing as well. Code 0 misses 850 kHz at the six ss crossings (856.8 to 884.7 kHz) and code 31 misses 1150 kHz at the ff, sf and fs crossings (1114.2 to 1147.7 kHz), besides the passive extremes; the supply moves the range by 2.5 to 3 % between 1.62 and 1.98 V. That is the same shortfall of span as at the three corners (range at every corner, below), and the largest step and every other figure are as before.
 
+The record of the lowpass mode's core (`make crossings CROSSING_JOBS=6`, 14 min 34 s) adds the lowpass sweep and the lowpass AC bench at every crossing, judged against the project's own rows of signoff/alfit.toml. The lowpass range misses where the bandpass range misses: code 0 at the six ss crossings (426.8 to 442.9 kHz) and code 31 at the ff, sf and fs crossings (556.5 to 573.0 kHz), besides the passive extremes. Its largest step is 1.485 % (ff, 1.62 V, 85 C, high R and low C), its peaking at most 0.024 dB, its stopband at least 22.67 dB and its THD at most -58.6 dBc. The bandpass figures moved little: the largest step is 1.475 %, the worst THD -36.26 dBc and the worst HD3 -43.04 dBc, and the passive extremes stay 7.2 and 10.3 % from 1 MHz.
+
 Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
 
 ## Range at every corner
@@ -267,7 +269,9 @@ Only N_base of about 39 or less gives the span, and it takes the step at ff to 1
 
 A pair deep in weak inversion would have alpha near 1 at every corner, where a linear DAC gives the span (N_base about 64 for a 1.4 % step, span about 1.43 at alpha 0.9), but its linear range of about 2 n UT = 72 mV against the 57 mV peak at an OTA's inputs would take one OTA's HD3 from about -45 dBc (four units a side, above) to the order of -26 dBc, far past the HD3 row; degeneration that restores it divides alpha by 1 + g Rs. This is a hand estimate, not a run.
 
-The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss, and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
+The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss then and 888.6 kHz with the core of the lowpass mode (trim_sweep at ss and 27 C, extracted core), and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
+
+The lowpass range is the bandpass range times the mode ratio, which the capacitor arrays set to 0.497 to 0.502 at codes 0 and 31 at tt, ss and ff (trim_sweep and lowpass_sweep at 27 C, extracted core). Its step is the bandpass step within 0.05 %, and it misses where the bandpass range misses: code 0 gives 441.9 kHz at ss, against at most 425 kHz, while tt and ff hold (424.2 and 418.6 kHz). No capacitor count moves the lowpass range at one corner apart from the bandpass range there, so the analysis and the three attempts above hold for it as they stand, and lowpass_range_low is on the pending list as out of reach with that best figure.
 
 ## Tester timing
 
@@ -291,7 +295,55 @@ With resistance and capacitance both high or both low, the trimmed centre stays 
 | 39 | 881.8 kHz (-11.8 %) | 1013.4 kHz (+1.3 %) | 1.75 % | 11.8 % |
 | 30 | 813.6 kHz (-18.6 %) | 852.6 kHz (within reach) | 2.42 % | 18.6 % |
 
-Re-centring with the bias resistor moves both extremes together and leaves their ratio of 1.65 at a fixed code. The row stays on the pending list with its best figure, 10.8 % as built.
+Re-centring with the bias resistor moves both extremes together and leaves their ratio of 1.65 at a fixed code. The row stays on the pending list with its best figure as built: 10.8 % then, and 10.3 % with the core of the lowpass mode (928.0 kHz, -7.2 %, and 1102.7 kHz, +10.3 %, in the crossing record of `make crossings CROSSING_JOBS=6`).
+
+## Lowpass mode
+
+With `lowpass` high the biquad's V1 node is a second-order lowpass with the bandpass's own f0 and Q = sqrt(C1/C2). The mode rebuilds C1 and C2 from switched MIM units and moves the buffer's gate from vo to v1 with two transmission gates; the OTAs, the trim DAC and the bias are those of bandpass. The figures in this section come from AC decks run by hand in copies of signoff's run folders (the netlist edited in the copy), unless a bench is named.
+
+### Unit counts and the balancing load
+
+The plan's 12 and 24 units did not give Q near 0.707 and a mode ratio near 0.5 once the idle units' load was known. On the extracted core of the first 40-unit layout (22 um units) at tt and code 14, 12 / 24 gave Q = 0.732 and a cutoff of 0.484 of the bandpass centre; 11 / 24 gave 0.704 and 0.504. The 20 idle C2 plates add about 0.3 pF to v2 in bandpass (the extraction gives b2 320 fF to vss), which took the bandpass Q after trim from 2.03 to 1.94 at tt and 1.92 at ss. Two 14 um MIM units on v1 (about 0.8 pF in both modes) brought the bandpass Q back to 1.95 to 1.99 and the ratio to 0.500 (0.499 at ss, 0.501 at ff), at a lowpass Q of 0.725 to 0.730. So C1 is eleven fixed units and five switched, C2 four fixed and twenty switched, and the balancing pair sits at the two ends of the array.
+
+The ratio needs to be right to about 0.3 %: at tt the bandpass span of 1.357 leaves 0.3 % between the locked ends, and the lowpass range rows (425 and 575 kHz) take the same span times the ratio.
+
+### The 22 um unit cost the span
+
+The balancing units and the idle plates raised sqrt(C1 C2) in bandpass by 7 %. Shortening the bias resistor to bring the centre back raised the OTA currents by about 7 %, and the pair's alpha fell with the higher inversion: at tt the bandpass range was 834.4 to 1123.2 kHz, a span of 1.346 against 1.358 before, short of the 1.353 that the locked ends need. The units are now 21.2 um (area 0.93 of the 22 um unit), so sqrt(C1 C2) is that of the 22 um core without the lowpass units and the currents, alpha and the span are as before. The bias resistor (l = 10.59 um a segment) then centres both ranges at tt: bandpass 848.3 / 1151.2 kHz and lowpass 424.2 / 576.2 kHz (trim_sweep and lowpass_sweep, extracted core).
+
+### Idle bottom plates
+
+An idle unit's bottom plate is carried up with its top plate as the supply ramps, and the first change to lowpass then kicks v2. We tried two weak pull-downs; both loaded v2 and were removed:
+
+1. A diode-connected NMOS (W = 0.42, L = 1). It drains the plate to about 0.45 V in microseconds, but then discharges it in the log law of weak inversion, whose conductance is about C / t: near 1 uS on v2 at 50 us after power-up, beside the OTAs' 0.63 uS. In the tester's timing (timed_trim, schematic, tt) the phase errors rose from 0.17 to 2.7 degrees and one decision changed, code 11 and 1.04 % instead of code 12.
+2. A current-limited path mirrored from vbn (four W = 0.42 / L = 16 devices in series, about 3 nA at every corner). It held the plate for about 6 ms, but its long channel is a distributed RC line on the plate: the bandpass Q fell by 2.3 % and the centre by 0.3 % at tt.
+
+Any path that drains the plate within a time T has a conductance of at least about C V / (n UT T) near its end, so a path that finishes before the tester's 100 us wait loads v2 by microsiemens. The switch's own off current is the weak path: 13 to 60 pA at 0.9 V and 27 C over the corners, about 20 pS of load, and the plates reach vss in about a second. The mode_change bench starts from a supply ramp with the plates at their ramp level, so it sees the largest kick (v2 falls by about 0.75 V at tt) on the first change.
+
+### Lowpass noise and the vcm filter
+
+The first lowpass noise run gave 140 uVrms at tt and 159 at ff (lowpass_noise, schematic), against 120. Its largest parts were the bias (106 uVrms, most of it the thermal noise of its 190 kOhm gate-filter resistor) and the DAC (54): their current noise moves vcm_raw by I R, passes vcm's 64 kHz filter, and reaches out at unity gain below the cutoff, because the driver of `in` follows the vcm pin. Putting all of the extra filter on vcm (20 pF) gave 89 / 100 uVrms, but the bandpass Q after trim rose by 8.6 %: OTA1 and OTA2 couple vo into vcm through their gates, and with four times the capacitance vcm's share of vo at 1 MHz fell from 2.6 to 0.7 %. The filter is now two sections of 500 kOhm, 15 pF and then 5 pF. The second section alone faces vo at 1 MHz, so the share and the bandpass Q stay as they were, and the noise is 92 / 103 uVrms at tt and ff (extracted core).
+
+vcm now settles with a time constant of about 12 us, against 2.5 us, and each trim code moves it by about 7 mV. The tester's timing is therefore 100 us after power-up and 40 us after each trim edge (was 50 and 8 us).
+
+### Headroom in both modes
+
+`make headroom` now takes codes 0 and 31 in both modes. The lowpass allowance is 62 mV, V2's peak for 100 mVpp at out at a third of the cutoff, against 57 mV in bandpass. Least margin of each block at 1.62 V (extracted core):
+
+| Run | Code | Core, bandpass / lowpass | Buffer, bandpass / lowpass | Bias | DAC |
+|---|---|---|---|---|---|
+| ss, -20 C | 0 | 58.3 / 53.3 mV | 41.5 / 36.5 mV, shunt | 106.7 mV | 119.7 mV |
+| ss, -20 C | 31 | 54.9 / 49.9 mV | 186.4 / 181.4 mV | 106.7 mV | 205.1 mV |
+| ss, 27 C | 0 | 74.5 / 69.5 mV | 53.9 / 48.9 mV, shunt | 126.7 mV | 134.8 mV |
+| ss, 27 C | 31 | 59.0 / 54.0 mV | 141.5 / 136.3 mV | 126.7 mV | 104.7 mV |
+| ff, 85 C | 0 | 85.5 / 80.5 mV | 58.5 / 53.5 mV | 125.6 mV | 141.6 mV |
+| ff, 85 C | 31 | 210.8 / 205.8 mV | 42.6 / 37.6 mV, follower | 125.6 mV | 3.9 mV, replica pair |
+
+Each lowpass margin is the bandpass one less the 5 mV of larger allowance, because the switches change no bias: in lowpass the buffer follows v1, which sits at vo's DC level, and the OTAs carry the same currents. The buffer's shunt device at ss, -20 C and code 0 keeps 36.5 mV in lowpass, short of the 50 mV of the plan as in bandpass. The replica pair at ff and code 31 keeps 3.9 mV (7.5 mV before the bias resistor was shortened by 0.8 %); it is still saturated. The headroom bench leaves out 30 of the core's 134 devices, the 16 dummies of the pair rows, the 12 switch fingers and the inverter, each with its reason in the log.
+
+### Buffer input switch
+
+The buffer's gate is switched by two transmission gates. The first cut used regular devices of W = 4 / L = 0.15, sized for a pole near 300 MHz with the bootstrapped gate. At ss, 1.62 V and -20 C the NMOS is off with both its sides near 1 V and the PMOS is barely on, so the switch's resistance followed the signal and the buffer added distortion: HD2 and HD3 at out were -32.2 and -39.6 dBc against -38.8 and -46.4 dBc on vo (hd3 bench, extracted core), and the bandpass THD was -31.5 dBc against the limit of -35. Regular devices of W = 16 and 40 gave -43.5 and -43.9 dBc of HD3 (hd3 bench with the sizes edited in a copy). Low-Vt devices of W = 8 / L = 0.35, their least length, give -38.9 and -46.0 dBc, within 0.5 dB of a gate wired straight to vo, and they are used.
 
 ## Block benches
 

@@ -2,7 +2,7 @@
 
 Made by `make crossings`, which runs crossings.toml through `signoff sim` and scripts/crossing_table.py. Figures are from the extracted alfit_core with alfit_bias as a schematic. The trim bench holds no extracted cell, so those figures are from schematics only.
 
-Each crossing pairs a transistor corner with a supply, a temperature and a passive corner that the specification's ranges allow. We take the trim_sweep and trim figures at 27 C, and all others at the crossing's own temperature. Limits are the locked rows of limits.toml that hold at the crossing, and targets are the design targets of the crossing configuration.
+Each crossing pairs a transistor corner with a supply, a temperature and a passive corner that the specification's ranges allow. We take the trim_sweep and trim figures at 27 C, and all others at the crossing's own temperature. Limits are the rows of limits.toml that hold at the crossing, and targets are the design targets of the crossing configuration.
 
 | Crossing | Transistors | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -11,7 +11,7 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 
 ## Limits missed
 
-No locked limit is missed.
+No limit is missed.
 
 ## Targets missed
 
