@@ -155,7 +155,7 @@ The signed-off macro was reviewed on its netlists, benches, layout script, model
    * - F21
      - The trim range was judged at tt alone: at ss and 27 C code 0 gives 884.7 kHz, and ss's own span of 1.322 is short of 1.353.
      - High
-     - The locked rows trim_range_low and trim_range_high now hold at tt, ss and ff at 27 C. trim_range_low misses at ss, and after the analysis and three attempts of F24 it is on the pending list as out of reach, with its best figure of 884.7 kHz, 888.6 kHz since the core of the lowpass mode (trim_sweep at ss, extracted core). trim_range_high holds at every corner (1152.3, 1169.7 and 1161.9 kHz at tt, ss and ff).
+     - The locked rows trim_range_low and trim_range_high now hold at tt, ss and ff at 27 C. trim_range_low misses at ss, and after the analysis and three attempts of F24 it is on the pending list as out of reach, with its best figure of 884.7 kHz, 889.5 kHz since the core of the lowpass mode (trim_sweep at ss, extracted core). trim_range_high holds at every corner (1152.4, 1174.2 and 1156.3 kHz at tt, ss and ff, clean-clone CI run of bb4759a).
      - trim_range_low and trim_range_high at tt, ss and ff; signoff/pending.
    * - F22
      - The tester's 8 us wait after each trim edge had never been simulated: the trim bench takes an operating point at every step, while vcm, vbn and the bias settle behind the code.
@@ -180,15 +180,15 @@ The signed-off macro was reviewed on its netlists, benches, layout script, model
    * - F26
      - A current-scaled lowpass range moves with each corner's alpha, about 3.5 % up at ss and 2.3 % down at ff, and the lowpass step at code 0 rises to about 1.71 %.
      - High
-     - The capacitor-only range of F25. Its mode ratio, the lowpass cutoff over the bandpass centre at the same code, is 0.497 to 0.502 at codes 0 and 31 at tt, ss and ff, and the lowpass step is that of bandpass within 0.05 %. The lowpass range misses where the bandpass range misses (code 0 at ss), and lowpass_range_low is listed as out of reach with the bandpass row.
+     - The capacitor-only range of F25. Its mode ratio, the lowpass cutoff over the bandpass centre at the same code, is 0.498 to 0.500 at codes 0 and 31 at tt, ss and ff (clean-clone CI run of bb4759a), and the lowpass step is that of bandpass within 0.05 %. The lowpass range misses where the bandpass range misses (code 0 at ss), and lowpass_range_low is listed as out of reach with the bandpass row.
      - lowpass_sweep rows lowpass_trim_step, lowpass_range_low and lowpass_range_high at tt, ss and ff; signoff/pending.
    * - F27
      - The lowpass noise budget was 1.5 times low: the OTAs weigh like 1.49 MHz of band with heavier flicker, and vcm's filter and the buffer reach the input undivided.
      - Medium
-     - The lowpass noise bench prints its OTA, vcm, DAC, bias, buffer and source parts. The first run gave 140 uVrms at tt and 159 at ff, mostly bias and DAC current noise passing vcm's filter, which the budget had left out. vcm's filter now has a first section of 500 kOhm and 15 pF ahead of the 500 kOhm and 5 pF that faces vo (design notes, lowpass noise and the vcm filter).
+     - The lowpass noise bench prints its OTA, vcm, DAC, bias, buffer and source parts. The first run gave 140 uVrms at tt and 159 at ff, mostly bias and DAC current noise passing vcm's filter, which the budget had left out. vcm's filter now has a first section of 500 kOhm and 15 pF ahead of the 500 kOhm and 5 pF that faces vo (design notes, lowpass noise and the vcm filter), and the lowpass noise is 91.5, 82.5 and 102.8 uVrms at tt, ss and ff (clean-clone CI run of bb4759a).
      - lowpass_noise at tt, ss and ff, with its parts.
    * - F28
      - An idle unit's floating bottom plate is carried up by the supply ramp and kicks v2 at the first change to lowpass, which a mode-change bench that starts from an operating point never sees.
      - Medium
      - The mode-change bench starts from a supply ramp, in bandpass, and changes the pin and the code together 100 us later and back. The weak path to vss is the off switch itself (13 to 60 pA at 0.9 V, 27 C, about 20 pS of load). Two dedicated pull-downs were tried and removed, because any path that drains the plate before the tester's wait loads v2 while it does (design notes, idle bottom plates): a diode-connected device moved a trim decision in the tester's timing, and a long current-limited one lowered the bandpass Q by 2.3 %.
-     - lowpass_mode_change at tt, ss and ff, from the supply ramp, both ways; timed_trim_centre.
+     - lowpass_mode_change at tt, ss and ff, from the supply ramp, both ways (2.70, 2.95 and 2.45 us in the clean-clone CI run of bb4759a); timed_trim_centre.

@@ -32,42 +32,66 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` of commit b40b6ce (d3515c5 gave the same figures), whose source differs from this one only in its documents. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` of commit bb4759a, whose source differs from this one only in its documents, the reasons in signoff/pending and one comment in netlist/alfit_bias.spice. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in bandpass. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+
+Bandpass (`lowpass` low), the specification's rows:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 1.05 % | ff, 27 C | extracted core |
-| Centre after trim, 40 mismatch samples | at most 3 % | 0.95 % | ss, 27 C | extracted core |
+| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 0.61 % | ff, 27 C | extracted core |
+| Centre after trim, 40 mismatch samples | at most 3 % | 0.96 % | ss, 27 C | extracted core |
 | Largest trim step | at most 1.5 % | 1.48 % | ff, 27 C | extracted core |
-| Centre at code 0, at tt, ss and ff | at most 850 kHz | 884.7 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
-| Centre at code 31, at tt, ss and ff | at least 1150 kHz | 1152.3 kHz | tt, 27 C | extracted core |
+| Centre at code 0, at tt, ss and ff | at most 850 kHz | 889.5 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
+| Centre at code 31, at tt, ss and ff | at least 1150 kHz | 1152.4 kHz | tt, 27 C | extracted core |
 | Nominal trim code | 8 to 23 | 14 | tt | extracted core |
 | Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.04 % | ss | extracted core |
-| Drift at -40 C (stretch) | at most 12 % | 1.64 % | ff | extracted core |
-| Q after trim, distance from 2 (stretch) | at most 5 % | 2.65 % | ff | extracted core |
-| Untrimmed centre at the nominal code (reported) | none | +0.10 % (tt), +3.08 % (ss), +0.00 % (ff) | 27 C | extracted core |
-| HD3 at 100 mVpp out | at most -40 dBc | -46.5 dBc | ss | extracted core |
-| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 75.6 uVrms | ff | extracted core |
-| Supply current | at most 500 uA | 116.3 uA | tt | extracted core |
-| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.60 dB | ss | extracted core |
-| THD of a 100 mVpp tone | at most -35 dBc | -38.3 dBc | ss | extracted core |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 86.68 deg | ff | extracted core |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 66.35 deg | ff | extracted core |
-| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.53 deg | ss | extracted core |
+| Drift at -40 C (stretch) | at most 12 % | 1.34 % | ss | extracted core |
+| Q after trim, distance from 2 (stretch) | at most 5 % | 1.24 % | ff | extracted core |
+| Untrimmed centre at the nominal code (reported) | none | +0.17 % (tt), +3.57 % (ss), -0.43 % (ff) | 27 C | extracted core |
+| HD3 at 100 mVpp out | at most -40 dBc | -46.0 dBc | ss | extracted core |
+| Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 76.1 uVrms | ff | extracted core |
+| Supply current | at most 500 uA | 117.5 uA | tt | extracted core |
+| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.55 dB | ss | extracted core |
+| THD of a 100 mVpp tone | at most -35 dBc | -38.1 dBc | ss | extracted core |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 86.38 deg | ss | extracted core |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 70.12 deg | ff | extracted core |
+| Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.54 deg | ss | extracted core |
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
-| Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.34 % | ss, 27 C | model and extracted core |
-| Centre after the trim search on the model | at most 2 % | 0.84 % | ss, 27 C | model |
-| Centre after the search in the tester's own timing (the project's own row) | at most 2 % | 0.77 % | ss, 27 C | extracted core |
+| Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.37 % | ss, 27 C | model and extracted core |
+| Centre after the trim search on the model | at most 2 % | 0.67 % | ff, 27 C | model |
+| Centre after the search in the tester's own timing (the project's own row) | at most 2 % | 0.61 % | ff, 27 C | extracted core |
 
-signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low, which is on the pending list (below), and both planted circuit faults were caught: the missing start-up branch fails bias_startup, and C1 built from 15 MIM units fails model_agreement at every corner (7.5 to 7.7 %). The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 200.31 x 138.4 um (27,723 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two now pass, and the third (both passive extremes, trimmed centre 7.7 and 10.8 %) is on the pending list as out of reach. The whole crossing record is doc/crossings.md, and the model's long records (trim yield 99.94 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
+Lowpass (`lowpass` high), the project's own rows, with the limits of the plan:
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Cutoff after the five-step trim at 500 kHz, distance from 500 kHz | at most 2 % | 0.46 % | ff, 27 C | extracted core |
+| Cutoff after trim, 40 mismatch samples | at most 3 % | 0.55 % | ss, 27 C | extracted core |
+| Largest trim step | at most 1.5 % | 1.49 % | ff, 27 C | extracted core |
+| Cutoff at code 0, at tt, ss and ff | at most 425 kHz | 442.9 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
+| Cutoff at code 31, at tt, ss and ff | at least 575 kHz | 575.4 kHz | tt, 27 C | extracted core |
+| Nominal lowpass code | 8 to 23 | 14 | tt | extracted core |
+| Peaking, largest gain over the DC gain, trimmed | at most 0.5 dB | 0.021 dB | ff | extracted core |
+| Stopband, DC gain over the gain at 2 MHz | at least 20 dB | 24.42 dB | ss | extracted core |
+| Drift of the cutoff from its trimmed 27 C value, -20 to 85 C | at most 12 % | 2.01 % | ss | extracted core |
+| HD3 at 100 mVpp out, tone at 167 kHz | at most -40 dBc | -62.9 dBc | ss | extracted core |
+| THD of a 100 mVpp tone at 167 kHz | at most -35 dBc | -60.1 dBc | ss | extracted core |
+| Input-referred noise, 10 to 500 kHz | at most 120 uVrms | 102.8 uVrms | ff | extracted core |
+| Supply current | at most 500 uA | 117.5 uA | tt | extracted core |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 76.65 deg | ss | extracted core |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 64.60 deg | ff | extracted core |
+| Replica-tail loop phase margin on vbn | at least 45 deg | 83.58 deg | ss | extracted core |
+| Mode change, out within 10 mV after `lowpass` and the code change together, both ways | at most 50 us | 2.95 us | ss | extracted core |
+| Q after trim, distance from 0.707 (stretch) | at most 5 % | 4.79 % | ff, 27 C | extracted core |
+| Untrimmed cutoff at the nominal code (reported) | none | -0.03 % (tt), +3.24 % (ss), -0.46 % (ff) | 27 C | extracted core |
+
+The lowpass rows of the model (the model's cutoff against the macro's, and the search on the model) are not built yet; they are on the pending list (below).
+
+signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low and lowpass_range_low, which are on the pending list (below), and the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -36.26 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.2 and 10.3 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield 99.95 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
-`signoff run --release` was run once on each configuration, on commit 9bd91fc (the same sources as the CI run above), and ended:
-
-- signoff/alfit.toml: `SIGNOFF FAIL alfit (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. At a release only a row with `out_of_reach` records may stay open, and trim_range_low is a row of the locked limits, which the project does not edit; its three attempts are in the design notes (range at every corner) for the specification's owner to mark.
-- signoff/alfit_core.toml: `SIGNOFF PASS alfit_core: 6 passed; not applicable: lef, rebuilt, goals`.
-- signoff/alfit_crossings.toml: `SIGNOFF OPEN alfit_crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, with the passive extremes standing on their three records.
+`signoff run --release` was last run on commit 9bd91fc, before the lowpass mode, and not on this one. It ended with alfit FAIL (trim_range_low, a locked row without `out_of_reach` records, which the project does not edit), alfit_core PASS and alfit_crossings OPEN (the passive extremes, standing on their three records). lowpass_range_low has no `out_of_reach` records either.
 
 ## Using it
 
@@ -94,7 +118,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit b40b6ce with an empty HOME and 8 cores it took 12 min 14 s (12 min 18 s for d3515c5). The tests printed 52 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit bb4759a with an empty HOME and 8 cores it took 21 min 44 s (12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 
@@ -111,4 +135,4 @@ The main job and the tests are two commands:
 
 ## Open items
 
-`signoff/pending` holds four rows. The model's lowpass mode, with its two rows and the datasheet's lowpass section, is not built yet (a row with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 888.6 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 441.9 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds four rows. The model's lowpass mode, with its two rows and the datasheet's lowpass section, is not built yet (a row with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 889.5 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.9 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.

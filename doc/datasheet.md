@@ -1,27 +1,29 @@
 # ALFIT datasheet
 
-ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, built as a hard macro on SKY130 (sky130A) with one supply of 1.62 to 1.98 V, from -20 to 85 C. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. There is no logic on the chip, and the trim search runs on the tester.
+ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, built as a hard macro on SKY130 (sky130A) with one supply of 1.62 to 1.98 V, from -20 to 85 C. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. With the pin `lowpass` high the same OTAs give a 500 kHz, Q = 0.707 lowpass for the zero-IF channel, trimmed with its own code. There is no logic on the chip, and the trim search runs on the tester.
 
 All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. Figures that name the model come from the SystemVerilog real-number model with the parameters of the same corner.
 
 ## Function
 
 ```
-                    trim4..trim0
-                         |
- +------+  idac   +----------+  vbn   +------------------------+  vo   +--------+
- | bias |-------->| trim DAC |------->| core: OTA1-4, C1, C2   |------>| buffer |---> out (2 pF)
- +------+         +----------+        +------------------------+       +--------+
-    |                  | vcm              ^ in3 = in   ^ in1 = in2 = vcm     ^
-    |                  +------------------+------------+----> vcm pin        |
-    +------- ibuf -----------------------------------------------------------+
+                    trim4..trim0                                   lowpass
+                         |                                            |
+ +------+  idac   +----------+  vbn   +-----------------------------+  vo   +--------+
+ | bias |-------->| trim DAC |------->| core: OTA1-4                |------>| buffer |---> out (2 pF)
+ +------+         +----------+        | C1: 11 + 5 switched units   |  v1   | vo/v1  |
+    |                  | vcm          | C2: 4 + 20 switched units   |------>| switch |
+    |                  |              +-----------------------------+       +--------+
+    |                  |                 ^ in3 = in   ^ in1 = in2 = vcm         ^
+    |                  +-----------------+------------+----> vcm pin            |
+    +------- ibuf --------------------------------------------------------------+
 ```
 
 The core is the four-OTA voltage-mode universal biquad with two grounded capacitors (Raj, *Implementation of Analog Signal Processing/Generation Circuits Using Modern Active Building Blocks*, section 2.3). With all four OTAs at the same transconductance g, the response from `in` to the core output is
 
     H(s) = -(g/C2) s / (s^2 + (g/C1) s + g^2/(C1 C2))
 
-so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is 4 (15.7 and 3.9 pF at tt), which gives Q = 2 and a centre gain of -4. A constant-gm bias makes g follow 1/R, so the centre follows 1/(RC), and the trim DAC scales the four OTA tails together by (45 + code) units. The output buffer is a flipped voltage follower with a gain of about 0.83, so the gain from `in` to `out` at the centre is about 10.5 dB.
+so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is 4 (14.6 and 3.6 pF at tt), which gives Q = 2 and a centre gain of -4; the 20 idle lowpass units on C2 and a balancing pair of small units on C1 (about 0.8 pF) keep that ratio with the loads of the array. A constant-gm bias makes g follow 1/R, so the centre follows 1/(RC), and the trim DAC scales the four OTA tails together by (45 + code) units. The output buffer is a flipped voltage follower with a gain of about 0.83, so the gain from `in` to `out` at the centre is about 10.5 dB.
 
 ![Gain from the source to out at codes 0, 14 and 31](response.png)
 
@@ -51,42 +53,68 @@ The tester trims each die at 27 C, at the die's own supply.
 3. Keep the bit high if the phase of `out` against the tone is below the reference of 172.85 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits. The code runs from 0 (about 848 kHz at tt) to 31 (about 1152 kHz), in steps of 1.0 to 1.5 %, and the typical die stores 14.
 
-The lowpass code is found the same way with `lowpass` high and a 500 kHz tone of 12.5 mV. At its cutoff the lowpass output lags its DC phase by 90 degrees, and the tone reads 269.9 degrees there. A bit is kept if the phase of `out` is below 270.32 degrees (the cutoff still below 500 kHz plus half a step, 0.42 degrees at Q = 0.74). The lowpass code runs from 0 (about 424 kHz at tt) to 31 (about 576 kHz), and the typical die stores 14. The radio's controller stores both codes and drives the trim pins with the code of the active mode whenever it changes `lowpass`; out settles within the mode-change time in the characteristics below.
+The lowpass code is found the same way with `lowpass` high and a 500 kHz tone of 12.5 mV. At its cutoff the lowpass output lags its DC phase by 90 degrees, and the tone reads 269.9 degrees there. A bit is kept if the phase of `out` is below 270.32 degrees (the cutoff still below 500 kHz plus half a step, 0.42 degrees at Q = 0.74). The lowpass code runs from 0 (about 423 kHz at tt) to 31 (about 575 kHz), and the typical die stores 14. The radio's controller stores both codes and drives the trim pins with the code of the active mode whenever it changes `lowpass`; out settles within the mode-change time in the characteristics below.
 
-The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 8 us wait each step's phase is within 0.17 degrees of a settled tone's at the same code (about 0.04 % of centre) at tt, ss and ff, so the wait is long enough for the bias, vbn and vcm to follow each code.
+The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of bb4759a).
 
 The reference is the phase at the centre as the tone reads it (171.7 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.6 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit b40b6ce (the same figures as d3515c5; `bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit bb4759a (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+
+Bandpass (`lowpass` low):
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| Centre after the five-step trim, from 1.000 MHz | 27 C | at most 2 % | 0.10 % | 0.77 % | 1.05 % | extracted core, trim bench |
+| Centre after the five-step trim, from 1.000 MHz | 27 C | at most 2 % | 0.17 % | 0.28 % | 0.61 % | extracted core, trim bench |
 | Trimmed code | 27 C | 8 to 23 at tt | 14 | 10 | 15 | extracted core, trim bench |
-| Centre after the search in the tester's timing, from 1.000 MHz | 27 C, 8 us wait | at most 2 % (the project's own row) | 0.10 % (code 14) | 0.77 % (code 10) | 0.005 % (code 14) | extracted core, timed_trim bench |
-| Largest phase error of a step after the 8 us wait | 27 C, against a settled tone | reported | 0.165 deg | 0.122 deg | 0.174 deg | extracted core, timed_trim bench |
-| Centre after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.95 % | | extracted core, trim bench |
-| Largest trim step | 27 C | at most 1.5 % | 1.41 % | 1.31 % | 1.48 % | extracted core, trim_sweep bench |
-| Centre at code 0 and code 31 | 27 C | at most 850, at least 1150 kHz | 848.3, 1152.3 kHz | 884.7 (missed), 1169.7 kHz | 839.6, 1161.9 kHz | extracted core, trim_sweep bench |
-| Untrimmed centre at code 14 | 27 C | reported | +0.10 % | +3.08 % | +0.00 % | extracted core, trim bench |
-| Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.79 % | 2.04 % | 1.64 % | extracted core, drift bench |
-| Drift at -40 C | | at most 12 % (stretch) | 1.05 % | 1.37 % | 1.64 % | extracted core, drift bench |
-| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 1.25 % | 0.08 % | 2.65 % | extracted core, trim bench |
-| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -47.3 dBc | -46.5 dBc | -48.3 dBc | extracted core, hd3 bench |
-| THD to the fifth harmonic | 100 mVpp at out | at most -35 dBc | -42.0 dBc | -38.3 dBc | -43.9 dBc | extracted core, bandpass bench |
-| Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.68 dB | 17.60 dB | 17.75 dB | extracted core, bandpass bench |
-| Input-referred noise | 0.5 to 1.5 MHz, from .noise | at most 120 uVrms | 64.7 uVrms | 56.3 uVrms | 75.6 uVrms | extracted core, noise bench |
-| Supply current | trimmed, idle | at most 500 uA | 116.3 uA | | | extracted core, supply bench |
-| Buffer loop phase margin | 2 pF load | at least 45 deg | 88.6 deg | 90.4 deg | 86.7 deg | extracted core, stability bench |
-| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 66.9 deg | 67.8 deg | 66.4 deg | extracted core, stability bench |
+| Centre after the search in the tester's timing, from 1.000 MHz | 27 C, 40 us wait | at most 2 % (the project's own row) | 0.17 % (code 14) | 0.28 % (code 10) | 0.61 % (code 15) | extracted core, timed_trim bench |
+| Largest phase error of a step after the 40 us wait | 27 C, against a settled tone | reported | 0.244 deg | 0.248 deg | 0.227 deg | extracted core, timed_trim bench |
+| Centre after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.96 % | | extracted core, trim bench |
+| Largest trim step | 27 C | at most 1.5 % | 1.40 % | 1.30 % | 1.48 % | extracted core, trim_sweep bench |
+| Centre at code 0 and code 31 | 27 C | at most 850, at least 1150 kHz | 849.3, 1152.4 kHz | 889.5 (missed), 1174.2 kHz | 836.4, 1156.3 kHz | extracted core, trim_sweep bench |
+| Untrimmed centre at code 14 | 27 C | reported | +0.17 % | +3.57 % | -0.43 % | extracted core, trim bench |
+| Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.84 % | 2.04 % | 1.67 % | extracted core, drift bench |
+| Drift at -40 C | | at most 12 % (stretch) | 1.08 % | 1.34 % | 1.34 % | extracted core, drift bench |
+| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 0.30 % | 0.76 % | 1.24 % | extracted core, trim bench |
+| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -46.9 dBc | -46.0 dBc | -47.7 dBc | extracted core, hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out | at most -35 dBc | -42.0 dBc | -38.1 dBc | -43.8 dBc | extracted core, bandpass bench |
+| Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.61 dB | 17.55 dB | 17.64 dB | extracted core, bandpass bench |
+| Input-referred noise | 0.5 to 1.5 MHz, from .noise | at most 120 uVrms | 64.8 uVrms | 56.4 uVrms | 76.1 uVrms | extracted core, noise bench |
+| Supply current | trimmed, idle | at most 500 uA | 117.5 uA | | | extracted core, supply bench |
+| Buffer loop phase margin | 2 pF load | at least 45 deg | 87.7 deg | 86.4 deg | 86.6 deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 70.7 deg | 71.6 deg | 70.1 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.5 deg | 83.9 deg | extracted core, stability bench |
 | Bias start-up | ramps of 10 us and 1 ms from 0 V | at most 50 us | 0 us | 0 us | 0 us | extracted core, startup bench |
-| Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.17 % | 0.34 % | 0.21 % | model and extracted core, model bench |
-| Centre after the five-step search on the model | 27 C | at most 2 % | 0.12 % (code 14) | 0.84 % (code 10) | 0.04 % (code 14) | model, model bench |
+| Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.19 % | 0.37 % | 0.22 % | model and extracted core, model bench |
+| Centre after the five-step search on the model | 27 C | at most 2 % | 0.20 % (code 14) | 0.34 % (code 10) | 0.67 % (code 15) | model, model bench |
 
-The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the noise splits into the OTAs (62.5 uVrms), the buffer (10.4), the trim DAC (8.1), the bias (6.8), the vcm generator and filter (6.6) and the 1 kOhm source (4.1), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures at the 17 crossings of supply, temperature and passives; its worst THD is -36.1 dBc and its worst HD3 -43.3 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance. The ff trim row runs at 27 C, where the trim code is 15; the model's search at ff, also at 27 C, picks code 14, 0.04 % from 1 MHz on the model.
+Lowpass (`lowpass` high), the project's own rows:
+
+| Parameter | Condition | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| Cutoff after the five-step trim, from 500 kHz | 27 C | at most 2 % | 0.03 % | 0.37 % | 0.46 % | extracted core, lowpass_trim bench |
+| Trimmed lowpass code | 27 C | 8 to 23 at tt | 14 | 11 | 14 | extracted core, lowpass_trim bench |
+| -3 dB frequency at the trimmed code | 27 C | reported | 520.7 kHz | 520.5 kHz | 521.6 kHz | extracted core, lowpass_trim bench |
+| Q after trim, from 0.707 | 27 C | at most 5 % (stretch) | 4.17 % | 3.71 % | 4.79 % | extracted core, lowpass_trim bench |
+| Cutoff after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.55 % | | extracted core, lowpass_trim bench |
+| Largest trim step | 27 C | at most 1.5 % | 1.41 % | 1.31 % | 1.49 % | extracted core, lowpass_sweep bench |
+| Cutoff at code 0 and code 31 | 27 C | at most 425, at least 575 kHz | 423.4, 575.4 kHz | 442.9 (missed), 585.5 kHz | 417.6, 578.4 kHz | extracted core, lowpass_sweep bench |
+| Untrimmed cutoff at code 14 | 27 C | reported | -0.03 % | +3.24 % | -0.46 % | extracted core, lowpass_trim bench |
+| Peaking over the DC gain | trimmed | at most 0.5 dB | 0.018 dB | 0.017 dB | 0.021 dB | extracted core, lowpass bench |
+| Stopband, DC gain over the gain at 2 MHz | trimmed | at least 20 dB | 24.51 dB | 24.42 dB | 24.54 dB | extracted core, lowpass bench |
+| Drift of the cutoff from its trimmed 27 C value | -20 to 85 C | at most 12 % | 1.76 % | 2.01 % | 1.59 % | extracted core, lowpass_drift bench |
+| HD3 | 100 mVpp at out, 167 kHz | at most -40 dBc | -63.8 dBc | -62.9 dBc | -65.8 dBc | extracted core, lowpass_hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out, 167 kHz | at most -35 dBc | -62.4 dBc | -60.1 dBc | -63.4 dBc | extracted core, lowpass bench |
+| Input-referred noise | 10 to 500 kHz, from .noise | at most 120 uVrms | 91.5 uVrms | 82.5 uVrms | 102.8 uVrms | extracted core, lowpass_noise bench |
+| Supply current | trimmed, idle | at most 500 uA | 117.5 uA | | | extracted core, supply bench |
+| Buffer loop phase margin | 2 pF load | at least 45 deg | 85.3 deg | 76.6 deg | 86.1 deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 65.4 deg | 66.4 deg | 64.6 deg | extracted core, stability bench |
+| Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.6 deg | 83.9 deg | extracted core, stability bench |
+| Mode change, out within 10 mV | from a supply ramp, pin and code together, worse of both ways | at most 50 us | 2.70 us | 2.95 us | 2.45 us | extracted core, mode_change bench |
+
+The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), and the lowpass noise into the OTAs and switches (58.6), the bias (55.7), the buffer (26.7), the vcm generator and filter (26.0), the trim DAC (20.8) and the source (2.9), from the noise benches' parts. In lowpass the bias and DAC current noise reaches out through vcm, which the driver of `in` follows. The mode change starts from a supply ramp 100 us after it, with the idle bottom plates at the level that the ramp left them. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -36.3 dBc and its worst HD3 -43.0 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
 
 ## Trim coverage
 
@@ -94,8 +122,9 @@ The trim range is about -15 % to +15 % about the typical centre. It covers the c
 
 | Case | Untrimmed centre at code 14 | Trimmed centre | Source |
 |---|---|---|---|
-| tt, ss, ff at 27 C | +0.10, +3.08, +0.00 % | 0.10, 0.77, 1.05 % from 1 MHz | extracted core, trim bench, CI run |
-| Mismatch, 40 samples at ss, 27 C | sigma 2.35 % (2.15 % with a second seed) | at most 0.95 % | extracted core, trim bench (second seed by hand) |
+| tt, ss, ff at 27 C | +0.17, +3.57, -0.43 % | 0.17, 0.28, 0.61 % from 1 MHz | extracted core, trim bench, CI run of bb4759a |
+| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 0.96 % | extracted core, trim bench, CI run of bb4759a |
+| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 6 to 15) | at most 0.55 % from 500 kHz | extracted core, lowpass_trim bench, CI run of bb4759a |
 | Resistance and capacitance both high, tt transistors | -19.8 % | 928.0 kHz at code 31, -7.2 % | extracted core, crossing record |
 | Resistance and capacitance both low, tt transistors | +29.0 % | 1102.7 kHz at code 0, +10.3 % | extracted core, crossing record |
 
@@ -135,16 +164,18 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 
 | Parameter | From | tt | ss | ff |
 |---|---|---|---|---|
-| g at codes 0, 14, 31 (uS) | OTA bench, every code | 43.58, 51.46, 59.26 | 50.94, 59.36, 67.11 | 38.21, 45.55, 52.94 |
-| a3 at code 14 (1/V^2) | OTA bench, 40 and 80 mV | -8.77 | -6.77 | -10.58 |
-| c_unit (pF) | MIM unit bench | 0.981 | 1.103 | 0.866 |
-| c_v1_extra, c_v2_extra, c_vo (pF) | core-node bench, MIM units taken out | 0.687, 0.263, 0.367 | 0.693, 0.266, 0.378 | 0.684, 0.260, 0.356 |
-| G1, G2, Go (uS) | core-node bench | 0.62, 0.63, 1.26 | 0.83, 0.83, 1.77 | 0.51, 0.52, 1.01 |
-| tau2, tau3, tau4 (ns) | core-node bench, OTA transadmittance at 1 MHz | 2.82, 2.79, 3.56 | 2.34, 2.34, 3.02 | 3.32, 3.27, 4.13 |
-| vcm share of vo, its pole | core-node bench | 2.62 %, 20.2 kHz | 2.42 %, 27.1 kHz | 2.90 %, 16.3 kHz |
-| buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.827, -0.550 V | 0.824, -0.502 V |
+| g at codes 0, 14, 31 (uS) | OTA bench, every code | 43.85, 51.75, 59.57 | 51.25, 59.69, 67.39 | 38.45, 45.81, 53.22 |
+| a3 at code 14 (1/V^2) | OTA bench, 40 and 80 mV | -8.68 | -6.69 | -10.49 |
+| c_unit (pF) | MIM unit bench, one 21.2 um unit | 0.912 | 1.026 | 0.804 |
+| c_v1_extra, c_v2_extra, c_vo (pF) | core-node bench, bandpass MIM units taken out | 1.473, 0.685, 0.437 | 1.584, 0.691, 0.443 | 1.372, 0.678, 0.426 |
+| G1, G2, Go (uS) | core-node bench | 0.63, 0.64, 1.27 | 0.84, 0.84, 1.79 | 0.51, 0.52, 1.02 |
+| tau2, tau3, tau4 (ns) | core-node bench, OTA transadmittance at 1 MHz | 2.86, 2.74, 3.64 | 2.38, 2.30, 3.09 | 3.36, 3.21, 4.21 |
+| vcm share of vo, its pole | core-node bench | 2.62 %, 30.4 kHz | 2.42 %, 38.2 kHz | 2.90 %, 25.9 kHz |
+| buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.828, -0.551 V | 0.824, -0.503 V |
 
-These come from `signoff sim signoff/alfit.toml model --corner CORNER` (extracted core, 27 C), which gave the same agreement and search figures as the CI run of commit 994c62f; the CI run of d3515c5 gave them again. To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 idle lowpass units on v2, which hang from it through their bottom plates in bandpass; the core-node bench takes out only the units of the 21.2 um size that bandpass connects. The model has no lowpass pin yet.
+
+These come from the model bench of the clean-clone CI run of commit bb4759a (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
 In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=172.85`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 
@@ -158,6 +189,8 @@ The drawn core is 346.47 x 138.4 um (47,951 um², the figure alfit_core.area_um2
 
 ## Known limits
 
-- The trim range misses at ss: code 0 gives 884.7 kHz at ss and 27 C, against at most 850 kHz, so at the slow corner a die whose centre lies more than 15.3 % above the corner's own (1020 / 884.7 kHz) saturates at code 0 and misses 2 %, where the limit allows 20 % (1020 / 850 kHz). tt and ff hold (848.3 and 839.6 kHz at code 0), and code 31 holds at every corner. The pair's exponent alpha differs by corner (0.52 mean at ss against 0.67 at ff and code 0), and with the binary-weighted DAC and the 1.5 % step limit no base count gives the range at every corner; the row is pending as out of reach after analysis and three recorded attempts (design notes, range at every corner). The largest step is 0.02 % inside its limit (1.48 % at ff).
-- The output sits about 0.7 V below vcm. At ss, -20 C and code 0 the buffer's shunt device keeps 39.9 mV beyond the signal peak (headroom run), less than the 50 mV of the plan.
+- The trim range misses at ss: code 0 gives 889.5 kHz at ss and 27 C, against at most 850 kHz, so at the slow corner a die whose centre lies more than 14.7 % above the corner's own (1020 / 889.5 kHz) saturates at code 0 and misses 2 %, where the limit allows 20 % (1020 / 850 kHz). tt and ff hold (849.3 and 836.4 kHz at code 0), and code 31 holds at every corner. The pair's exponent alpha differs by corner (0.52 mean at ss against 0.67 at ff and code 0), and with the binary-weighted DAC and the 1.5 % step limit no base count gives the range at every corner; the row is pending as out of reach after analysis and three recorded attempts (design notes, range at every corner). The largest step is 0.02 % inside its limit (1.48 % at ff).
+- The lowpass range is the bandpass range times about 0.5, so it misses in the same place: code 0 gives 442.9 kHz at ss and 27 C, against at most 425 kHz. Its largest step is 1.49 % at ff, and its Q after trim is up to 4.8 % over 0.707 (ff), inside the stretch limit of 5 %.
+- The output sits about 0.7 V below vcm. At ss, -20 C and code 0 the buffer's shunt device keeps 41.5 mV beyond the signal peak in bandpass and 36.5 mV in lowpass (headroom run), less than the 50 mV of the plan.
+- vcm settles behind its two-section filter with a time constant of about 12 us and moves about 7 mV a code, so the tester waits 100 us after power-up and 40 us after each trim edge (Trim procedure). A controller that changes the code by many steps at once should allow out a few tens of microseconds to follow vcm.
 - Both passive extremes at once are outside the trim (Trim coverage above).

@@ -269,9 +269,9 @@ Only N_base of about 39 or less gives the span, and it takes the step at ff to 1
 
 A pair deep in weak inversion would have alpha near 1 at every corner, where a linear DAC gives the span (N_base about 64 for a 1.4 % step, span about 1.43 at alpha 0.9), but its linear range of about 2 n UT = 72 mV against the 57 mV peak at an OTA's inputs would take one OTA's HD3 from about -45 dBc (four units a side, above) to the order of -26 dBc, far past the HD3 row; degeneration that restores it divides alpha by 1 + g Rs. This is a hand estimate, not a run.
 
-The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss then and 888.6 kHz with the core of the lowpass mode (trim_sweep at ss and 27 C, extracted core), and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
+The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss then and 889.5 kHz with the core of the lowpass mode (trim_sweep at ss and 27 C, extracted core), and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
 
-The lowpass range is the bandpass range times the mode ratio, which the capacitor arrays set to 0.497 to 0.502 at codes 0 and 31 at tt, ss and ff (trim_sweep and lowpass_sweep at 27 C, extracted core). Its step is the bandpass step within 0.05 %, and it misses where the bandpass range misses: code 0 gives 441.9 kHz at ss, against at most 425 kHz, while tt and ff hold (424.2 and 418.6 kHz). No capacitor count moves the lowpass range at one corner apart from the bandpass range there, so the analysis and the three attempts above hold for it as they stand, and lowpass_range_low is on the pending list as out of reach with that best figure.
+The lowpass range is the bandpass range times the mode ratio, which the capacitor arrays set to 0.498 to 0.500 at codes 0 and 31 at tt, ss and ff (trim_sweep and lowpass_sweep at 27 C, extracted core, clean-clone CI run of bb4759a). Its step is the bandpass step within 0.05 %, and it misses where the bandpass range misses: code 0 gives 442.9 kHz at ss, against at most 425 kHz, while tt and ff hold (423.4 and 417.6 kHz). No capacitor count moves the lowpass range at one corner apart from the bandpass range there, so the analysis and the three attempts above hold for it as they stand, and lowpass_range_low is on the pending list as out of reach with that best figure.
 
 ## Tester timing
 
@@ -284,6 +284,14 @@ The timed_trim bench runs the tester's five-step search in the datasheet's timin
 | ff | 14 | 0.005 % | 0.174 degrees (bit 3) | 1 |
 
 A timing error of 0.17 degrees is about 0.04 % of centre frequency at Q = 2, so the 8 us wait is long enough at every corner and the datasheet keeps it. At ff, the last step (code 15) read 173.153 degrees after the wait and 173.141 degrees settled, against the reference of 173.15: the two sides of a tie. The search kept code 14, 1000.05 kHz, where the settled search keeps 15.
+
+The vcm filter of the lowpass mode (lowpass noise and the vcm filter, below) settles with a time constant of about 12 us, and each code moves vcm by about 7 mV, so a bit 4 edge would leave about 60 mV of vcm still moving after 8 us. The datasheet's timing is now 100 us after the ramp and 40 us after each edge. The clean-clone CI run of bb4759a gives:
+
+| Corner | Code | Centre error | Largest timing error | Decisions that differ from a settled tone |
+|---|---|---|---|---|
+| tt | 14 | 0.17 % | 0.244 degrees | 0 |
+| ss | 10 | 0.28 % | 0.248 degrees | 0 |
+| ff | 15 | 0.61 % | 0.227 degrees | 0 |
 
 ## Passive extremes
 
@@ -309,7 +317,7 @@ The ratio needs to be right to about 0.3 %: at tt the bandpass span of 1.357 lea
 
 ### The 22 um unit cost the span
 
-The balancing units and the idle plates raised sqrt(C1 C2) in bandpass by 7 %. Shortening the bias resistor to bring the centre back raised the OTA currents by about 7 %, and the pair's alpha fell with the higher inversion: at tt the bandpass range was 834.4 to 1123.2 kHz, a span of 1.346 against 1.358 before, short of the 1.353 that the locked ends need. The units are now 21.2 um (area 0.93 of the 22 um unit), so sqrt(C1 C2) is that of the 22 um core without the lowpass units and the currents, alpha and the span are as before. The bias resistor (l = 10.59 um a segment) then centres both ranges at tt: bandpass 848.3 / 1151.2 kHz and lowpass 424.2 / 576.2 kHz (trim_sweep and lowpass_sweep, extracted core).
+The balancing units and the idle plates raised sqrt(C1 C2) in bandpass by 7 %. Shortening the bias resistor to bring the centre back raised the OTA currents by about 7 %, and the pair's alpha fell with the higher inversion: at tt the bandpass range was 834.4 to 1123.2 kHz, a span of 1.346 against 1.358 before, short of the 1.353 that the locked ends need. The units are now 21.2 um (area 0.93 of the 22 um unit), so sqrt(C1 C2) is that of the 22 um core without the lowpass units and the currents, alpha and the span are as before. The bias resistor (l = 10.59 um a segment) then centres both ranges at tt: bandpass 849.3 / 1152.4 kHz and lowpass 423.4 / 575.4 kHz (trim_sweep and lowpass_sweep, extracted core, clean-clone CI run of bb4759a).
 
 ### Idle bottom plates
 
@@ -318,7 +326,7 @@ An idle unit's bottom plate is carried up with its top plate as the supply ramps
 1. A diode-connected NMOS (W = 0.42, L = 1). It drains the plate to about 0.45 V in microseconds, but then discharges it in the log law of weak inversion, whose conductance is about C / t: near 1 uS on v2 at 50 us after power-up, beside the OTAs' 0.63 uS. In the tester's timing (timed_trim, schematic, tt) the phase errors rose from 0.17 to 2.7 degrees and one decision changed, code 11 and 1.04 % instead of code 12.
 2. A current-limited path mirrored from vbn (four W = 0.42 / L = 16 devices in series, about 3 nA at every corner). It held the plate for about 6 ms, but its long channel is a distributed RC line on the plate: the bandpass Q fell by 2.3 % and the centre by 0.3 % at tt.
 
-Any path that drains the plate within a time T has a conductance of at least about C V / (n UT T) near its end, so a path that finishes before the tester's 100 us wait loads v2 by microsiemens. The switch's own off current is the weak path: 13 to 60 pA at 0.9 V and 27 C over the corners, about 20 pS of load, and the plates reach vss in about a second. The mode_change bench starts from a supply ramp with the plates at their ramp level, so it sees the largest kick (v2 falls by about 0.75 V at tt) on the first change.
+Any path that drains the plate within a time T has a conductance of at least about C V / (n UT T) near its end, so a path that finishes before the tester's 100 us wait loads v2 by microsiemens. The switch's own off current is the weak path: 13 to 60 pA at 0.9 V and 27 C over the corners, about 20 pS of load, and the plates reach vss in about a second. The mode_change bench starts from a supply ramp with the plates at their ramp level, so it sees the largest kick (v2 fell by about 0.75 V at tt in a transient run by hand on the schematic) on the first change, and out settles within 2.45 to 2.95 us at every corner (clean-clone CI run of bb4759a).
 
 ### Lowpass noise and the vcm filter
 
@@ -358,5 +366,7 @@ The bias and the buffer were sized with design-time block decks that carried the
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
 
 ## CI time
+
+`bash .ci/run` on a clean clone of commit bb4759a with an empty HOME and 8 cores took 21 min 44 s of wall time. The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 711 s for its rows and 272 s for its three faults. The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 12 min 14 s of wall time for commit b40b6ce and 12 min 18 s for d3515c5, which adds the timed_trim bench at three corners (about 3 min of one core each) and the range rows at ss and ff. Before it, 8 min 59 s for commit 994c62f (9 min 59 s for c3cb52d, 11 min 26 s for fcac0ba, 10 min 13 s for a3a8718 and 10 min 2 s for 798cd87, the same figures), against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (115 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 51 to 54 s. For d3515c5 the tests printed 52 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
