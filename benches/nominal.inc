@@ -3,11 +3,11 @@
 * phase is the phase of out against the source at the small-signal centre,
 * from the trim bench on the extracted core at tt. It is short of 180 degrees
 * because of the gate and wire load on vo. The tester's tone of 12.5 mV reads
-* a further 2.6 degrees less there (tone_phase_at_centre_deg), and the tone
+* a further 2.7 degrees less there (tone_phase_at_centre_deg), and the tone
 * search compares against that.
 set code_nominal = 14
 set centre_phase_deg = 174.3
-set tone_phase_deg = 171.7
+set tone_phase_deg = 171.6
 
 * The search compares against a reference half a step above the centre, so
 * the trimmed centre lands within half a step of 1 MHz rather than up to one

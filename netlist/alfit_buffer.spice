@@ -6,16 +6,17 @@
 * input select: two transmission gates onto the follower's gate
 * The gate draws no current, but the switch's resistance makes a pole with
 * the gate, and where that resistance follows the signal it distorts. At ss,
-* 1.62 V and -20 C a regular NMOS is off with both sides near 1 V and the
-* PMOS is barely on: at W = 4 the THD at out was -31.5 dBc against -38 dBc
-* on vo. Low-Vt devices of W = 8 / L = 0.35 (their least length) give HD2
-* and HD3 at out within 0.5 dB of a gate wired to vo.
+* 1.62 V and -20 C the NMOS is off with both sides near 1 V, and the PMOS,
+* with its well at vdd, was barely on: at W = 4 the THD at out was -31.5 dBc
+* against -38 dBc on vo. Each PMOS sits in its own well, tied to its input,
+* which takes the body effect off it; at W = 16 HD2 and HD3 at out are within
+* 1 dB of a gate wired to vo.
 Xinv_p lowpass_b lowpass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ complement of the static pin
 Xinv_n lowpass_b lowpass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xpass_bp_n in lowpass_b gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpass_bp_p in lowpass gate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpass_lp_n in_lowpass lowpass gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpass_lp_p in_lowpass lowpass_b gate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpass_bp_n in lowpass_b gate vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpass_bp_p in lowpass gate in sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpass_lp_n in_lowpass lowpass gate vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpass_lp_p in_lowpass lowpass_b gate in_lowpass sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ibuf sink and pmos gate
 Xbias_diode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, pin at 0.67 to 0.80 V over corners

@@ -95,7 +95,7 @@ Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
 ## Using it
 
-The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.85 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. The radio's controller then drives the trim pins with the code of the mode that it selects. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.75 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. The radio's controller then drives the trim pins with the code of the mode that it selects. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
 
 ## Running it
 

@@ -50,14 +50,14 @@ The tester trims each die at 27 C, at the die's own supply.
 
 1. Apply vdd, set every trim pin low and `lowpass` low, and wait 100 us.
 2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 1 MHz tone of 12.5 mV peak about vcm, wait 40 us, and take the phase of `out` against the tone over the next four periods, after removing the mean of `out` over that window.
-3. Keep the bit high if the phase of `out` against the tone is below the reference of 172.85 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
+3. Keep the bit high if the phase of `out` against the tone is below the reference of 172.75 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits. The code runs from 0 (about 848 kHz at tt) to 31 (about 1152 kHz), in steps of 1.0 to 1.5 %, and the typical die stores 14.
 
 The lowpass code is found the same way with `lowpass` high and a 500 kHz tone of 12.5 mV. At its cutoff the lowpass output lags its DC phase by 90 degrees, and the tone reads 269.9 degrees there. A bit is kept if the phase of `out` is below 270.32 degrees (the cutoff still below 500 kHz plus half a step, 0.42 degrees at Q = 0.74). The lowpass code runs from 0 (about 423 kHz at tt) to 31 (about 575 kHz), and the typical die stores 14. The radio's controller stores both codes and drives the trim pins with the code of the active mode whenever it changes `lowpass`; out settles within the mode-change time in the characteristics below.
 
 The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of bb4759a).
 
-The reference is the phase at the centre as the tone reads it (171.7 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.6 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
+The reference is the phase at the centre as the tone reads it (171.6 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.7 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
@@ -177,7 +177,7 @@ c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 i
 
 These come from the model bench of the clean-clone CI run of commit bb4759a (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
-In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=172.85`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
+In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=172.75`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 
 The model does not carry the tail's second-order distortion (design review F11), so its THD at small amplitudes is low by about 7 dB, and it holds vcm's DC level at each code at once where the DAC's filter takes a few microseconds.
 

@@ -351,7 +351,7 @@ Each lowpass margin is the bandpass one less the 5 mV of larger allowance, becau
 
 ### Buffer input switch
 
-The buffer's gate is switched by two transmission gates. The first cut used regular devices of W = 4 / L = 0.15, sized for a pole near 300 MHz with the bootstrapped gate. At ss, 1.62 V and -20 C the NMOS is off with both its sides near 1 V and the PMOS is barely on, so the switch's resistance followed the signal and the buffer added distortion: HD2 and HD3 at out were -32.2 and -39.6 dBc against -38.8 and -46.4 dBc on vo (hd3 bench, extracted core), and the bandpass THD was -31.5 dBc against the limit of -35. Regular devices of W = 16 and 40 gave -43.5 and -43.9 dBc of HD3 (hd3 bench with the sizes edited in a copy). Low-Vt devices of W = 8 / L = 0.35, their least length, give -38.9 and -46.0 dBc, within 0.5 dB of a gate wired straight to vo, and they are used.
+The buffer's gate is switched by two transmission gates. The first cut used regular devices of W = 4 / L = 0.15, sized for a pole near 300 MHz with the bootstrapped gate. At ss, 1.62 V and -20 C the NMOS is off with both its sides near 1 V and the PMOS, with its well at vdd, is barely on, so the switch's resistance followed the signal and the buffer added distortion: HD2 and HD3 at out were -32.2 and -39.6 dBc against -38.8 and -46.4 dBc on vo (hd3 bench, extracted core), and the bandpass THD was -31.5 dBc against the limit of -35. Regular devices of W = 16 and 40 gave -43.5 and -43.9 dBc of HD3 (hd3 bench with the sizes edited in a copy). Low-Vt devices of W = 8 / L = 0.35 gave -38.9 and -46.0 dBc, within 0.5 dB of a gate wired straight to vo, and the CI run of bb4759a used them, but they are not among the devices that the specification names, so they were taken out. Each PMOS now sits in its own n-well tied to its input (vo or v1), which takes the body effect off it: at W = 16 / L = 0.15, HD2 and HD3 at out at ss, -20 C are -38.6 and -45.5 dBc, and the THD of the crossing row at ss, 1.62 V, -20 C with high R and low C is -35.8 dBc against -35.6 at W = 8 and -36.3 with the low-Vt pair (bandpass bench at that crossing, sizes edited in a copy). The wells add a few femtofarads of junction to vo and v1, and in layout each PMOS needs a well of its own.
 
 ## Block benches
 
