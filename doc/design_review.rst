@@ -155,7 +155,7 @@ The signed-off macro was reviewed on its netlists, benches, layout script, model
    * - F21
      - The trim range was judged at tt alone: at ss and 27 C code 0 gives 884.7 kHz, and ss's own span of 1.322 is short of 1.353.
      - High
-     - The locked rows trim_range_low and trim_range_high now hold at tt, ss and ff at 27 C. trim_range_low misses at ss, and after the analysis and three attempts of F24 it is on the pending list as out of reach, with its best figure of 884.7 kHz, 889.5 kHz since the core of the lowpass mode (trim_sweep at ss, extracted core). trim_range_high holds at every corner (1152.4, 1174.2 and 1156.3 kHz at tt, ss and ff, clean-clone CI run of bb4759a).
+     - The locked rows trim_range_low and trim_range_high now hold at tt, ss and ff at 27 C. trim_range_low misses at ss, and after the analysis and three attempts of F24 it is on the pending list as out of reach, with its best figure of 884.7 kHz, 888.9 kHz since the core of the lowpass mode (trim_sweep at ss, extracted core). trim_range_high holds at every corner (1151.6, 1173.5 and 1155.5 kHz at tt, ss and ff, clean-clone CI run of 5137fb6).
      - trim_range_low and trim_range_high at tt, ss and ff; signoff/pending.
    * - F22
      - The tester's 8 us wait after each trim edge had never been simulated: the trim bench takes an operating point at every step, while vcm, vbn and the bias settle behind the code.
@@ -180,15 +180,70 @@ The signed-off macro was reviewed on its netlists, benches, layout script, model
    * - F26
      - A current-scaled lowpass range moves with each corner's alpha, about 3.5 % up at ss and 2.3 % down at ff, and the lowpass step at code 0 rises to about 1.71 %.
      - High
-     - The capacitor-only range of F25. Its mode ratio, the lowpass cutoff over the bandpass centre at the same code, is 0.498 to 0.500 at codes 0 and 31 at tt, ss and ff (clean-clone CI run of bb4759a), and the lowpass step is that of bandpass within 0.05 %. The lowpass range misses where the bandpass range misses (code 0 at ss), and lowpass_range_low is listed as out of reach with the bandpass row.
+     - The capacitor-only range of F25. Its mode ratio, the lowpass cutoff over the bandpass centre at the same code, is 0.498 to 0.500 at codes 0 and 31 at tt, ss and ff (clean-clone CI run of 5137fb6), and the lowpass step is that of bandpass within 0.05 %. The lowpass range misses where the bandpass range misses (code 0 at ss), and lowpass_range_low is listed as out of reach with the bandpass row.
      - lowpass_sweep rows lowpass_trim_step, lowpass_range_low and lowpass_range_high at tt, ss and ff; signoff/pending.
    * - F27
      - The lowpass noise budget was 1.5 times low: the OTAs weigh like 1.49 MHz of band with heavier flicker, and vcm's filter and the buffer reach the input undivided.
      - Medium
-     - The lowpass noise bench prints its OTA, vcm, DAC, bias, buffer and source parts. The first run gave 140 uVrms at tt and 159 at ff, mostly bias and DAC current noise passing vcm's filter, which the budget had left out. vcm's filter now has a first section of 500 kOhm and 15 pF ahead of the 500 kOhm and 5 pF that faces vo (design notes, lowpass noise and the vcm filter), and the lowpass noise is 91.5, 82.5 and 102.8 uVrms at tt, ss and ff (clean-clone CI run of bb4759a).
+     - The lowpass noise bench prints its OTA, vcm, DAC, bias, buffer and source parts. The first run gave 140 uVrms at tt and 159 at ff, mostly bias and DAC current noise passing vcm's filter, which the budget had left out. vcm's filter now has a first section of 500 kOhm and 15 pF ahead of the 500 kOhm and 5 pF that faces vo (design notes, lowpass noise and the vcm filter), and the lowpass noise is 91.5, 82.6 and 102.7 uVrms at tt, ss and ff (clean-clone CI run of 5137fb6).
      - lowpass_noise at tt, ss and ff, with its parts.
    * - F28
      - An idle unit's floating bottom plate is carried up by the supply ramp and kicks v2 at the first change to lowpass, which a mode-change bench that starts from an operating point never sees.
      - Medium
      - The mode-change bench starts from a supply ramp, in bandpass, and changes the pin and the code together 100 us later and back. The weak path to vss is the off switch itself (13 to 60 pA at 0.9 V, 27 C, about 20 pS of load). Two dedicated pull-downs were tried and removed, because any path that drains the plate before the tester's wait loads v2 while it does (design notes, idle bottom plates): a diode-connected device moved a trim decision in the tester's timing, and a long current-limited one lowered the bandpass Q by 2.3 %.
-     - lowpass_mode_change at tt, ss and ff, from the supply ramp, both ways (2.70, 2.95 and 2.45 us in the clean-clone CI run of bb4759a); timed_trim_centre.
+     - lowpass_mode_change at tt, ss and ff, from the supply ramp, both ways (2.70, 2.95 and 2.45 us in the clean-clone CI run of 5137fb6); timed_trim_centre.
+
+Review of the changed lowpass plan
+----------------------------------
+
+The lowpass mode departed from the plan while it was built: C1 split 11 and 5 with a balancing pair on v1, 21.2 um units, no dedicated pull-down for the idle bottom plates, the buffer's switch devices, a two-section vcm filter and the tester's longer waits. The changed plan was reviewed after it was built, not before, by a reviewer who had only the specification and the changed plan. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The idle plates sit at their ramp level while the tester trims and drift to vss later, so the die is trimmed in one state and used in another.
+     - High
+     - None. The timed_trim bench runs the search from a supply ramp, with the plates at their ramp level, and the trim bench takes the same search from an operating point, with the plates at vss: the codes are the same at tt, ss and ff and each step reads within 0.25 degrees (about 0.06 % of centre) of the settled tone. The plates drain through the off switch in about a second (about 18 pF of units on b2 against 13 to 60 pA). Not run: the centre and Q with the plates at their ramp level at -20 and 85 C.
+     - timed_trim_centre and centre_after_trim at tt, ss and ff.
+   * - L2
+     - The lowpass Q is 4 to 5 % over 0.707, and the -3 dB frequency lies about 4 % above the cutoff; the reviewer took the mode ratio to be free, since each mode has its own code.
+     - Medium
+     - None. The ratio sets the lowpass range rows (425 and 575 kHz at codes 0 and 31), which one code cannot move apart from the bandpass range. The cutoff is the pole frequency, as the plan defines it, with the -3 dB frequency printed beside it (521.2 to 522.5 kHz). The Q is 5.04 % at ff, past its stretch limit, and stands on the pending list.
+     - lowpass_q_after_trim and lowpass_trim's f3db_khz at tt, ss and ff; lowpass_range_low and lowpass_range_high.
+   * - L3
+     - The low-Vt devices of the buffer's switch are not among the devices that the specification names.
+     - Medium
+     - Mended: regular devices of W = 16 / L = 0.15, each PMOS in its own well tied to its input. HD3 at ss is -45.5 dBc and THD -37.8 dBc, and the crossing row's THD at ss, 1.62 V, -20 C with high R and low C is -35.79 dBc (clean-clone CI run of 5137fb6).
+     - hd3, main_tone and the lowpass rows at every corner; the THD row of signoff/alfit_crossings.toml.
+   * - L4
+     - The bandpass Q depends on the load on the vcm pin: vo couples into vcm through OTA1's and OTA2's gates, and the share lowers the damping.
+     - Medium
+     - Not mended; the pin was the node that the OTAs take before the lowpass mode too. AC runs by hand at tt (extracted core, code 14) give Q 2.015 with nothing on the pin, 2.129 with 5 pF and 2.171 with 10 pF. The datasheet and the README now limit the pin to 1 pF of gate load. A separate branch of the filter for the pin would remove the dependence.
+     - The runs in the design notes (what the benches do not cover); no row.
+   * - L5
+     - The lowpass search is not run in the tester's timing, and its phase slope is 2.7 times lower than in bandpass, so a timing error costs 2.7 times more cutoff.
+     - Medium
+     - Not run. The lowpass_trim bench searches on a settled tone. Written down in the design notes (what the benches do not cover).
+     - lowpass_cutoff_after_trim on a settled tone.
+   * - L6
+     - The lowpass noise figure might be referred to out rather than the input, and the hot case was not run.
+     - Low
+     - None. The lowpass noise is referred to the input over 10 to 500 kHz, as the plan's row asks, and the ff corner runs at 85 C (102.7 uVrms).
+     - lowpass_noise at tt, ss and ff.
+   * - L7
+     - The mode change might be slow at the cold corner, where the kick takes v2 near the lower end of OTA3's input range.
+     - Low
+     - None. The bench runs at ss (1.62 V, -20 C) as well, where out settles in 2.95 us, and the row's limit is 50 us.
+     - lowpass_mode_change at tt, ss and ff.
+   * - L8
+     - The longer waits lengthen the transient searches, which might push CI past its 30 minutes.
+     - Low
+     - None. CI took 18 min 9 s on a clean clone of 5137fb6.
+     - The README's CI record.

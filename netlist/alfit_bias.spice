@@ -44,8 +44,8 @@ xn2_27 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xn2_28 kdrain ngate kdegen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * R, four strings of four segments, centres the trim range on the extracted core
-* l = 10.59 puts codes 0 and 31 at 849.3 and 1152.4 kHz at tt, and the
-* lowpass cutoffs at 423.4 and 575.4 kHz.
+* l = 10.59 puts codes 0 and 31 at 848.7 and 1151.6 kHz at tt, and the
+* lowpass cutoffs at 423.1 and 575.2 kHz.
 * A single w = 0.35 strip gave 1.0 % of untrimmed sigma. Sixteen segments of
 * that strip keep its resistance and its corners and quarter the sigma. One
 * wide strip of the same area moved the untrimmed centre at ss by -1.8 %, and

@@ -26,68 +26,68 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | in | input | IF input about vcm, driven from a 1 kOhm source |
 | out | output | filter output, about 0.2 to 0.45 V DC, drives a 2 pF sampling load |
-| vcm | output | common-mode reference for the driver of `in` (gates only, 1 MOhm source through a two-section filter) |
+| vcm | output | common-mode reference for the driver of `in` (gates only, at most 1 pF, 1 MOhm source through a two-section filter) |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels |
 | lowpass | input | mode, static CMOS level: low gives the 1 MHz, Q = 2 bandpass, high a 500 kHz Butterworth lowpass from the same OTAs |
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` of commit bb4759a, whose source differs from this one only in its documents, the reasons in signoff/pending and one comment in netlist/alfit_bias.spice. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in bandpass. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` of commit 5137fb6, whose source differs from this one only in its documents, the reasons in signoff/pending and one comment in netlist/alfit_bias.spice. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in bandpass. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 Bandpass (`lowpass` low), the specification's rows:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 0.61 % | ff, 27 C | extracted core |
-| Centre after trim, 40 mismatch samples | at most 3 % | 0.96 % | ss, 27 C | extracted core |
+| Centre after the five-step trim, distance from 1.000 MHz | at most 2 % | 0.53 % | ff, 27 C | extracted core |
+| Centre after trim, 40 mismatch samples | at most 3 % | 1.02 % | ss, 27 C | extracted core |
 | Largest trim step | at most 1.5 % | 1.48 % | ff, 27 C | extracted core |
-| Centre at code 0, at tt, ss and ff | at most 850 kHz | 889.5 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
-| Centre at code 31, at tt, ss and ff | at least 1150 kHz | 1152.4 kHz | tt, 27 C | extracted core |
+| Centre at code 0, at tt, ss and ff | at most 850 kHz | 888.9 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
+| Centre at code 31, at tt, ss and ff | at least 1150 kHz | 1151.6 kHz | tt, 27 C | extracted core |
 | Nominal trim code | 8 to 23 | 14 | tt | extracted core |
-| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.04 % | ss | extracted core |
-| Drift at -40 C (stretch) | at most 12 % | 1.34 % | ss | extracted core |
-| Q after trim, distance from 2 (stretch) | at most 5 % | 1.24 % | ff | extracted core |
-| Untrimmed centre at the nominal code (reported) | none | +0.17 % (tt), +3.57 % (ss), -0.43 % (ff) | 27 C | extracted core |
-| HD3 at 100 mVpp out | at most -40 dBc | -46.0 dBc | ss | extracted core |
+| Drift from the trimmed 27 C centre, -20 to 85 C | at most 12 % | 2.03 % | ss | extracted core |
+| Drift at -40 C (stretch) | at most 12 % | 1.33 % | ss | extracted core |
+| Q after trim, distance from 2 (stretch) | at most 5 % | 1.73 % | ff | extracted core |
+| Untrimmed centre at the nominal code (reported) | none | +0.10 % (tt), +3.51 % (ss), -0.50 % (ff) | 27 C | extracted core |
+| HD3 at 100 mVpp out | at most -40 dBc | -45.5 dBc | ss | extracted core |
 | Input-referred noise, 0.5 to 1.5 MHz | at most 120 uVrms | 76.1 uVrms | ff | extracted core |
 | Supply current | at most 500 uA | 117.5 uA | tt | extracted core |
-| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.55 dB | ss | extracted core |
-| THD of a 100 mVpp tone | at most -35 dBc | -38.1 dBc | ss | extracted core |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 86.38 deg | ss | extracted core |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 70.12 deg | ff | extracted core |
+| Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.58 dB | ss | extracted core |
+| THD of a 100 mVpp tone | at most -35 dBc | -37.8 dBc | ss | extracted core |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 85.37 deg | ss | extracted core |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 70.38 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.54 deg | ss | extracted core |
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
-| Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.37 % | ss, 27 C | model and extracted core |
-| Centre after the trim search on the model | at most 2 % | 0.67 % | ff, 27 C | model |
-| Centre after the search in the tester's own timing (the project's own row) | at most 2 % | 0.61 % | ff, 27 C | extracted core |
+| Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.36 % | ss, 27 C | model and extracted core |
+| Centre after the trim search on the model | at most 2 % | 0.61 % | ff, 27 C | model |
+| Centre after the search in the tester's own timing (the project's own row) | at most 2 % | 0.53 % | ff, 27 C | extracted core |
 
 Lowpass (`lowpass` high), the project's own rows, with the limits of the plan:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Cutoff after the five-step trim at 500 kHz, distance from 500 kHz | at most 2 % | 0.46 % | ff, 27 C | extracted core |
-| Cutoff after trim, 40 mismatch samples | at most 3 % | 0.55 % | ss, 27 C | extracted core |
+| Cutoff after the five-step trim at 500 kHz, distance from 500 kHz | at most 2 % | 0.52 % | ff, 27 C | extracted core |
+| Cutoff after trim, 40 mismatch samples | at most 3 % | 0.51 % | ss, 27 C | extracted core |
 | Largest trim step | at most 1.5 % | 1.49 % | ff, 27 C | extracted core |
-| Cutoff at code 0, at tt, ss and ff | at most 425 kHz | 442.9 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
-| Cutoff at code 31, at tt, ss and ff | at least 575 kHz | 575.4 kHz | tt, 27 C | extracted core |
+| Cutoff at code 0, at tt, ss and ff | at most 425 kHz | 442.6 kHz, missed (pending, out of reach) | ss, 27 C | extracted core |
+| Cutoff at code 31, at tt, ss and ff | at least 575 kHz | 575.2 kHz | tt, 27 C | extracted core |
 | Nominal lowpass code | 8 to 23 | 14 | tt | extracted core |
-| Peaking, largest gain over the DC gain, trimmed | at most 0.5 dB | 0.021 dB | ff | extracted core |
-| Stopband, DC gain over the gain at 2 MHz | at least 20 dB | 24.42 dB | ss | extracted core |
+| Peaking, largest gain over the DC gain, trimmed | at most 0.5 dB | 0.022 dB | ff | extracted core |
+| Stopband, DC gain over the gain at 2 MHz | at least 20 dB | 24.40 dB | ss | extracted core |
 | Drift of the cutoff from its trimmed 27 C value, -20 to 85 C | at most 12 % | 2.01 % | ss | extracted core |
-| HD3 at 100 mVpp out, tone at 167 kHz | at most -40 dBc | -62.9 dBc | ss | extracted core |
-| THD of a 100 mVpp tone at 167 kHz | at most -35 dBc | -60.1 dBc | ss | extracted core |
-| Input-referred noise, 10 to 500 kHz | at most 120 uVrms | 102.8 uVrms | ff | extracted core |
+| HD3 at 100 mVpp out, tone at 167 kHz | at most -40 dBc | -63.1 dBc | ss | extracted core |
+| THD of a 100 mVpp tone at 167 kHz | at most -35 dBc | -60.2 dBc | ss | extracted core |
+| Input-referred noise, 10 to 500 kHz | at most 120 uVrms | 102.7 uVrms | ff | extracted core |
 | Supply current | at most 500 uA | 117.5 uA | tt | extracted core |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 76.65 deg | ss | extracted core |
-| OTA1 follower phase margin, highest crossing | at least 45 deg | 64.60 deg | ff | extracted core |
+| Buffer loop phase margin, 2 pF | at least 45 deg | 74.17 deg | ss | extracted core |
+| OTA1 follower phase margin, highest crossing | at least 45 deg | 66.00 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn | at least 45 deg | 83.58 deg | ss | extracted core |
 | Mode change, out within 10 mV after `lowpass` and the code change together, both ways | at most 50 us | 2.95 us | ss | extracted core |
-| Q after trim, distance from 0.707 (stretch) | at most 5 % | 4.79 % | ff, 27 C | extracted core |
-| Untrimmed cutoff at the nominal code (reported) | none | -0.03 % (tt), +3.24 % (ss), -0.46 % (ff) | 27 C | extracted core |
+| Q after trim, distance from 0.707 (stretch) | at most 5 % | 5.04 %, missed (pending) | ff, 27 C | extracted core |
+| Untrimmed cutoff at the nominal code (reported) | none | -0.09 % (tt), +3.20 % (ss), -0.52 % (ff) | 27 C | extracted core |
 
 The lowpass rows of the model (the model's cutoff against the macro's, and the search on the model) are not built yet; they are on the pending list (below).
 
-signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low and lowpass_range_low, which are on the pending list (below), and the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -36.26 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.2 and 10.3 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield 99.95 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
+signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield 99.95 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
@@ -118,7 +118,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit bb4759a with an empty HOME and 8 cores it took 21 min 44 s (12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 5137fb6 with an empty HOME and 8 cores it took 18 min 9 s (21 min 44 s for bb4759a, whose buffer switch had low-Vt devices; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 
@@ -135,4 +135,4 @@ The main job and the tests are two commands:
 
 ## Open items
 
-`signoff/pending` holds four rows. The model's lowpass mode, with its two rows and the datasheet's lowpass section, is not built yet (a row with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 889.5 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.9 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.8 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds five rows. The model's lowpass mode, with its two rows and the datasheet's lowpass section, is not built yet, and the lowpass Q after trim is 5.04 % over 0.707 at ff against its stretch limit of 5 % (two rows with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 888.9 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.6 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.2 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.

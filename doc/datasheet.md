@@ -40,7 +40,7 @@ The centre at every code, at 27 C, from the trim_sweep bench on the extracted co
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | in | input | IF input, biased at vcm by the driver, from a 1 kOhm source |
 | out | output | filter output at about 0.2 to 0.45 V DC (0.29 V at tt, code 14), drives a 2 pF sampling load |
-| vcm | output | common-mode reference for the driver of `in`, 0.85 to 1.16 V depending on code and corner, through two filter sections of 500 kOhm, so it must see gates only. It carries about 2.6 % of the core output at 1 MHz. |
+| vcm | output | common-mode reference for the driver of `in`, 0.85 to 1.16 V depending on code and corner, through two filter sections of 500 kOhm, so it must see gates only, at most 1 pF. It carries about 2.6 % of the core output at 1 MHz, which sets part of the bandpass damping: 5 pF on the pin raises Q by 5.7 % at tt. |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels (0 V or vdd) |
 | lowpass | input | mode, static CMOS level (0 V or vdd): low gives the 1 MHz bandpass, high the 500 kHz lowpass. The trim pins carry the code of the active mode. |
 
@@ -55,66 +55,66 @@ The tester trims each die at 27 C, at the die's own supply.
 
 The lowpass code is found the same way with `lowpass` high and a 500 kHz tone of 12.5 mV. At its cutoff the lowpass output lags its DC phase by 90 degrees, and the tone reads 269.9 degrees there. A bit is kept if the phase of `out` is below 270.32 degrees (the cutoff still below 500 kHz plus half a step, 0.42 degrees at Q = 0.74). The lowpass code runs from 0 (about 423 kHz at tt) to 31 (about 575 kHz), and the typical die stores 14. The radio's controller stores both codes and drives the trim pins with the code of the active mode whenever it changes `lowpass`; out settles within the mode-change time in the characteristics below.
 
-The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of bb4759a).
+The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of 5137fb6).
 
 The reference is the phase at the centre as the tone reads it (171.6 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.7 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit bb4759a (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit 5137fb6 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
 
 Bandpass (`lowpass` low):
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| Centre after the five-step trim, from 1.000 MHz | 27 C | at most 2 % | 0.17 % | 0.28 % | 0.61 % | extracted core, trim bench |
+| Centre after the five-step trim, from 1.000 MHz | 27 C | at most 2 % | 0.10 % | 0.34 % | 0.53 % | extracted core, trim bench |
 | Trimmed code | 27 C | 8 to 23 at tt | 14 | 10 | 15 | extracted core, trim bench |
-| Centre after the search in the tester's timing, from 1.000 MHz | 27 C, 40 us wait | at most 2 % (the project's own row) | 0.17 % (code 14) | 0.28 % (code 10) | 0.61 % (code 15) | extracted core, timed_trim bench |
-| Largest phase error of a step after the 40 us wait | 27 C, against a settled tone | reported | 0.244 deg | 0.248 deg | 0.227 deg | extracted core, timed_trim bench |
-| Centre after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.96 % | | extracted core, trim bench |
+| Centre after the search in the tester's timing, from 1.000 MHz | 27 C, 40 us wait | at most 2 % (the project's own row) | 0.10 % (code 14) | 0.34 % (code 10) | 0.53 % (code 15) | extracted core, timed_trim bench |
+| Largest phase error of a step after the 40 us wait | 27 C, against a settled tone | reported | 0.245 deg | 0.249 deg | 0.227 deg | extracted core, timed_trim bench |
+| Centre after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 1.02 % | | extracted core, trim bench |
 | Largest trim step | 27 C | at most 1.5 % | 1.40 % | 1.30 % | 1.48 % | extracted core, trim_sweep bench |
-| Centre at code 0 and code 31 | 27 C | at most 850, at least 1150 kHz | 849.3, 1152.4 kHz | 889.5 (missed), 1174.2 kHz | 836.4, 1156.3 kHz | extracted core, trim_sweep bench |
-| Untrimmed centre at code 14 | 27 C | reported | +0.17 % | +3.57 % | -0.43 % | extracted core, trim bench |
-| Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.84 % | 2.04 % | 1.67 % | extracted core, drift bench |
-| Drift at -40 C | | at most 12 % (stretch) | 1.08 % | 1.34 % | 1.34 % | extracted core, drift bench |
-| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 0.30 % | 0.76 % | 1.24 % | extracted core, trim bench |
-| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -46.9 dBc | -46.0 dBc | -47.7 dBc | extracted core, hd3 bench |
-| THD to the fifth harmonic | 100 mVpp at out | at most -35 dBc | -42.0 dBc | -38.1 dBc | -43.8 dBc | extracted core, bandpass bench |
-| Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.61 dB | 17.55 dB | 17.64 dB | extracted core, bandpass bench |
+| Centre at code 0 and code 31 | 27 C | at most 850, at least 1150 kHz | 848.7, 1151.6 kHz | 888.9 (missed), 1173.5 kHz | 835.7, 1155.5 kHz | extracted core, trim_sweep bench |
+| Untrimmed centre at code 14 | 27 C | reported | +0.10 % | +3.51 % | -0.50 % | extracted core, trim bench |
+| Drift from the trimmed 27 C centre | -20 to 85 C | at most 12 % | 1.84 % | 2.03 % | 1.67 % | extracted core, drift bench |
+| Drift at -40 C | | at most 12 % (stretch) | 1.07 % | 1.33 % | 1.33 % | extracted core, drift bench |
+| Q after trim, from 2 | 27 C | at most 5 % (stretch) | 0.73 % | 0.41 % | 1.73 % | extracted core, trim bench |
+| HD3 | 100 mVpp at out, tone at the centre | at most -40 dBc | -46.9 dBc | -45.5 dBc | -47.7 dBc | extracted core, hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out | at most -35 dBc | -41.9 dBc | -37.8 dBc | -43.8 dBc | extracted core, bandpass bench |
+| Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.64 dB | 17.58 dB | 17.68 dB | extracted core, bandpass bench |
 | Input-referred noise | 0.5 to 1.5 MHz, from .noise | at most 120 uVrms | 64.8 uVrms | 56.4 uVrms | 76.1 uVrms | extracted core, noise bench |
 | Supply current | trimmed, idle | at most 500 uA | 117.5 uA | | | extracted core, supply bench |
-| Buffer loop phase margin | 2 pF load | at least 45 deg | 87.7 deg | 86.4 deg | 86.6 deg | extracted core, stability bench |
-| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 70.7 deg | 71.6 deg | 70.1 deg | extracted core, stability bench |
+| Buffer loop phase margin | 2 pF load | at least 45 deg | 87.9 deg | 85.4 deg | 87.1 deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 71.0 deg | 72.0 deg | 70.4 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.5 deg | 83.9 deg | extracted core, stability bench |
 | Bias start-up | ramps of 10 us and 1 ms from 0 V | at most 50 us | 0 us | 0 us | 0 us | extracted core, startup bench |
-| Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.19 % | 0.37 % | 0.22 % | model and extracted core, model bench |
-| Centre after the five-step search on the model | 27 C | at most 2 % | 0.20 % (code 14) | 0.34 % (code 10) | 0.67 % (code 15) | model, model bench |
+| Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.21 % | 0.36 % | 0.23 % | model and extracted core, model bench |
+| Centre after the five-step search on the model | 27 C | at most 2 % | 0.15 % (code 14) | 0.39 % (code 10) | 0.61 % (code 15) | model, model bench |
 
 Lowpass (`lowpass` high), the project's own rows:
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| Cutoff after the five-step trim, from 500 kHz | 27 C | at most 2 % | 0.03 % | 0.37 % | 0.46 % | extracted core, lowpass_trim bench |
+| Cutoff after the five-step trim, from 500 kHz | 27 C | at most 2 % | 0.09 % | 0.33 % | 0.52 % | extracted core, lowpass_trim bench |
 | Trimmed lowpass code | 27 C | 8 to 23 at tt | 14 | 11 | 14 | extracted core, lowpass_trim bench |
-| -3 dB frequency at the trimmed code | 27 C | reported | 520.7 kHz | 520.5 kHz | 521.6 kHz | extracted core, lowpass_trim bench |
-| Q after trim, from 0.707 | 27 C | at most 5 % (stretch) | 4.17 % | 3.71 % | 4.79 % | extracted core, lowpass_trim bench |
-| Cutoff after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.55 % | | extracted core, lowpass_trim bench |
+| -3 dB frequency at the trimmed code | 27 C | reported | 521.5 kHz | 521.2 kHz | 522.5 kHz | extracted core, lowpass_trim bench |
+| Q after trim, from 0.707 | 27 C | at most 5 % (stretch) | 4.39 % | 3.90 % | 5.04 % (missed) | extracted core, lowpass_trim bench |
+| Cutoff after trim, 40 mismatch samples | 27 C, worst sample | at most 3 % | | 0.51 % | | extracted core, lowpass_trim bench |
 | Largest trim step | 27 C | at most 1.5 % | 1.41 % | 1.31 % | 1.49 % | extracted core, lowpass_sweep bench |
-| Cutoff at code 0 and code 31 | 27 C | at most 425, at least 575 kHz | 423.4, 575.4 kHz | 442.9 (missed), 585.5 kHz | 417.6, 578.4 kHz | extracted core, lowpass_sweep bench |
-| Untrimmed cutoff at code 14 | 27 C | reported | -0.03 % | +3.24 % | -0.46 % | extracted core, lowpass_trim bench |
-| Peaking over the DC gain | trimmed | at most 0.5 dB | 0.018 dB | 0.017 dB | 0.021 dB | extracted core, lowpass bench |
-| Stopband, DC gain over the gain at 2 MHz | trimmed | at least 20 dB | 24.51 dB | 24.42 dB | 24.54 dB | extracted core, lowpass bench |
-| Drift of the cutoff from its trimmed 27 C value | -20 to 85 C | at most 12 % | 1.76 % | 2.01 % | 1.59 % | extracted core, lowpass_drift bench |
-| HD3 | 100 mVpp at out, 167 kHz | at most -40 dBc | -63.8 dBc | -62.9 dBc | -65.8 dBc | extracted core, lowpass_hd3 bench |
-| THD to the fifth harmonic | 100 mVpp at out, 167 kHz | at most -35 dBc | -62.4 dBc | -60.1 dBc | -63.4 dBc | extracted core, lowpass bench |
-| Input-referred noise | 10 to 500 kHz, from .noise | at most 120 uVrms | 91.5 uVrms | 82.5 uVrms | 102.8 uVrms | extracted core, lowpass_noise bench |
+| Cutoff at code 0 and code 31 | 27 C | at most 425, at least 575 kHz | 423.1, 575.2 kHz | 442.6 (missed), 585.3 kHz | 417.3, 578.0 kHz | extracted core, lowpass_sweep bench |
+| Untrimmed cutoff at code 14 | 27 C | reported | -0.09 % | +3.20 % | -0.52 % | extracted core, lowpass_trim bench |
+| Peaking over the DC gain | trimmed | at most 0.5 dB | 0.019 dB | 0.017 dB | 0.022 dB | extracted core, lowpass bench |
+| Stopband, DC gain over the gain at 2 MHz | trimmed | at least 20 dB | 24.50 dB | 24.40 dB | 24.53 dB | extracted core, lowpass bench |
+| Drift of the cutoff from its trimmed 27 C value | -20 to 85 C | at most 12 % | 1.76 % | 2.01 % | 1.60 % | extracted core, lowpass_drift bench |
+| HD3 | 100 mVpp at out, 167 kHz | at most -40 dBc | -63.7 dBc | -63.1 dBc | -65.8 dBc | extracted core, lowpass_hd3 bench |
+| THD to the fifth harmonic | 100 mVpp at out, 167 kHz | at most -35 dBc | -62.4 dBc | -60.2 dBc | -63.4 dBc | extracted core, lowpass bench |
+| Input-referred noise | 10 to 500 kHz, from .noise | at most 120 uVrms | 91.5 uVrms | 82.6 uVrms | 102.7 uVrms | extracted core, lowpass_noise bench |
 | Supply current | trimmed, idle | at most 500 uA | 117.5 uA | | | extracted core, supply bench |
-| Buffer loop phase margin | 2 pF load | at least 45 deg | 85.3 deg | 76.6 deg | 86.1 deg | extracted core, stability bench |
-| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 65.4 deg | 66.4 deg | 64.6 deg | extracted core, stability bench |
+| Buffer loop phase margin | 2 pF load | at least 45 deg | 85.8 deg | 74.2 deg | 87.7 deg | extracted core, stability bench |
+| OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 66.8 deg | 67.8 deg | 66.0 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.6 deg | 83.9 deg | extracted core, stability bench |
 | Mode change, out within 10 mV | from a supply ramp, pin and code together, worse of both ways | at most 50 us | 2.70 us | 2.95 us | 2.45 us | extracted core, mode_change bench |
 
-The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), and the lowpass noise into the OTAs and switches (58.6), the bias (55.7), the buffer (26.7), the vcm generator and filter (26.0), the trim DAC (20.8) and the source (2.9), from the noise benches' parts. In lowpass the bias and DAC current noise reaches out through vcm, which the driver of `in` follows. The mode change starts from a supply ramp 100 us after it, with the idle bottom plates at the level that the ramp left them. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -36.3 dBc and its worst HD3 -43.0 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
+The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), and the lowpass noise into the OTAs and switches (58.6), the bias (55.7), the buffer (26.7), the vcm generator and filter (26.0), the trim DAC (20.8) and the source (2.9), from the noise benches' parts. In lowpass the bias and DAC current noise reaches out through vcm, which the driver of `in` follows. The mode change starts from a supply ramp 100 us after it, with the idle bottom plates at the level that the ramp left them. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
 
 ## Trim coverage
 
@@ -122,16 +122,16 @@ The trim range is about -15 % to +15 % about the typical centre. It covers the c
 
 | Case | Untrimmed centre at code 14 | Trimmed centre | Source |
 |---|---|---|---|
-| tt, ss, ff at 27 C | +0.17, +3.57, -0.43 % | 0.17, 0.28, 0.61 % from 1 MHz | extracted core, trim bench, CI run of bb4759a |
-| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 0.96 % | extracted core, trim bench, CI run of bb4759a |
-| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 6 to 15) | at most 0.55 % from 500 kHz | extracted core, lowpass_trim bench, CI run of bb4759a |
-| Resistance and capacitance both high, tt transistors | -19.8 % | 928.0 kHz at code 31, -7.2 % | extracted core, crossing record |
-| Resistance and capacitance both low, tt transistors | +29.0 % | 1102.7 kHz at code 0, +10.3 % | extracted core, crossing record |
+| tt, ss, ff at 27 C | +0.10, +3.51, -0.50 % | 0.10, 0.34, 0.53 % from 1 MHz | extracted core, trim bench, CI run of 5137fb6 |
+| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 1.02 % | extracted core, trim bench, CI run of 5137fb6 |
+| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 7 to 15) | at most 0.51 % from 500 kHz | extracted core, lowpass_trim bench, CI run of 5137fb6 |
+| Resistance and capacitance both high, tt transistors | -19.9 % | 927.4 kHz at code 31, -7.3 % | extracted core, crossing record |
+| Resistance and capacitance both low, tt transistors | +28.9 % | 1101.8 kHz at code 0, +10.2 % | extracted core, crossing record |
 
 The combined passive extremes each lie about four sigma out in the kit's process spread, and no 5-bit trim at the 1.5 % step limit can span both (design notes, Passive extremes). A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 31 or 0 and misses the 2 % of the trimmed centre.
 
 The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.18 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt.
-Of 10,000 dies, whose untrimmed centre spreads with a sigma of 4.95 %, 99.95 % trim to within 2 % of 1 MHz, the worst of them at 1.70 %. The five that miss saturate at code 0 or 31.
+Of 10,000 dies, whose untrimmed centre spreads with a sigma of 4.95 %, 99.95 % trim to within 2 % of 1 MHz, the worst of them at 1.75 %. The five that miss saturate at code 0 or 31.
 
 ## Distortion against amplitude
 
@@ -141,11 +141,11 @@ HD3 and THD of `out` with the tone at the centre of code 14 at tt, sized by the 
 
 | Out, nominal | Model HD3 | Model THD | Extracted core HD3 | Extracted core THD |
 |---|---|---|---|---|
-| 20 mVpp | -76.0 dBc | -67.2 dBc | | |
-| 50 mVpp | -60.0 dBc | -56.8 dBc | -59.1 dBc | -49.7 dBc |
-| 100 mVpp | -48.2 dBc | -46.9 dBc | -47.3 dBc (hd3 bench) | -42.0 dBc (bandpass bench) |
+| 20 mVpp | -75.9 dBc | -67.2 dBc | | |
+| 50 mVpp | -59.9 dBc | -56.8 dBc | -59.1 dBc | -49.6 dBc |
+| 100 mVpp | -47.6 dBc | -46.5 dBc | -46.9 dBc (hd3 bench) | -41.9 dBc (bandpass bench) |
 | 200 mVpp | -34.9 dBc | -34.4 dBc | | |
-| 400 mVpp (out reaches 307 and 329 mVpp) | -22.6 dBc | -21.7 dBc | -23.8 dBc | -21.9 dBc |
+| 400 mVpp (out reaches 307 and 328 mVpp) | -22.5 dBc | -21.7 dBc | -23.8 dBc | -21.9 dBc |
 
 The model follows HD3 within 1.5 dB. Its THD is low by 5 to 7 dB at small amplitudes, because the second harmonic comes from the tails (design review F11), which the model does not carry. On the model, the HD3 limit of -40 dBc holds up to about 150 mVpp at out.
 
@@ -167,15 +167,15 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 | g at codes 0, 14, 31 (uS) | OTA bench, every code | 43.85, 51.75, 59.57 | 51.25, 59.69, 67.39 | 38.45, 45.81, 53.22 |
 | a3 at code 14 (1/V^2) | OTA bench, 40 and 80 mV | -8.68 | -6.69 | -10.49 |
 | c_unit (pF) | MIM unit bench, one 21.2 um unit | 0.912 | 1.026 | 0.804 |
-| c_v1_extra, c_v2_extra, c_vo (pF) | core-node bench, bandpass MIM units taken out | 1.473, 0.685, 0.437 | 1.584, 0.691, 0.443 | 1.372, 0.678, 0.426 |
+| c_v1_extra, c_v2_extra, c_vo (pF) | core-node bench, bandpass MIM units taken out | 1.498, 0.685, 0.443 | 1.608, 0.691, 0.448 | 1.396, 0.678, 0.433 |
 | G1, G2, Go (uS) | core-node bench | 0.63, 0.64, 1.27 | 0.84, 0.84, 1.79 | 0.51, 0.52, 1.02 |
-| tau2, tau3, tau4 (ns) | core-node bench, OTA transadmittance at 1 MHz | 2.86, 2.74, 3.64 | 2.38, 2.30, 3.09 | 3.36, 3.21, 4.21 |
+| tau2, tau3, tau4 (ns) | core-node bench, OTA transadmittance at 1 MHz | 3.04, 2.65, 3.64 | 2.53, 2.22, 3.09 | 3.54, 3.12, 4.21 |
 | vcm share of vo, its pole | core-node bench | 2.62 %, 30.4 kHz | 2.42 %, 38.2 kHz | 2.90 %, 25.9 kHz |
 | buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.828, -0.551 V | 0.824, -0.503 V |
 
 c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 idle lowpass units on v2, which hang from it through their bottom plates in bandpass; the core-node bench takes out only the units of the 21.2 um size that bandpass connects. The model has no lowpass pin yet.
 
-These come from the model bench of the clean-clone CI run of commit bb4759a (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+These come from the model bench of the clean-clone CI run of commit 5137fb6 (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
 
 In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=172.75`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 

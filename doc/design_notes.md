@@ -234,7 +234,7 @@ The design targets that the final record misses are listed at its top: the large
 
 Since the locked range rows hold at every corner, the record (`make crossings CROSSING_JOBS=4`, 13 min 17 s, same circuit) judges code 0 and code 31 at every crossing as well. Code 0 misses 850 kHz at the six ss crossings (856.8 to 884.7 kHz) and code 31 misses 1150 kHz at the ff, sf and fs crossings (1114.2 to 1147.7 kHz), besides the passive extremes; the supply moves the range by 2.5 to 3 % between 1.62 and 1.98 V. That is the same shortfall of span as at the three corners (range at every corner, below), and the largest step and every other figure are as before.
 
-The record of the lowpass mode's core (`make crossings CROSSING_JOBS=6`, 14 min 34 s) adds the lowpass sweep and the lowpass AC bench at every crossing, judged against the project's own rows of signoff/alfit.toml. The lowpass range misses where the bandpass range misses: code 0 at the six ss crossings (426.8 to 442.9 kHz) and code 31 at the ff, sf and fs crossings (556.5 to 573.0 kHz), besides the passive extremes. Its largest step is 1.485 % (ff, 1.62 V, 85 C, high R and low C), its peaking at most 0.024 dB, its stopband at least 22.67 dB and its THD at most -58.6 dBc. The bandpass figures moved little: the largest step is 1.475 %, the worst THD -36.26 dBc and the worst HD3 -43.04 dBc, and the passive extremes stay 7.2 and 10.3 % from 1 MHz.
+The record of the lowpass mode's core (`make crossings CROSSING_JOBS=6` on the sources of 5137fb6, 13 min 54 s) adds the lowpass sweep and the lowpass AC bench at every crossing, judged against the project's own rows of signoff/alfit.toml. The lowpass range misses where the bandpass range misses: code 0 at the six ss crossings (426.4 to 442.6 kHz) and code 31 at the ff, sf and fs crossings (556.3 to 572.7 kHz), besides the passive extremes. Its largest step is 1.485 % (ff, 1.62 V, 85 C, high R and low C), its peaking at most 0.025 dB, its stopband at least 22.66 dB and its THD at most -58.6 dBc. The bandpass figures moved little: the largest step is 1.475 %, the worst THD -35.79 dBc and the worst HD3 -42.51 dBc, both at ss, 1.62 V, -20 C with high R and low C, and the passive extremes stay 7.3 and 10.2 % from 1 MHz.
 
 Two stability runs first failed to run at fs and at ss with high R and low C. ngspice's dynamic gmin stepping failed there and true gmin stepping then found the operating point, but the command bench took the warning for a failed run. It now takes only an error line, a missing figure or the exit status as a failure.
 
@@ -269,9 +269,9 @@ Only N_base of about 39 or less gives the span, and it takes the step at ff to 1
 
 A pair deep in weak inversion would have alpha near 1 at every corner, where a linear DAC gives the span (N_base about 64 for a 1.4 % step, span about 1.43 at alpha 0.9), but its linear range of about 2 n UT = 72 mV against the 57 mV peak at an OTA's inputs would take one OTA's HD3 from about -45 dBc (four units a side, above) to the order of -26 dBc, far past the HD3 row; degeneration that restores it divides alpha by 1 + g Rs. This is a hand estimate, not a run.
 
-The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss then and 889.5 kHz with the core of the lowpass mode (trim_sweep at ss and 27 C, extracted core), and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
+The range at every corner is therefore out of reach of this binary-weighted DAC and this pair: a common base misses the span by 3.7 %, a wider pair does no better, and only a base share that follows the corner within about 1 % reaches the locked ends, with no margin in the one current that we found. trim_range_low stays on the pending list with its best figure as built, 884.7 kHz at ss then and 888.9 kHz with the core of the lowpass mode (trim_sweep at ss and 27 C, extracted core), and the bandpass rows are unchanged. A geometric or segmented DAC, which the design review (range at every corner) shows would meet both, is not the DAC that the specification names.
 
-The lowpass range is the bandpass range times the mode ratio, which the capacitor arrays set to 0.498 to 0.500 at codes 0 and 31 at tt, ss and ff (trim_sweep and lowpass_sweep at 27 C, extracted core, clean-clone CI run of bb4759a). Its step is the bandpass step within 0.05 %, and it misses where the bandpass range misses: code 0 gives 442.9 kHz at ss, against at most 425 kHz, while tt and ff hold (423.4 and 417.6 kHz). No capacitor count moves the lowpass range at one corner apart from the bandpass range there, so the analysis and the three attempts above hold for it as they stand, and lowpass_range_low is on the pending list as out of reach with that best figure.
+The lowpass range is the bandpass range times the mode ratio, which the capacitor arrays set to 0.498 to 0.500 at codes 0 and 31 at tt, ss and ff (trim_sweep and lowpass_sweep at 27 C, extracted core, clean-clone CI run of 5137fb6). Its step is the bandpass step within 0.05 %, and it misses where the bandpass range misses: code 0 gives 442.6 kHz at ss, against at most 425 kHz, while tt and ff hold (423.1 and 417.3 kHz). No capacitor count moves the lowpass range at one corner apart from the bandpass range there, so the analysis and the three attempts above hold for it as they stand, and lowpass_range_low is on the pending list as out of reach with that best figure.
 
 ## Tester timing
 
@@ -285,13 +285,13 @@ The timed_trim bench runs the tester's five-step search in the datasheet's timin
 
 A timing error of 0.17 degrees is about 0.04 % of centre frequency at Q = 2, so the 8 us wait is long enough at every corner and the datasheet keeps it. At ff, the last step (code 15) read 173.153 degrees after the wait and 173.141 degrees settled, against the reference of 173.15: the two sides of a tie. The search kept code 14, 1000.05 kHz, where the settled search keeps 15.
 
-The vcm filter of the lowpass mode (lowpass noise and the vcm filter, below) settles with a time constant of about 12 us, and each code moves vcm by about 7 mV, so a bit 4 edge would leave about 60 mV of vcm still moving after 8 us. The datasheet's timing is now 100 us after the ramp and 40 us after each edge. The clean-clone CI run of bb4759a gives:
+The vcm filter of the lowpass mode (lowpass noise and the vcm filter, below) settles with a time constant of about 12 us, and each code moves vcm by about 7 mV, so a bit 4 edge would leave about 60 mV of vcm still moving after 8 us. The datasheet's timing is now 100 us after the ramp and 40 us after each edge. The clean-clone CI run of 5137fb6 gives:
 
 | Corner | Code | Centre error | Largest timing error | Decisions that differ from a settled tone |
 |---|---|---|---|---|
-| tt | 14 | 0.17 % | 0.244 degrees | 0 |
-| ss | 10 | 0.28 % | 0.248 degrees | 0 |
-| ff | 15 | 0.61 % | 0.227 degrees | 0 |
+| tt | 14 | 0.10 % | 0.245 degrees | 0 |
+| ss | 10 | 0.34 % | 0.249 degrees | 0 |
+| ff | 15 | 0.53 % | 0.227 degrees | 0 |
 
 ## Passive extremes
 
@@ -303,7 +303,7 @@ With resistance and capacitance both high or both low, the trimmed centre stays 
 | 39 | 881.8 kHz (-11.8 %) | 1013.4 kHz (+1.3 %) | 1.75 % | 11.8 % |
 | 30 | 813.6 kHz (-18.6 %) | 852.6 kHz (within reach) | 2.42 % | 18.6 % |
 
-Re-centring with the bias resistor moves both extremes together and leaves their ratio of 1.65 at a fixed code. The row stays on the pending list with its best figure as built: 10.8 % then, and 10.3 % with the core of the lowpass mode (928.0 kHz, -7.2 %, and 1102.7 kHz, +10.3 %, in the crossing record of `make crossings CROSSING_JOBS=6`).
+Re-centring with the bias resistor moves both extremes together and leaves their ratio of 1.65 at a fixed code. The row stays on the pending list with its best figure as built: 10.8 % then, and 10.2 % with the core of the lowpass mode (927.4 kHz, -7.3 %, and 1101.8 kHz, +10.2 %, in the crossing record of `make crossings CROSSING_JOBS=6` on the sources of 5137fb6).
 
 ## Lowpass mode
 
@@ -315,9 +315,11 @@ The plan's 12 and 24 units did not give Q near 0.707 and a mode ratio near 0.5 o
 
 The ratio needs to be right to about 0.3 %: at tt the bandpass span of 1.357 leaves 0.3 % between the locked ends, and the lowpass range rows (425 and 575 kHz) take the same span times the ratio.
 
+With the final buffer switch the lowpass Q after trim is 0.738, 0.735 and 0.743 at tt, ss and ff (4.4, 3.9 and 5.04 % over 0.707, clean-clone CI run of 5137fb6), so at ff it stands 0.04 % past its stretch limit, which gates nothing; it is on the pending list as a row of the project's own. Lowering it needs less balancing load on v1: 0.24 pF less lowers the lowpass Q by about 1 %, but moves the bandpass centre up by about 0.75 % and the mode ratio up by about 0.3 %, so both ranges and the bias resistor would have to be set again (a hand estimate from the node capacitances, not a run).
+
 ### The 22 um unit cost the span
 
-The balancing units and the idle plates raised sqrt(C1 C2) in bandpass by 7 %. Shortening the bias resistor to bring the centre back raised the OTA currents by about 7 %, and the pair's alpha fell with the higher inversion: at tt the bandpass range was 834.4 to 1123.2 kHz, a span of 1.346 against 1.358 before, short of the 1.353 that the locked ends need. The units are now 21.2 um (area 0.93 of the 22 um unit), so sqrt(C1 C2) is that of the 22 um core without the lowpass units and the currents, alpha and the span are as before. The bias resistor (l = 10.59 um a segment) then centres both ranges at tt: bandpass 849.3 / 1152.4 kHz and lowpass 423.4 / 575.4 kHz (trim_sweep and lowpass_sweep, extracted core, clean-clone CI run of bb4759a).
+The balancing units and the idle plates raised sqrt(C1 C2) in bandpass by 7 %. Shortening the bias resistor to bring the centre back raised the OTA currents by about 7 %, and the pair's alpha fell with the higher inversion: at tt the bandpass range was 834.4 to 1123.2 kHz, a span of 1.346 against 1.358 before, short of the 1.353 that the locked ends need. The units are now 21.2 um (area 0.93 of the 22 um unit), so sqrt(C1 C2) is that of the 22 um core without the lowpass units and the currents, alpha and the span are as before. The bias resistor (l = 10.59 um a segment) then centres both ranges at tt: bandpass 848.7 / 1151.6 kHz and lowpass 423.1 / 575.2 kHz (trim_sweep and lowpass_sweep, extracted core, clean-clone CI run of 5137fb6).
 
 ### Idle bottom plates
 
@@ -326,7 +328,7 @@ An idle unit's bottom plate is carried up with its top plate as the supply ramps
 1. A diode-connected NMOS (W = 0.42, L = 1). It drains the plate to about 0.45 V in microseconds, but then discharges it in the log law of weak inversion, whose conductance is about C / t: near 1 uS on v2 at 50 us after power-up, beside the OTAs' 0.63 uS. In the tester's timing (timed_trim, schematic, tt) the phase errors rose from 0.17 to 2.7 degrees and one decision changed, code 11 and 1.04 % instead of code 12.
 2. A current-limited path mirrored from vbn (four W = 0.42 / L = 16 devices in series, about 3 nA at every corner). It held the plate for about 6 ms, but its long channel is a distributed RC line on the plate: the bandpass Q fell by 2.3 % and the centre by 0.3 % at tt.
 
-Any path that drains the plate within a time T has a conductance of at least about C V / (n UT T) near its end, so a path that finishes before the tester's 100 us wait loads v2 by microsiemens. The switch's own off current is the weak path: 13 to 60 pA at 0.9 V and 27 C over the corners, about 20 pS of load, and the plates reach vss in about a second. The mode_change bench starts from a supply ramp with the plates at their ramp level, so it sees the largest kick (v2 fell by about 0.75 V at tt in a transient run by hand on the schematic) on the first change, and out settles within 2.45 to 2.95 us at every corner (clean-clone CI run of bb4759a).
+Any path that drains the plate within a time T has a conductance of at least about C V / (n UT T) near its end, so a path that finishes before the tester's 100 us wait loads v2 by microsiemens. The switch's own off current is the weak path: 13 to 60 pA at 0.9 V and 27 C over the corners, about 20 pS of load, and the plates reach vss in about a second. The mode_change bench starts from a supply ramp with the plates at their ramp level, so it sees the largest kick (v2 fell by about 0.75 V at tt in a transient run by hand on the schematic) on the first change, and out settles within 2.45 to 2.95 us at every corner (clean-clone CI run of 5137fb6).
 
 ### Lowpass noise and the vcm filter
 
@@ -336,7 +338,7 @@ vcm now settles with a time constant of about 12 us, against 2.5 us, and each tr
 
 ### Headroom in both modes
 
-`make headroom` now takes codes 0 and 31 in both modes. The lowpass allowance is 62 mV, V2's peak for 100 mVpp at out at a third of the cutoff, against 57 mV in bandpass. Least margin of each block at 1.62 V (extracted core):
+`make headroom` now takes codes 0 and 31 in both modes (run on the sources of 5137fb6; the run with the low-Vt buffer switch before it gave the same figures). The lowpass allowance is 62 mV, V2's peak for 100 mVpp at out at a third of the cutoff, against 57 mV in bandpass. Least margin of each block at 1.62 V (extracted core):
 
 | Run | Code | Core, bandpass / lowpass | Buffer, bandpass / lowpass | Bias | DAC |
 |---|---|---|---|---|---|
@@ -364,9 +366,11 @@ The bias and the buffer were sized with design-time block decks that carried the
 - signoff runs a bench only where a row reads it. The ota, mim_unit, response and headroom benches have no row and run only by hand or from make targets; the core-node bench runs in CI through its stretch rows.
 - The start-up bench's checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
+- The lowpass search runs on a settled tone (lowpass_trim), not in the tester's timing. Near the cutoff the lowpass phase moves 2 Q rad per unit of relative frequency, 0.84 degrees per 1 % against 2.3 in bandpass, so a timing error of 0.25 degrees would cost about 0.3 % of cutoff, against the 0.11 % in bandpass.
+- The bandpass Q depends on the load on the vcm pin, because vo couples into vcm through OTA1's and OTA2's gates and vcm's share of vo lowers the damping. Capacitance on the pin at tt (AC runs by hand on the extracted core, code 14): none, Q 2.015; 5 pF, 2.129 (+5.7 %); 10 pF, 2.171 (+7.8 %). The datasheet limits the pin to 1 pF. This was so before the lowpass mode, since the pin has always been the node that the OTAs take.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit bb4759a with an empty HOME and 8 cores took 21 min 44 s of wall time. The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 711 s for its rows and 272 s for its three faults. The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
+`bash .ci/run` on a clean clone of commit 5137fb6 with an empty HOME and 8 cores took 18 min 9 s of wall time (21 min 44 s for bb4759a, with the low-Vt buffer switch). The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 608 s for its rows and 230 s for its three faults (711 and 272 s for bb4759a). The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 12 min 14 s of wall time for commit b40b6ce and 12 min 18 s for d3515c5, which adds the timed_trim bench at three corners (about 3 min of one core each) and the range rows at ss and ff. Before it, 8 min 59 s for commit 994c62f (9 min 59 s for c3cb52d, 11 min 26 s for fcac0ba, 10 min 13 s for a3a8718 and 10 min 2 s for 798cd87, the same figures), against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (115 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 51 to 54 s. For d3515c5 the tests printed 52 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
