@@ -87,7 +87,7 @@ Lowpass (`lowpass` high), the project's own rows, with the limits of the plan:
 
 The lowpass rows of the model (the model's cutoff against the macro's, and the search on the model) are not built yet; they are on the pending list (below).
 
-signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.54 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield 99.95 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
+signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.56 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield 99.95 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
@@ -118,7 +118,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 5137fb6 with an empty HOME and 8 cores it took 18 min 9 s (21 min 44 s for bb4759a, whose buffer switch had low-Vt devices; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 5137fb6 with an empty HOME and 8 cores it took 18 min 9 s, and 20 min 3 s for 6c42071, which changed only documents and gave the same figures (21 min 44 s for bb4759a, whose buffer switch had low-Vt devices; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 
