@@ -41,7 +41,7 @@ foreach bit 4 3 2 1 0
   reset
   tran 5n $window_end 0 5n
   .include tone_window.inc
-  let lead = $centre_sin*in_phase - $centre_cos*quadrature
+  let lead = $reference_sin*in_phase - $reference_cos*quadrature
   let phase = 180/pi*cph(in_phase + j(quadrature))
   if phase < 0
     let phase = phase + 360
@@ -71,7 +71,7 @@ foreach bit 4 3 2 1 0
   set trial = $trials[$index]
   .include set_code.inc
   .include phase.inc
-  let lead = $centre_sin*in_phase - $centre_cos*quadrature
+  let lead = $reference_sin*in_phase - $reference_cos*quadrature
   let timed_lead = $timed_leads[$index]
   if lead*timed_lead <= 0
     let changed = $decisions_changed + 1
