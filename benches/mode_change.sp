@@ -13,20 +13,13 @@ alterparam lp=0
 * bandpass code on the trim pins, the lowpass code between their edges
 set trial = $bandpass_code
 .include set_code.inc
-let rest = $lowpass_code
-let high4 = floor(rest/16)
-let rest = rest - 16*high4
-let high3 = floor(rest/8)
-let rest = rest - 8*high3
-let high2 = floor(rest/4)
-let rest = rest - 4*high2
-let high1 = floor(rest/2)
-let high0 = rest - 2*high1
-alterparam hi0=$&high0
-alterparam hi1=$&high1
-alterparam hi2=$&high2
-alterparam hi3=$&high3
-alterparam hi4=$&high4
+set trial = $lowpass_code
+.include code_bits.inc
+alterparam hi0=$&bit0
+alterparam hi1=$&bit1
+alterparam hi2=$&bit2
+alterparam hi3=$&bit3
+alterparam hi4=$&bit4
 
 * 100 us in each mode
 * The first change comes 100 us after the 10 us ramp, well past the power-up
