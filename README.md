@@ -32,7 +32,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` of commit 5137fb6, whose source differs from this one only in its documents, the reasons in signoff/pending and one comment in netlist/alfit_bias.spice. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in bandpass. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` of commit 5137fb6. The clean-clone run of 959f9e4, whose benches share the search loop and the code decoder of both modes and whose source differs from this one only in its documents, gave the same tables. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in bandpass. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 Bandpass (`lowpass` low), the specification's rows:
 
@@ -118,7 +118,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 5137fb6 with an empty HOME and 8 cores it took 18 min 9 s, and 20 min 3 s for 6c42071, which changed only documents and gave the same figures (21 min 44 s for bb4759a, whose buffer switch had low-Vt devices; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 5137fb6 with an empty HOME and 8 cores it took 18 min 9 s, 20 min 3 s for 6c42071 and 18 min 14 s for 959f9e4, both with the same figures (21 min 44 s for bb4759a, whose buffer switch had low-Vt devices; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
 
 ## Layout of the repository
 

@@ -334,7 +334,7 @@ Any path that drains the plate within a time T has a conductance of at least abo
 
 The first lowpass noise run gave 140 uVrms at tt and 159 at ff (lowpass_noise, schematic), against 120. Its largest parts were the bias (106 uVrms, most of it the thermal noise of its 190 kOhm gate-filter resistor) and the DAC (54): their current noise moves vcm_raw by I R, passes vcm's 64 kHz filter, and reaches out at unity gain below the cutoff, because the driver of `in` follows the vcm pin. Putting all of the extra filter on vcm (20 pF) gave 89 / 100 uVrms, but the bandpass Q after trim rose by 8.6 %: OTA1 and OTA2 couple vo into vcm through their gates, and with four times the capacitance vcm's share of vo at 1 MHz fell from 2.6 to 0.7 %. The filter is now two sections of 500 kOhm, 15 pF and then 5 pF. The second section alone faces vo at 1 MHz, so the share and the bandpass Q stay as they were, and the noise is 92 / 103 uVrms at tt and ff (extracted core).
 
-vcm now settles with a time constant of about 12 us, against 2.5 us, and each trim code moves it by about 7 mV. The tester's timing is therefore 100 us after power-up and 40 us after each trim edge (was 50 and 8 us).
+vcm now settles with a time constant of about 12 us, against 2.5 us, and each trim code moves it by about 7 mV. The tester's timing is therefore 100 us after power-up and 40 us after each trim edge (was 50 and 8 us). The slower vcm first failed bias_startup at tt and ff: the startup bench ended 60 us after the ramp and found vcm 14 to 18 mV from its working point, so it printed no settling time. It now runs 150 us past the ramp. The stand-in test of a late-settling code in the tester's timing assumed the 8 us wait and failed likewise; it now takes the wait from nominal.inc.
 
 ### Headroom in both modes
 
@@ -371,6 +371,6 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 5137fb6 with an empty HOME and 8 cores took 18 min 9 s of wall time, and 20 min 3 s for 6c42071 with the same figures (21 min 44 s for bb4759a, with the low-Vt buffer switch). The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 608 s for its rows and 230 s for its three faults (711 and 272 s for bb4759a). The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
+`bash .ci/run` on a clean clone of commit 5137fb6 with an empty HOME and 8 cores took 18 min 9 s of wall time, and 20 min 3 s for 6c42071 and 18 min 14 s for 959f9e4 with the same figures (21 min 44 s for bb4759a, with the low-Vt buffer switch). The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 608 s for its rows and 230 s for its three faults (711 and 272 s for bb4759a). The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 12 min 14 s of wall time for commit b40b6ce and 12 min 18 s for d3515c5, which adds the timed_trim bench at three corners (about 3 min of one core each) and the range rows at ss and ff. Before it, 8 min 59 s for commit 994c62f (9 min 59 s for c3cb52d, 11 min 26 s for fcac0ba, 10 min 13 s for a3a8718 and 10 min 2 s for 798cd87, the same figures), against 4 min 16 s before the model. The model bench adds about 100 s a corner (46 s of ngspice, the rest Icarus), its planted fault reruns it at three corners after drawing the core again (115 s for both faults), the model's tests take about 90 s in Icarus, and `make model` builds Verilator in 51 to 54 s. For d3515c5 the tests printed 52 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list). The clone had no shared lock beside it, so the lock item read N/A; `signoff lock` in the working copy passes.
