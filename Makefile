@@ -58,7 +58,7 @@ headroom: build
 	  test "$$(grep -c '^lowpass_headroom_mv =' $$log)" = 2 || { echo "lowpass headroom not measured"; exit 1; }; \
 	done
 
-# the datasheet's plots (needs matplotlib): the response at codes 0, 14 and 31, the centre against the code at
+# the datasheet's plots (needs matplotlib): the response at codes 0, 14 and 31 in both modes, the centre against the code at
 # tt, ss and ff with the model's, and distortion against amplitude from make records
 PLOT_CORNERS := tt ss ff
 plots: build build/model/verilator/alfit_tb
@@ -79,11 +79,13 @@ plots: build build/model/verilator/alfit_tb
 	$(PYTHON) scripts/plot_distortion.py doc/distortion.png build/records/model_distortion.log build/records/distortion.log
 
 # long records on the model at tt (Verilator), with the transistor points they are checked against; writes doc/records.md
-# The mismatch sigma is the untrimmed spread of 40 samples at ss on the extracted core, and the RC spread is the
-# kit's sheet resistance and MIM density sigma.
+# The mismatch sigma of each mode is the untrimmed spread of the 40 samples at ss on the extracted core (trim and
+# lowpass_trim), and the RC spread is the kit's sheet resistance and MIM density sigma.
 RECORD_DIES ?= 10000
 RECORD_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.18 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
-REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()[1])')
+RECORD_LOWPASS_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.12 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
+REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()["bandpass"][1])')
+LOWPASS_REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()["lowpass"][1])')
 records: build build/model/verilator/alfit_tb
 	rm -rf build/records
 	$(SIGNOFF) sim -j 1 --out build/records/model signoff/alfit.toml model --corner tt
@@ -91,10 +93,13 @@ records: build build/model/verilator/alfit_tb
 	cp build/records/transistors/spec/distortion/tt/run.log build/records/distortion.log
 	build/model/verilator/alfit_tb +mode=yield $(RECORD_YIELD) +reference_deg=$(REFERENCE_DEG) \
 	  +alfit_params=build/records/model/spec/model/tt_temp_27/alfit.params > build/records/yield.log
+	build/model/verilator/alfit_tb +mode=yield +lowpass $(RECORD_LOWPASS_YIELD) +reference_deg=$(LOWPASS_REFERENCE_DEG) \
+	  +alfit_params=build/records/model/spec/model/tt_temp_27/alfit.params > build/records/lowpass_yield.log
 	build/model/verilator/alfit_tb +mode=distortion \
 	  +alfit_params=build/records/model/spec/model/tt_temp_27/alfit.params > build/records/model_distortion.log
 	$(PYTHON) scripts/record_table.py build/records doc/records.md --command "make records" \
-	  --yield-args "$(RECORD_YIELD) +reference_deg=$(REFERENCE_DEG)"
+	  --yield-args "$(RECORD_YIELD) +reference_deg=$(REFERENCE_DEG)" \
+	  --lowpass-yield-args "+lowpass $(RECORD_LOWPASS_YIELD) +reference_deg=$(LOWPASS_REFERENCE_DEG)"
 
 # every block's shortest bench at the crossings of supply, temperature and passives; writes doc/crossings.md
 # Outside CI. A run that printed no figure is kept in the table as failed to run, and fails the target.

@@ -30,20 +30,27 @@ Cground_vcm vcm 0 {ground_vcm}
 
 .control
 .include nominal.inc
-set trial = $code_nominal
-.include set_code.inc
 
 * In lowpass the arrays are rebuilt and the buffer hangs on v1, so each
-* figure is taken again and named lowpass_*.
+* figure is taken again at the nominal lowpass code and named lowpass_*.
+* The model bench runs one mode at a time, on a core without that mode's
+* units, and sets modes before this deck.
+if $?modes
+else
+  set modes = ( bandpass lowpass )
+end
 set prefix = ""
-foreach mode bandpass lowpass
+set trial = $code_nominal
+foreach mode $modes
   strcmp other_mode $mode "lowpass"
   if $other_mode = 0
     alterparam lp = 1
     alterparam drive_in3 = 0
     alterparam ground_vcm = 1
     set prefix = lowpass_
+    set trial = $lowpass_code_nominal
   end
+  .include set_code.inc
   let w = 2*pi*1meg
 
 

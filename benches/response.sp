@@ -1,4 +1,4 @@
-* ALFIT response: gain from the source to out at codes 0, 14 and 31, for the datasheet plot
+* ALFIT response: gain from the source to out at codes 0, 14 and 31 in both modes, for the datasheet plot
 .include fixture.inc
 
 .control
@@ -8,6 +8,17 @@ foreach trial_code 0 14 31
   ac dec 100 100k 10meg
   let gain_db = vdb(out) - vdb(source, reference)
   wrdata response_code{$trial_code}.txt gain_db
+  destroy all
+end
+
+* lowpass pin high, same codes
+alterparam lp = 1
+foreach trial_code 0 14 31
+  set trial = $trial_code
+  .include set_code.inc
+  ac dec 100 100k 10meg
+  let gain_db = vdb(out) - vdb(source, reference)
+  wrdata response_lowpass_code{$trial_code}.txt gain_db
   destroy all
 end
 .endc

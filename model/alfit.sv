@@ -1,10 +1,10 @@
-// ALFIT real-number model: the four-OTA biquad, its trim and the output buffer.
-// The core's node equations are integrated by RK4 at a fixed step, with in held
-// over each step, and out follows vo through the buffer's gain, offset and pole.
-// OTA2 to OTA4 deliver their currents through a lag each, and vcm carries a
-// high-passed share of vo, as the core-node bench measures them in the core.
-// Every value comes from a parameter file that is read once at time 0
-// (+alfit_params=PATH, default alfit.params).
+// ALFIT real-number model: the four-OTA biquad, its trim, both modes and the output buffer.
+// The core's node equations are integrated by RK4 at a fixed step, with in held over
+// each step. In bandpass out follows vo through the buffer, and in lowpass it follows
+// V1, with C1 and C2 built from the lowpass unit counts. OTA2 to OTA4 deliver their
+// currents through a lag each, and vcm carries a high-passed share of vo, as the
+// core-node bench measures them. Every value comes from a parameter file read once at
+// time 0 (+alfit_params=PATH, default alfit.params), with one set of node figures a mode.
 
 `timescale 1ns/1ps
 `default_nettype none
@@ -12,7 +12,9 @@
 module alfit #(
   parameter real step_ns = 1.0,
   parameter int c1_units = 16,
-  parameter int c2_units = 4
+  parameter int c2_units = 4,
+  parameter int c1_lowpass_units = 11,
+  parameter int c2_lowpass_units = 24
 ) (
   input  real  vdd,
   input  real  vss,
@@ -23,7 +25,8 @@ module alfit #(
   input  logic trim1,
   input  logic trim2,
   input  logic trim3,
-  input  logic trim4
+  input  logic trim4,
+  input  logic lowpass
 );
 
   // A testbench draws a die by assigning these hierarchically. They multiply
@@ -31,369 +34,65 @@ module alfit #(
   real g_scale = 1.0;
   real c_scale = 1.0;
 
-  // parameter file
-  localparam int key_count = 20;
-  localparam int vdd_key = 0, c_unit_key = 1, c_v1_extra_key = 2, c_v2_extra_key = 3, c_vo_key = 4,
-                 g_v1_key = 5, g_v2_key = 6, g_vo_extra_key = 7, code_nominal_key = 8,
-                 buffer_gain_key = 9, buffer_offset_key = 10, buffer_pole_hz_key = 11,
-                 ota_scale2_key = 12, ota_scale3_key = 13, ota_scale4_key = 14,
-                 ota_lag2_key = 15, ota_lag3_key = 16, ota_lag4_key = 17,
-                 vcm_share_key = 18, vcm_pole_hz_key = 19;
-
+  // figures of the parameter file, one row a mode (0 bandpass, 1 lowpass)
+  localparam int key_count = 18;
+  localparam int code_nominal_key = 0, c_v1_extra_key = 1, c_v2_extra_key = 2, c_vo_key = 3, g_v1_key = 4,
+                 g_v2_key = 5, g_vo_extra_key = 6, ota_scale2_key = 7, ota_scale3_key = 8, ota_scale4_key = 9,
+                 ota_lag2_key = 10, ota_lag3_key = 11, ota_lag4_key = 12, vcm_share_key = 13,
+                 vcm_pole_hz_key = 14, buffer_gain_key = 15, buffer_offset_key = 16, buffer_pole_hz_key = 17;
   string parameter_path = "alfit.params";
-  string key_names [key_count];
-  real   key_values [key_count];
-  int    key_lines [key_count];
-  int    ota_lines [32];
-
-  real supply_nominal, c_unit, c_v1_extra, c_v2_extra, c_vo, g_v1, g_v2, g_vo_extra;
-  real buffer_gain, buffer_offset, buffer_pole_hz;
-  real scale2, scale3, scale4, lag2, lag3, lag4, vcm_share, vcm_pole_hz, vcm_tau;
-  int  code_nominal;
+  string key_names [key_count] = '{"code_nominal", "c_v1_extra", "c_v2_extra", "c_vo", "g_v1", "g_v2", "g_vo_extra",
+                                   "ota_scale2", "ota_scale3", "ota_scale4", "ota_lag2", "ota_lag3", "ota_lag4",
+                                   "vcm_share", "vcm_pole_hz", "buffer_gain", "buffer_offset", "buffer_pole_hz"};
+  real figure [2][key_count];
+  real supply_nominal, c_unit;
   real g_table [32];
   real a2_table [32];
   real a3_table [32];
   real vcm_table [32];
+
+  localparam real pi = 3.141592653589793;
+  real step_s;
 
   // range of f(x) before its turning points, and its largest slope there
   real x_low [32];
   real x_high [32];
   real slope_max;
 
-  // largest rate of the node equations at unit scales, for the step check
+  // RK4 is stable for every eigenvalue within 2.6 of the origin in the left
+  // half-plane, so the step times the largest rate must stay under rk4_limit.
   real rate_max;
   localparam real rk4_limit = 2.0;
-
-  real step_s;
-  real buffer_decay, buffer_tau;
 
   // state
   real v1, v2, vo, buffer_state, buffer_input;
   real i2, i3, i4, drift;
   bit  started = 0;
-  bit  trim_warned = 0, supply_warned = 0, mismatch_warned = 0;
+  bit  pins_warned = 0, supply_warned = 0, mismatch_warned = 0;
 
-  // values of the current step
-  logic [4:0] trim_word;
-  int  code;
-  int  taken_code = -1;
+  // values of the present code, mode and scales
+  logic [5:0] pins;
+  int  code, mode;
+  int  taken_code = -1, taken_mode = -1;
   real taken_g_scale, taken_c_scale, taken_vss;
   real gm, a2, a3, low, high, level;
   bit  linear;
   real cap1, cap2, cap_o, cond1, cond2, cond_o;
+  real scale2, scale3, scale4, lag2, lag3, lag4, vcm_share, vcm_tau;
+  real buffer_gain, buffer_offset, buffer_tau, buffer_decay;
 
   function real absolute(real value);
     return value < 0.0 ? -value : value;
   endfunction
 
-  function bit is_space(byte character);
-    // space, tab, carriage return, line feed
-    return character == 8'd32 || character == 8'd9 || character == 8'd13 || character == 8'd10;
+  function real capacitance(int node, int of_mode);
+    if (node == 1)
+      return (of_mode == 1 ? c1_lowpass_units : c1_units)*c_unit + figure[of_mode][c_v1_extra_key];
+    return (of_mode == 1 ? c2_lowpass_units : c2_units)*c_unit + figure[of_mode][c_v2_extra_key];
   endfunction
 
-  function bit is_digit(byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  // decimal number with an optional sign, fraction and exponent
-  function bit is_number(string text);
-    int position, digits;
-    position = 0;
-    digits = 0;
-    if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
-    while (position < text.len() && is_digit(text[position])) begin
-      position++;
-      digits++;
-    end
-    if (position < text.len() && text[position] == ".") begin
-      position++;
-      while (position < text.len() && is_digit(text[position])) begin
-        position++;
-        digits++;
-      end
-    end
-    if (digits == 0) return 0;
-    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-      position++;
-      if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
-      digits = 0;
-      while (position < text.len() && is_digit(text[position])) begin
-        position++;
-        digits++;
-      end
-      if (digits == 0) return 0;
-    end
-    return position == text.len();
-  endfunction
-
-  function bit is_code(string text);
-    if (text.len() == 0 || text.len() > 2) return 0;
-    for (int position = 0; position < text.len(); position++)
-      if (!is_digit(text[position])) return 0;
-    return 1;
-  endfunction
-
-  function int to_code(string text);
-    int value;
-    value = 0;
-    for (int position = 0; position < text.len(); position++) value = 10*value + int'(text[position]) - 48;
-    return value;
-  endfunction
-
-  function real to_real(string text);
-    real value;
-    void'($sscanf(text, "%f", value));
-    return value;
-  endfunction
-
-  // one line of the file, split into words up to a comment
-  string words [8];
-  real   numbers [8];
-  int    count;
-
-  task split_line(input string line, input int line_number);
-    int position, start;
-    count = 0;
-    position = 0;
-    while (position < line.len() && line[position] != "#") begin
-      if (is_space(line[position])) begin
-        position++;
-      end else begin
-        start = position;
-        while (position < line.len() && !is_space(line[position]) && line[position] != "#") position++;
-        if (count == 8) $fatal(1, "alfit: %s line %0d: too many fields", parameter_path, line_number);
-        words[count] = line.substr(start, position - 1);
-        count++;
-      end
-    end
-  endtask
-
-  task take_line(input int line_number);
-    int found, code_read;
-    for (int word = 1; word < count; word++) begin
-      if (!is_number(words[word]))
-        $fatal(1, "alfit: %s line %0d: '%s' is not a number", parameter_path, line_number, words[word]);
-      numbers[word] = to_real(words[word]);
-    end
-
-    // ota CODE G A2 A3 VCM
-    if (words[0] == "ota") begin
-      if (count != 6)
-        $fatal(1, "alfit: %s line %0d: an ota row needs CODE G A2 A3 VCM", parameter_path, line_number);
-      if (!is_code(words[1]) || to_code(words[1]) > 31)
-        $fatal(1, "alfit: %s line %0d: code %s is not 0 to 31", parameter_path, line_number, words[1]);
-      code_read = to_code(words[1]);
-      if (ota_lines[code_read] != 0)
-        $fatal(1, "alfit: %s line %0d: code %0d is repeated (first on line %0d)", parameter_path,
-               line_number, code_read, ota_lines[code_read]);
-      ota_lines[code_read] = line_number;
-      g_table[code_read] = numbers[2];
-      a2_table[code_read] = numbers[3];
-      a3_table[code_read] = numbers[4];
-      vcm_table[code_read] = numbers[5];
-    end else begin
-      found = -1;
-      for (int key = 0; key < key_count; key++)
-        if (words[0] == key_names[key]) found = key;
-      if (found < 0)
-        $fatal(1, "alfit: %s line %0d: unknown key %s", parameter_path, line_number, words[0]);
-      if (count != 2)
-        $fatal(1, "alfit: %s line %0d: %s needs exactly one value", parameter_path, line_number, words[0]);
-      if (key_lines[found] != 0)
-        $fatal(1, "alfit: %s line %0d: key %s is repeated (first on line %0d)", parameter_path,
-               line_number, words[0], key_lines[found]);
-      if (found == code_nominal_key && !is_code(words[1]))
-        $fatal(1, "alfit: %s line %0d: code_nominal %s is not 0 to 31", parameter_path, line_number,
-               words[1]);
-      key_lines[found] = line_number;
-      key_values[found] = numbers[1];
-    end
-  endtask
-
-  task read_parameters();
-    int    file, line_number;
-    bit    at_end;
-    reg [8*4096-1:0] text;
-
-    key_names[vdd_key] = "vdd";
-    key_names[c_unit_key] = "c_unit";
-    key_names[c_v1_extra_key] = "c_v1_extra";
-    key_names[c_v2_extra_key] = "c_v2_extra";
-    key_names[c_vo_key] = "c_vo";
-    key_names[g_v1_key] = "g_v1";
-    key_names[g_v2_key] = "g_v2";
-    key_names[g_vo_extra_key] = "g_vo_extra";
-    key_names[code_nominal_key] = "code_nominal";
-    key_names[buffer_gain_key] = "buffer_gain";
-    key_names[buffer_offset_key] = "buffer_offset";
-    key_names[buffer_pole_hz_key] = "buffer_pole_hz";
-    key_names[ota_scale2_key] = "ota_scale2";
-    key_names[ota_scale3_key] = "ota_scale3";
-    key_names[ota_scale4_key] = "ota_scale4";
-    key_names[ota_lag2_key] = "ota_lag2";
-    key_names[ota_lag3_key] = "ota_lag3";
-    key_names[ota_lag4_key] = "ota_lag4";
-    key_names[vcm_share_key] = "vcm_share";
-    key_names[vcm_pole_hz_key] = "vcm_pole_hz";
-    for (int key = 0; key < key_count; key++) key_lines[key] = 0;
-    for (int row = 0; row < 32; row++) ota_lines[row] = 0;
-
-    void'($value$plusargs("alfit_params=%s", parameter_path));
-    file = $fopen(parameter_path, "r");
-    if (file == 0) $fatal(1, "alfit: cannot open the parameter file %s", parameter_path);
-
-    line_number = 0;
-    at_end = 0;
-    // read into a vector, as older Icarus takes no string in $fgets
-    while (!at_end) begin
-      text = 0;
-      if ($fgets(text, file) == 0) begin
-        at_end = 1;
-      end else begin
-        line_number++;
-        split_line(string'(text), line_number);
-        if (count > 0) take_line(line_number);
-      end
-    end
-    $fclose(file);
-
-    // completeness
-    for (int key = 0; key < key_count; key++)
-      if (key_lines[key] == 0) $fatal(1, "alfit: %s: key %s is missing", parameter_path, key_names[key]);
-    for (int row = 0; row < 32; row++)
-      if (ota_lines[row] == 0) $fatal(1, "alfit: %s: the ota row of code %0d is missing", parameter_path, row);
-
-    supply_nominal = key_values[vdd_key];
-    c_unit = key_values[c_unit_key];
-    c_v1_extra = key_values[c_v1_extra_key];
-    c_v2_extra = key_values[c_v2_extra_key];
-    c_vo = key_values[c_vo_key];
-    g_v1 = key_values[g_v1_key];
-    g_v2 = key_values[g_v2_key];
-    g_vo_extra = key_values[g_vo_extra_key];
-    code_nominal = int'(key_values[code_nominal_key]);
-    buffer_gain = key_values[buffer_gain_key];
-    buffer_offset = key_values[buffer_offset_key];
-    buffer_pole_hz = key_values[buffer_pole_hz_key];
-    scale2 = key_values[ota_scale2_key];
-    scale3 = key_values[ota_scale3_key];
-    scale4 = key_values[ota_scale4_key];
-    lag2 = key_values[ota_lag2_key];
-    lag3 = key_values[ota_lag3_key];
-    lag4 = key_values[ota_lag4_key];
-    vcm_share = key_values[vcm_share_key];
-    vcm_pole_hz = key_values[vcm_pole_hz_key];
-
-    // values that make no sense
-    if (code_nominal > 31)
-      $fatal(1, "alfit: %s line %0d: code_nominal %0d is not 0 to 31", parameter_path, key_lines[code_nominal_key], code_nominal);
-    if (supply_nominal <= 0.0) $fatal(1, "alfit: %s line %0d: vdd must be positive", parameter_path, key_lines[vdd_key]);
-    if (c_unit <= 0.0) $fatal(1, "alfit: %s line %0d: c_unit must be positive", parameter_path, key_lines[c_unit_key]);
-    if (c_v1_extra < 0.0)
-      $fatal(1, "alfit: %s line %0d: c_v1_extra is a negative capacitance", parameter_path, key_lines[c_v1_extra_key]);
-    if (c_v2_extra < 0.0)
-      $fatal(1, "alfit: %s line %0d: c_v2_extra is a negative capacitance", parameter_path, key_lines[c_v2_extra_key]);
-    if (c_vo < 0.0) $fatal(1, "alfit: %s line %0d: c_vo is a negative capacitance", parameter_path, key_lines[c_vo_key]);
-    if (buffer_gain <= 0.0)
-      $fatal(1, "alfit: %s line %0d: buffer_gain must be positive", parameter_path, key_lines[buffer_gain_key]);
-    if (scale2 <= 0.0 || scale3 <= 0.0 || scale4 <= 0.0)
-      $fatal(1, "alfit: %s: ota_scale2 to ota_scale4 must be positive", parameter_path);
-    if (lag2 < 0.0 || lag3 < 0.0 || lag4 < 0.0)
-      $fatal(1, "alfit: %s: ota_lag2 to ota_lag4 must not be negative", parameter_path);
-    if (vcm_share < 0.0 || vcm_share >= 1.0)
-      $fatal(1, "alfit: %s line %0d: vcm_share must be 0 or more and below 1", parameter_path, key_lines[vcm_share_key]);
-    if (vcm_pole_hz < 0.0)
-      $fatal(1, "alfit: %s line %0d: vcm_pole_hz must not be negative", parameter_path, key_lines[vcm_pole_hz_key]);
-    if (buffer_pole_hz < 0.0)
-      $fatal(1, "alfit: %s line %0d: buffer_pole_hz must not be negative", parameter_path, key_lines[buffer_pole_hz_key]);
-    for (int row = 0; row < 32; row++) begin
-      if (g_table[row] <= 0.0)
-        $fatal(1, "alfit: %s line %0d: g of code %0d must be positive", parameter_path, ota_lines[row], row);
-      if (vcm_table[row] <= 0.0 || vcm_table[row] >= supply_nominal)
-        $fatal(1, "alfit: %s line %0d: vcm of code %0d is outside the supply", parameter_path, ota_lines[row], row);
-    end
-  endtask
-
-  // OTA transfer f(x) = x + a2 x^2 + a3 x^3
-  // The cubic is a fit about zero. Past its turning points, and past the supply,
-  // it is held at its end value, so the OTA saturates rather than folding back.
-  task find_turning_points();
-    real disc, root, candidate, slope;
-    slope_max = 0.0;
-    for (int row = 0; row < 32; row++) begin
-      x_low[row] = -supply_nominal;
-      x_high[row] = supply_nominal;
-      if (a3_table[row] != 0.0) begin
-        disc = 4.0*a2_table[row]*a2_table[row] - 12.0*a3_table[row];
-        if (disc >= 0.0) begin
-          for (int sign = -1; sign <= 1; sign += 2) begin
-            root = (-2.0*a2_table[row] + sign*$sqrt(disc))/(6.0*a3_table[row]);
-            if (root < 0.0 && root > x_low[row]) x_low[row] = root;
-            if (root > 0.0 && root < x_high[row]) x_high[row] = root;
-          end
-        end
-      end else if (a2_table[row] != 0.0) begin
-        root = -1.0/(2.0*a2_table[row]);
-        if (root < 0.0 && root > x_low[row]) x_low[row] = root;
-        if (root > 0.0 && root < x_high[row]) x_high[row] = root;
-      end
-
-      // the slope is a parabola, so its largest value is at an end or its vertex
-      a2 = a2_table[row];
-      a3 = a3_table[row];
-      low = x_low[row];
-      high = x_high[row];
-      for (int point = 0; point < 3; point++) begin
-        candidate = point == 0 ? low : (point == 1 ? high : (a3 != 0.0 ? -a2/(3.0*a3) : 0.0));
-        slope = 1.0 + 2.0*a2*candidate + 3.0*a3*candidate*candidate;
-        if (candidate >= low && candidate <= high && slope > slope_max) slope_max = slope;
-      end
-    end
-  endtask
-
-  // Largest rate of the node equations, as the largest row sum of their Jacobian.
-  // RK4 is stable for every eigenvalue within 2.6 of the origin in the left
-  // half-plane, so a step times this rate must stay under rk4_limit.
-  task check_step();
-    real g_max, scale, c1, c2, follower;
-    g_max = 0.0;
-    for (int row = 0; row < 32; row++) if (g_table[row] > g_max) g_max = g_table[row];
-    scale = g_max/g_table[code_nominal];
-    c1 = c1_units*c_unit + c_v1_extra;
-    c2 = c2_units*c_unit + c_v2_extra;
-    follower = g_max + g_vo_extra*scale;
-    if (follower <= 0.0)
-      $fatal(1, "alfit: %s: g_vo_extra %g S cancels OTA1 at vo", parameter_path, g_vo_extra);
-    if (c_vo > 0.0)
-      rate_max = (3.0*g_max*slope_max + absolute(g_vo_extra)*scale)/c_vo;
-    else
-      rate_max = (2.0*g_max*slope_max*g_max*slope_max/follower + absolute(g_v1)*scale)/c1;
-    if ((g_max*slope_max + absolute(g_v1)*scale)/c1 > rate_max) rate_max = (g_max*slope_max + absolute(g_v1)*scale)/c1;
-    if ((g_max*slope_max + absolute(g_v2)*scale)/c2 > rate_max) rate_max = (g_max*slope_max + absolute(g_v2)*scale)/c2;
-    if (lag2 > 0.0 && 1.0/lag2 > rate_max) rate_max = 1.0/lag2;
-    if (lag3 > 0.0 && 1.0/lag3 > rate_max) rate_max = 1.0/lag3;
-    if (lag4 > 0.0 && 1.0/lag4 > rate_max) rate_max = 1.0/lag4;
-    if (rate_max*step_s > rk4_limit)
-      $fatal(1, "alfit: %s: a step of %g ns is unstable for c_vo %g F and g %g S (largest stable step %g ns)",
-             parameter_path, step_ns, c_vo, g_max, 1e9*rk4_limit/rate_max);
-  endtask
-
-  initial begin
-    step_s = step_ns*1e-9;
-    read_parameters();
-    find_turning_points();
-    check_step();
-    if (vcm_pole_hz > 0.0) vcm_tau = 1.0/(2.0*3.141592653589793*vcm_pole_hz);
-    if (buffer_pole_hz > 0.0) begin
-      buffer_tau = 1.0/(2.0*3.141592653589793*buffer_pole_hz);
-      buffer_decay = $exp(-step_s/buffer_tau);
-    end
-    out = 0.0;
-    vcm = 0.0;
-  end
-
-  // values of a code at the present scales
   task take_code();
+    real ratio;
     if (rate_max*step_s*g_scale/c_scale > rk4_limit)
       $fatal(1, "alfit: g_scale %g over c_scale %g makes the %g ns step unstable", g_scale, c_scale, step_ns);
     gm = g_scale*g_table[code];
@@ -403,20 +102,43 @@ module alfit #(
     low = x_low[code];
     high = x_high[code];
     level = vss + vcm_table[code];
-    cond1 = g_v1*gm/g_table[code_nominal];
-    cond2 = g_v2*gm/g_table[code_nominal];
-    cond_o = g_vo_extra*gm/g_table[code_nominal];
-    cap1 = c_scale*(c1_units*c_unit + c_v1_extra);
-    cap2 = c_scale*(c2_units*c_unit + c_v2_extra);
-    cap_o = c_scale*c_vo;
+
+    // the node conductances follow the OTA current from the code they were measured at
+    ratio = gm/g_table[int'(figure[mode][code_nominal_key])];
+    cond1 = ratio*figure[mode][g_v1_key];
+    cond2 = ratio*figure[mode][g_v2_key];
+    cond_o = ratio*figure[mode][g_vo_extra_key];
+    cap1 = c_scale*capacitance(1, mode);
+    cap2 = c_scale*capacitance(2, mode);
+    cap_o = c_scale*figure[mode][c_vo_key];
+    scale2 = figure[mode][ota_scale2_key];
+    scale3 = figure[mode][ota_scale3_key];
+    scale4 = figure[mode][ota_scale4_key];
+    lag2 = figure[mode][ota_lag2_key];
+    lag3 = figure[mode][ota_lag3_key];
+    lag4 = figure[mode][ota_lag4_key];
+    vcm_share = figure[mode][vcm_share_key];
+    vcm_tau = figure[mode][vcm_pole_hz_key] > 0.0 ? 1.0/(2.0*pi*figure[mode][vcm_pole_hz_key]) : 0.0;
+    buffer_gain = figure[mode][buffer_gain_key];
+    buffer_offset = figure[mode][buffer_offset_key];
+    buffer_tau = figure[mode][buffer_pole_hz_key] > 0.0 ? 1.0/(2.0*pi*figure[mode][buffer_pole_hz_key]) : 0.0;
+    buffer_decay = buffer_tau > 0.0 ? $exp(-step_s/buffer_tau) : 0.0;
+
     taken_code = code;
+    taken_mode = mode;
     taken_g_scale = g_scale;
     taken_c_scale = c_scale;
     taken_vss = vss;
   endtask
 
-  // One RK4 stage: node voltages and OTA currents in, rates out. The OTA
-  // transfer is written out inline, because function calls are slow in Icarus.
+  // Node equations. OTA k gives g f(x) with f(x) = x + a2 x^2 + a3 x^3 of its
+  // input difference x, written out inline because function calls are slow in
+  // Icarus:
+  //   C1 dV1/dt = OTA2(vcm - vo) - G1 V1
+  //   C2 dV2/dt = OTA4(in - V1) - G2 V2
+  //   Co dvo/dt = OTA1(vcm - vo) + OTA3(V1 - V2) - Go vo
+  // The cubic is a fit about zero. Past its turning points, and past the supply,
+  // it is held at its end value, so the OTA saturates rather than folding back.
   real stage_v1, stage_v2, stage_vo, stage_i2, stage_i3, stage_i4, stage_drift, stage_in;
   real rate1, rate2, rate_o, rate_i2, rate_i3, rate_i4, rate_drift;
 
@@ -480,7 +202,7 @@ module alfit #(
     rate_i2 = lag2 > 0.0 ? (target2 - stage_i2)/lag2 : 0.0;
     rate_i3 = lag3 > 0.0 ? (target3 - stage_i3)/lag3 : 0.0;
     rate_i4 = lag4 > 0.0 ? (target4 - stage_i4)/lag4 : 0.0;
-    rate_drift = vcm_pole_hz > 0.0 ? -swing/vcm_tau : 0.0;
+    rate_drift = vcm_tau > 0.0 ? -swing/vcm_tau : 0.0;
 
     rate1 = (current2 - cond1*(stage_v1 - level))/cap1;
     rate2 = (current4 - cond2*(stage_v2 - level))/cap2;
@@ -533,11 +255,14 @@ module alfit #(
     end
   endtask
 
-  // Follows the buffer's target through its pole, exactly for a target that
-  // moves linearly over the step. A held target would lag by half a step.
-  task follow_buffer(input real target);
-    real rate;
-    if (buffer_pole_hz == 0.0) begin
+  // Buffer: out = vss + gain (node - vss) + offset behind one pole, where the
+  // node is vo in bandpass and V1 in lowpass. The pole is followed exactly for
+  // a target that moves linearly over the step, since a held target would lag
+  // by half a step.
+  task follow_buffer(input real node);
+    real target, rate;
+    target = vss + buffer_gain*(node - vss) + buffer_offset;
+    if (buffer_tau == 0.0) begin
       buffer_state = target;
     end else begin
       rate = (target - buffer_input)/step_s;
@@ -546,13 +271,23 @@ module alfit #(
     buffer_input = target;
   endtask
 
+  initial begin
+    step_s = step_ns*1e-9;
+    read_parameters();
+    find_turning_points();
+    check_step();
+    out = 0.0;
+    vcm = 0.0;
+  end
+
   always begin
     #(step_ns);
 
-    trim_word = {trim4, trim3, trim2, trim1, trim0};
-    if ($isunknown(trim_word)) begin
-      if (!trim_warned) $warning("alfit: trim pins unknown at %.3f us, out held at vss", $realtime*1e-3);
-      trim_warned = 1;
+    // Icarus reads $isunknown of a concatenation of ports as 1, so it takes a vector
+    pins = {lowpass, trim4, trim3, trim2, trim1, trim0};
+    if ($isunknown(pins)) begin
+      if (!pins_warned) $warning("alfit: trim or lowpass pin unknown at %.3f us, out held at vss", $realtime*1e-3);
+      pins_warned = 1;
       out = vss;
       vcm = vss;
     end else begin
@@ -566,8 +301,10 @@ module alfit #(
         mismatch_warned = 1;
       end
 
-      code = int'(trim_word);
-      if (code != taken_code || g_scale != taken_g_scale || c_scale != taken_c_scale || vss != taken_vss)
+      code = int'(pins[4:0]);
+      mode = int'(pins[5]);
+      if (code != taken_code || mode != taken_mode || g_scale != taken_g_scale || c_scale != taken_c_scale ||
+          vss != taken_vss)
         take_code();
 
       // The first known code only sets its operating point, because in is
@@ -590,12 +327,225 @@ module alfit #(
         v2 = v2 < vss ? vss : (v2 > vdd ? vdd : v2);
         vo = vo < vss ? vss : (vo > vdd ? vdd : vo);
       end
-      follow_buffer(vss + buffer_gain*(vo - vss) + buffer_offset);
+      follow_buffer(mode == 1 ? v1 : vo);
       out = buffer_state < vss ? vss : (buffer_state > vdd ? vdd : buffer_state);
       buffer_state = out;
       vcm = level + drift + vcm_share*(vo - level);
     end
   end
+
+  // Where the cubic turns, for every code.
+  task find_turning_points();
+    real disc, root, candidate, slope;
+    slope_max = 0.0;
+    for (int row = 0; row < 32; row++) begin
+      x_low[row] = -supply_nominal;
+      x_high[row] = supply_nominal;
+      if (a3_table[row] != 0.0) begin
+        disc = 4.0*a2_table[row]*a2_table[row] - 12.0*a3_table[row];
+        if (disc >= 0.0) begin
+          for (int sign = -1; sign <= 1; sign += 2) begin
+            root = (-2.0*a2_table[row] + sign*$sqrt(disc))/(6.0*a3_table[row]);
+            if (root < 0.0 && root > x_low[row]) x_low[row] = root;
+            if (root > 0.0 && root < x_high[row]) x_high[row] = root;
+          end
+        end
+      end else if (a2_table[row] != 0.0) begin
+        root = -1.0/(2.0*a2_table[row]);
+        if (root < 0.0 && root > x_low[row]) x_low[row] = root;
+        if (root > 0.0 && root < x_high[row]) x_high[row] = root;
+      end
+
+      // the slope is a parabola, so its largest value is at an end or its vertex
+      for (int point = 0; point < 3; point++) begin
+        candidate = point == 0 ? x_low[row] : (point == 1 ? x_high[row] :
+                    (a3_table[row] != 0.0 ? -a2_table[row]/(3.0*a3_table[row]) : 0.0));
+        slope = 1.0 + 2.0*a2_table[row]*candidate + 3.0*a3_table[row]*candidate*candidate;
+        if (candidate >= x_low[row] && candidate <= x_high[row] && slope > slope_max) slope_max = slope;
+      end
+    end
+  endtask
+
+  // Largest rate of the node equations in either mode at unit scales, as the
+  // largest row sum of their Jacobian.
+  task check_step();
+    real g_max, scale, c1, c2, follower, rate;
+    g_max = 0.0;
+    for (int row = 0; row < 32; row++) if (g_table[row] > g_max) g_max = g_table[row];
+    rate_max = 0.0;
+    for (int of_mode = 0; of_mode < 2; of_mode++) begin
+      scale = g_max/g_table[int'(figure[of_mode][code_nominal_key])];
+      c1 = capacitance(1, of_mode);
+      c2 = capacitance(2, of_mode);
+      follower = g_max + figure[of_mode][g_vo_extra_key]*scale;
+      if (follower <= 0.0)
+        $fatal(1, "alfit: %s: g_vo_extra %g S cancels OTA1 at vo", parameter_path, figure[of_mode][g_vo_extra_key]);
+      if (figure[of_mode][c_vo_key] > 0.0)
+        rate = (3.0*g_max*slope_max + absolute(figure[of_mode][g_vo_extra_key])*scale)/figure[of_mode][c_vo_key];
+      else
+        rate = (2.0*g_max*slope_max*g_max*slope_max/follower + absolute(figure[of_mode][g_v1_key])*scale)/c1;
+      if (rate > rate_max) rate_max = rate;
+      rate = (g_max*slope_max + absolute(figure[of_mode][g_v1_key])*scale)/c1;
+      if (rate > rate_max) rate_max = rate;
+      rate = (g_max*slope_max + absolute(figure[of_mode][g_v2_key])*scale)/c2;
+      if (rate > rate_max) rate_max = rate;
+      for (int key = ota_lag2_key; key <= ota_lag4_key; key++)
+        if (figure[of_mode][key] > 0.0 && 1.0/figure[of_mode][key] > rate_max) rate_max = 1.0/figure[of_mode][key];
+    end
+    if (rate_max*step_s > rk4_limit)
+      $fatal(1, "alfit: %s: a step of %g ns is unstable for g %g S (largest stable step %g ns)",
+             parameter_path, step_ns, g_max, 1e9*rk4_limit/rate_max);
+  endtask
+
+  // Parameter file: a line "KEY VALUE" for vdd, c_unit and each node key, the
+  // node keys again as lowpass_KEY for the lowpass mode, and a line
+  // "ota CODE G_S A2_PER_V A3_PER_V2 VCM_V" for each code. # starts a comment.
+
+  // What %f reads to the end of the word. Verilator's %f also takes 0.0.1, 1e,
+  // - and . (as 0 or 1), so the word must hold a digit, one point at most, no
+  // point after its exponent, and end in a digit or a point.
+  task read_number(input string word, output bit good, output real value);
+    string rest;
+    int points, exponents, digits;
+    byte last;
+    points = 0;
+    exponents = 0;
+    digits = 0;
+    for (int position = 0; position < word.len(); position++) begin
+      if (word[position] == "e" || word[position] == "E") exponents++;
+      if (word[position] == "." && exponents > 0) points += 2;
+      if (word[position] == ".") points++;
+      if (word[position] >= "0" && word[position] <= "9") digits++;
+    end
+    last = word.len() > 0 ? word[word.len() - 1] : 0;
+    rest = "";
+    good = $sscanf(word, "%f%s", value, rest) != 0 && rest == "" && digits > 0 && points <= 1 && exponents <= 1 &&
+           ((last >= "0" && last <= "9") || (last == "." && exponents == 0));
+  endtask
+
+  function string key_name(input int of_mode, input int key);
+    string name;
+    name = key_names[key];
+    if (of_mode == 1) name = {"lowpass_", name};
+    return name;
+  endfunction
+
+  function bit in_range(input int key, input real value);
+    case (key)
+      code_nominal_key: return value == int'(value) && value >= 0.0 && value <= 31.0;
+      ota_scale2_key, ota_scale3_key, ota_scale4_key, buffer_gain_key: return value > 0.0;
+      vcm_share_key: return value >= 0.0 && value < 1.0;
+      g_v1_key, g_v2_key, g_vo_extra_key, buffer_offset_key: return 1;
+      default: return value >= 0.0;
+    endcase
+  endfunction
+
+  task read_parameters();
+    reg [8*4096-1:0] text;  // older Icarus takes no string in $fgets
+    string line, name, word [7], w0, w1, w2, w3, w4, w5, w6;
+    real number [7];
+    int file, line_number, count, key, of_mode, row;
+    bit good;
+    int key_lines [2][key_count];
+    int global_lines [2];
+    int ota_lines [32];
+    for (key = 0; key < key_count; key++) key_lines[0][key] = 0;
+    for (key = 0; key < key_count; key++) key_lines[1][key] = 0;
+    for (row = 0; row < 32; row++) ota_lines[row] = 0;
+    global_lines[0] = 0;
+    global_lines[1] = 0;
+
+    void'($value$plusargs("alfit_params=%s", parameter_path));
+    file = $fopen(parameter_path, "r");
+    if (file == 0) $fatal(1, "alfit: cannot open the parameter file %s", parameter_path);
+
+    for (line_number = 1; $fgets(text, file) != 0; line_number++) begin
+      line = string'(text);
+      for (int position = 0; position < line.len(); position++)
+        if (line[position] == "#") begin
+          line = line.substr(0, position - 1);
+          break;
+        end
+      w0 = ""; w1 = ""; w2 = ""; w3 = ""; w4 = ""; w5 = ""; w6 = "";
+      void'($sscanf(line, "%s %s %s %s %s %s %s", w0, w1, w2, w3, w4, w5, w6));
+      word = '{w0, w1, w2, w3, w4, w5, w6};
+      count = 0;
+      while (count < 7 && word[count] != "") count++;
+      if (count == 7) $fatal(1, "alfit: %s line %0d: too many fields", parameter_path, line_number);
+      for (int field = 1; field < count; field++) begin
+        read_number(word[field], good, number[field]);
+        if (!good)
+          $fatal(1, "alfit: %s line %0d: '%s' is not a number", parameter_path, line_number, word[field]);
+      end
+
+      if (count == 0) begin
+        continue;
+      end else if (word[0] == "ota") begin
+        if (count != 6)
+          $fatal(1, "alfit: %s line %0d: an ota row needs CODE G A2 A3 VCM", parameter_path, line_number);
+        row = int'(number[1]);
+        if (number[1] != row || row < 0 || row > 31)
+          $fatal(1, "alfit: %s line %0d: code %s is not 0 to 31", parameter_path, line_number, word[1]);
+        if (ota_lines[row] != 0)
+          $fatal(1, "alfit: %s line %0d: code %0d is repeated (first on line %0d)", parameter_path, line_number,
+                 row, ota_lines[row]);
+        ota_lines[row] = line_number;
+        g_table[row] = number[2];
+        a2_table[row] = number[3];
+        a3_table[row] = number[4];
+        vcm_table[row] = number[5];
+        continue;
+      end
+
+      name = word[0];
+      if (count != 2) $fatal(1, "alfit: %s line %0d: %s needs exactly one value", parameter_path, line_number, name);
+      if (name == "vdd" || name == "c_unit") begin
+        key = name == "vdd" ? 0 : 1;
+        if (global_lines[key] != 0)
+          $fatal(1, "alfit: %s line %0d: key %s is repeated (first on line %0d)", parameter_path, line_number,
+                 name, global_lines[key]);
+        global_lines[key] = line_number;
+        if (key == 0) supply_nominal = number[1]; else c_unit = number[1];
+        continue;
+      end
+      of_mode = name.len() > 8 && name.substr(0, 7) == "lowpass_" ? 1 : 0;
+      if (of_mode == 1) name = name.substr(8, name.len() - 1);
+      key = -1;
+      for (int candidate = 0; candidate < key_count; candidate++)
+        if (name == key_names[candidate]) key = candidate;
+      if (key < 0) $fatal(1, "alfit: %s line %0d: unknown key %s", parameter_path, line_number, word[0]);
+      if (key_lines[of_mode][key] != 0)
+        $fatal(1, "alfit: %s line %0d: key %s is repeated (first on line %0d)", parameter_path, line_number,
+               word[0], key_lines[of_mode][key]);
+      key_lines[of_mode][key] = line_number;
+      figure[of_mode][key] = number[1];
+    end
+    $fclose(file);
+
+    // every entry, and values that make no sense
+    if (global_lines[0] == 0) $fatal(1, "alfit: %s: key vdd is missing", parameter_path);
+    if (global_lines[1] == 0) $fatal(1, "alfit: %s: key c_unit is missing", parameter_path);
+    for (of_mode = 0; of_mode < 2; of_mode++)
+      for (key = 0; key < key_count; key++)
+        if (key_lines[of_mode][key] == 0)
+          $fatal(1, "alfit: %s: key %s is missing", parameter_path, key_name(of_mode, key));
+    for (row = 0; row < 32; row++)
+      if (ota_lines[row] == 0) $fatal(1, "alfit: %s: the ota row of code %0d is missing", parameter_path, row);
+
+    if (supply_nominal <= 0.0) $fatal(1, "alfit: %s line %0d: vdd must be positive", parameter_path, global_lines[0]);
+    if (c_unit <= 0.0) $fatal(1, "alfit: %s line %0d: c_unit must be positive", parameter_path, global_lines[1]);
+    for (of_mode = 0; of_mode < 2; of_mode++)
+      for (key = 0; key < key_count; key++)
+        if (!in_range(key, figure[of_mode][key]))
+          $fatal(1, "alfit: %s line %0d: %s %g is out of its range", parameter_path, key_lines[of_mode][key],
+                 key_name(of_mode, key), figure[of_mode][key]);
+    for (row = 0; row < 32; row++) begin
+      if (g_table[row] <= 0.0)
+        $fatal(1, "alfit: %s line %0d: g of code %0d must be positive", parameter_path, ota_lines[row], row);
+      if (vcm_table[row] <= 0.0 || vcm_table[row] >= supply_nominal)
+        $fatal(1, "alfit: %s line %0d: vcm of code %0d is outside the supply", parameter_path, ota_lines[row], row);
+    end
+  endtask
 
 endmodule
 

@@ -1,4 +1,5 @@
-// ALFIT model testbench: known answer, centre, tester's search, sweep, distortion and trim yield
+// ALFIT model testbench: known answer, centre or cutoff, tester's search, sweep, distortion and trim yield
+// +lowpass runs every mode of the bench with the lowpass pin high.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -8,19 +9,20 @@ module alfit_tb;
 
   localparam real pi = 3.141592653589793;
 
-  // design counts of C1 and C2 in MIM units, kept apart from the model's own
-  localparam int c1_design_units = 16;
-  localparam int c2_design_units = 4;
+  // design counts of C1 and C2 in MIM units in bandpass and lowpass, kept apart from the model's own
+  localparam int c1_design_units = 16, c2_design_units = 4;
+  localparam int c1_lowpass_design_units = 11, c2_lowpass_design_units = 24;
 
   real vdd = 0.0;
   real vss = 0.0;
   real in = 0.0;
   real out, vcm;
   logic [4:0] trim = '0;
+  logic lowpass = 0;
 
   alfit #(.step_ns(step_ns)) dut (
     .vdd(vdd), .vss(vss), .in(in), .out(out), .vcm(vcm),
-    .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4])
+    .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]), .lowpass(lowpass)
   );
 
   real step_s;
@@ -140,10 +142,8 @@ module alfit_tb;
   endtask
 
   function automatic real guess_centre(int code);
-    real c1, c2;
-    c1 = dut.c1_units*dut.c_unit + dut.c_v1_extra;
-    c2 = dut.c2_units*dut.c_unit + dut.c_v2_extra;
-    return dut.g_scale*dut.g_table[code]/(2.0*pi*dut.c_scale*$sqrt(c1*c2));
+    return dut.g_scale*dut.g_table[code]/
+           (2.0*pi*dut.c_scale*$sqrt(dut.capacitance(1, int'(lowpass))*dut.capacitance(2, int'(lowpass))));
   endfunction
 
   // small-signal tone for the centre
@@ -158,28 +158,38 @@ module alfit_tb;
       $fatal(1, "alfit_tb: out does not follow the tone at %g Hz (%g dB)", $exp(log_hz), level_db);
   endtask
 
-  // One -3 dB point on log frequency: a first step on the slope that an ideal
-  // biquad of the estimated Q has there, then secant steps.
-  task automatic find_edge(input real start, input real slope, input real target_db, output real edge_hz);
+  // lag of out behind in, in degrees from -90 to 270
+  task automatic lag_at(input real log_hz, output real lag_deg);
+    measure($exp(log_hz), small_amplitude);
+    lag_deg = -180.0/pi*$atan2(gain_im, gain_re);
+    if (lag_deg < -90.0) lag_deg += 360.0;
+  endtask
+
+  // Where the level in dB (or the lag in degrees) reaches TARGET on log
+  // frequency: a first step on SLOPE, the slope that an ideal biquad has
+  // there, then secant steps. It returns the last miss too.
+  task automatic secant(input bit lag, input real start, input real slope, input real target, output real log_hz,
+                        output real miss);
     real u0, u1, e0, e1, u2;
     int  iteration;
     u0 = start;
-    level_at(u0, e0);
-    e0 -= target_db;
+    if (lag) lag_at(u0, e0); else level_at(u0, e0);
+    e0 -= target;
     u1 = u0 - e0/slope;
-    level_at(u1, e1);
-    e1 -= target_db;
+    if (lag) lag_at(u1, e1); else level_at(u1, e1);
+    e1 -= target;
     for (iteration = 0; iteration < 12 && !(absolute(u1 - u0) < 1e-7) && e1 != e0; iteration++) begin
       u2 = u1 - e1*(u1 - u0)/(e1 - e0);
       u0 = u1;
       e0 = e1;
       u1 = u2;
-      level_at(u1, e1);
-      e1 -= target_db;
+      if (lag) lag_at(u1, e1); else level_at(u1, e1);
+      e1 -= target;
     end
     if (!(absolute(u1 - u0) < 1e-6))
-      $fatal(1, "alfit_tb: no -3 dB point found near %g Hz", $exp(start));
-    edge_hz = $exp(u1);
+      $fatal(1, "alfit_tb: no %s found near %g Hz", lag ? "lag of 90 degrees" : "-3 dB point", $exp(start));
+    log_hz = u1;
+    miss = e1;
   endtask
 
   // Centre and Q from the -3 dB points, as the AC bench takes them. Three
@@ -187,7 +197,7 @@ module alfit_tb;
   // is highest, and the peak is then the vertex of their parabola, taken again
   // closer in while the vertex is far from the middle.
   task automatic find_centre(input int code);
-    real u, delta, below, middle, above, curve, shift, q_guess, lower_x, upper_x, lower_hz, upper_hz;
+    real u, delta, below, middle, above, curve, shift, q_guess, lower_x, upper_x, lower_hz, upper_hz, miss;
     int  moves;
     bit  found;
     set_code(code);
@@ -232,30 +242,57 @@ module alfit_tb;
     q_guess = $sqrt(-curve/(delta*delta)/(2.0*4.0*4.342944819));
     upper_x = (1.0/q_guess + $sqrt(1.0/(q_guess*q_guess) + 4.0))/2.0;
     lower_x = 1.0/upper_x;
-    find_edge(u + $ln(lower_x), 4.342944819*q_guess*(lower_x + 1.0/lower_x), peak_db - 3.0103, lower_hz);
-    find_edge(u + $ln(upper_x), -4.342944819*q_guess*(upper_x + 1.0/upper_x), peak_db - 3.0103, upper_hz);
+    secant(0, u + $ln(lower_x), 4.342944819*q_guess*(lower_x + 1.0/lower_x), peak_db - 3.0103, lower_hz, miss);
+    secant(0, u + $ln(upper_x), -4.342944819*q_guess*(upper_x + 1.0/upper_x), peak_db - 3.0103, upper_hz, miss);
+    lower_hz = $exp(lower_hz);
+    upper_hz = $exp(upper_hz);
     centre_hz = $sqrt(lower_hz*upper_hz);
     centre_q = centre_hz/(upper_hz - lower_hz);
   endtask
 
-  // The tester's five-step search: each trial starts a tone of 1 MHz at the
-  // operating point of its code and takes the last 4 of 12 periods of out, less
-  // their mean, against sin and cos of the tone. The bit is kept while the
-  // phase is below the reference. The code is set without a tone for as long
-  // as makes 10 us before the window, which is 2 us at 1 MHz.
+  // Cutoff of the lowpass, where out lags in by 90 degrees. The lag grows by
+  // about 2 Q rad per unit of log frequency there.
+  real gain_cutoff_re, gain_cutoff_im;
+
+  task automatic find_cutoff(input int code);
+    real u, miss;
+    set_code(code);
+    secant(1, $ln(guess_centre(code)), 180.0/pi*2.0*0.7071, 90.0, u, miss);
+    if (!(absolute(miss) < 0.01))
+      $fatal(1, "alfit_tb: the lag at code %0d ends %g degrees from 90", code, miss);
+    centre_hz = $exp(u);
+    gain_cutoff_re = gain_re;
+    gain_cutoff_im = gain_im;
+  endtask
+
+  // the centre in bandpass, the cutoff in lowpass, as centre_hz
+  task automatic find_f0(input int code);
+    if (lowpass) find_cutoff(code); else find_centre(code);
+  endtask
+
+  // The tester's five-step search: each trial starts a tone of 1 MHz (500 kHz in
+  // lowpass) at the operating point of its code and takes the last 4 of 12
+  // periods of out, less their mean, against sin and cos of the tone. The bit is
+  // kept while the phase is below the reference (lags more than it in lowpass).
+  // The code is set without a tone for as long as makes the settling time
+  // before the window, which is 2 us at 1 MHz and none at 500 kHz.
+  function automatic real target_hz();
+    return lowpass ? 500e3 : 1e6;
+  endfunction
+
   task automatic search(input real amplitude, input real reference_deg, output int code);
     longint period_steps, quiet_steps;
     real reference, in_phase, quadrature;
     int  trial;
     reference = reference_deg*pi/180.0;
-    period_steps = longint'(1.0/(1e6*step_s) + 0.5);
-    quiet_steps = settle_steps(1e6) - 8*period_steps;
+    period_steps = longint'(1.0/(target_hz()*step_s) + 0.5);
+    quiet_steps = settle_steps(target_hz()) - 8*period_steps;
     if (quiet_steps < 0) quiet_steps = 0;
     code = 0;
     for (int step = 16; step >= 1; step = step/2) begin
       trial = code + step;
       set_code(trial);
-      start_tone(1e6, 0.0);
+      start_tone(target_hz(), 0.0);
       run_steps(quiet_steps, 0);
 
       start_tone(1.0/(period_steps*step_s), amplitude);
@@ -266,21 +303,32 @@ module alfit_tb;
       quadrature = (sum_yc - sum_y*sum_c/window_count)/window_count;
       if ($sin(reference)*in_phase - $cos(reference)*quadrature > 0.0) code = trial;
     end
-    start_tone(1e6, 0.0);
+    start_tone(target_hz(), 0.0);
     set_code(code);
   endtask
 
   task automatic sweep();
     for (int code = 0; code < 32; code++) begin
-      find_centre(code);
-      $display("centre_code%0d_hz = %.9g", code, centre_hz);
-      $display("q_code%0d = %.6g", code, centre_q);
+      find_f0(code);
+      if (lowpass) begin
+        $display("cutoff_code%0d_hz = %.9g", code, centre_hz);
+      end else begin
+        $display("centre_code%0d_hz = %.9g", code, centre_hz);
+        $display("q_code%0d = %.6g", code, centre_q);
+      end
     end
   endtask
 
-  // centre, Q, peak gain and the phase of out against in at the centre
+  // centre, Q, peak gain and the phase of out against in at the centre; in
+  // lowpass the cutoff and the gain there
   task automatic report_centre(input int code);
     real phase_deg;
+    if (lowpass) begin
+      find_cutoff(code);
+      $display("cutoff_code%0d_hz = %.9g", code, centre_hz);
+      $display("cutoff_gain_code%0d_db = %.6g", code, db(gain_cutoff_re, gain_cutoff_im));
+      return;
+    end
     find_centre(code);
     measure(centre_hz, small_amplitude);
     phase_deg = 180.0/pi*$atan2(gain_im, gain_re);
@@ -304,6 +352,7 @@ module alfit_tb;
     sizes[2] = 100;
     sizes[3] = 200;
     sizes[4] = 400;
+    if (lowpass) $fatal(1, "alfit_tb: distortion runs in bandpass");
     find_centre(code);
     $display("centre_code%0d_hz = %.9g", code, centre_hz);
     period_steps = longint'(1.0/(centre_hz*step_s) + 0.5);
@@ -363,7 +412,7 @@ module alfit_tb;
       c_keep = dut.c_scale;
       dut.g_scale = 1.0;
       dut.c_scale = 1.0;
-      find_centre(code);
+      find_f0(code);
       nominal_centres[code] = centre_hz;
       nominal_known[code] = 1;
       dut.g_scale = g_keep;
@@ -372,8 +421,8 @@ module alfit_tb;
     hz = nominal_centres[code];
   endtask
 
-  // Trim yield over drawn dies. A die's search runs on the model with its
-  // g_scale and c_scale, and its trimmed centre is the nominal centre at the
+  // Trim yield over drawn dies, in either mode. A die's search runs on the model
+  // with its g_scale and c_scale, and its trimmed centre is the nominal centre at the
   // chosen code times g_scale/c_scale. That is exact, because scaling every g
   // and every C by one factor only scales the time axis. The buffer pole is the
   // one part that does not scale, so it is left out of that product, though it
@@ -398,7 +447,7 @@ module alfit_tb;
     if (dies < 1) $fatal(1, "alfit_tb: yield needs at least one die");
 
     for (int row = 0; row < 32; row++) nominal_known[row] = 0;
-    nominal_centre(dut.code_nominal, nominal);
+    nominal_centre(code_nominal(), nominal);
 
     random_state = 64'h9e3779b97f4a7c15 ^ longint'(seed);
     if (random_state == 0) random_state = 1;
@@ -421,7 +470,7 @@ module alfit_tb;
       search(amplitude, reference_deg, code);
       nominal_centre(code, centre);
       trimmed = centre*g_scale/c_scale;
-      error_pct = 100.0*absolute(trimmed/1e6 - 1.0);
+      error_pct = 100.0*absolute(trimmed/target_hz() - 1.0);
       ratio = g_scale/c_scale;
       sum += ratio;
       sum_squares += ratio*ratio;
@@ -450,28 +499,17 @@ module alfit_tb;
     $display("edge_miss_dies = %0d", edge_misses);
   endtask
 
+  function automatic int code_nominal();
+    return int'(dut.figure[int'(lowpass)][dut.code_nominal_key]);
+  endfunction
+
   // the file as the model read it
   task automatic print_parameters();
     $display("vdd = %.17g", dut.supply_nominal);
     $display("c_unit = %.17g", dut.c_unit);
-    $display("c_v1_extra = %.17g", dut.c_v1_extra);
-    $display("c_v2_extra = %.17g", dut.c_v2_extra);
-    $display("c_vo = %.17g", dut.c_vo);
-    $display("g_v1 = %.17g", dut.g_v1);
-    $display("g_v2 = %.17g", dut.g_v2);
-    $display("g_vo_extra = %.17g", dut.g_vo_extra);
-    $display("code_nominal = %0d", dut.code_nominal);
-    $display("buffer_gain = %.17g", dut.buffer_gain);
-    $display("buffer_offset = %.17g", dut.buffer_offset);
-    $display("buffer_pole_hz = %.17g", dut.buffer_pole_hz);
-    $display("ota_scale2 = %.17g", dut.scale2);
-    $display("ota_scale3 = %.17g", dut.scale3);
-    $display("ota_scale4 = %.17g", dut.scale4);
-    $display("ota_lag2 = %.17g", dut.lag2);
-    $display("ota_lag3 = %.17g", dut.lag3);
-    $display("ota_lag4 = %.17g", dut.lag4);
-    $display("vcm_share = %.17g", dut.vcm_share);
-    $display("vcm_pole_hz = %.17g", dut.vcm_pole_hz);
+    for (int of_mode = 0; of_mode < 2; of_mode++)
+      for (int key = 0; key < dut.key_count; key++)
+        $display("%s = %.17g", dut.key_name(of_mode, key), dut.figure[of_mode][key]);
     for (int row = 0; row < 32; row++) begin
       $display("g_code%0d_s = %.17g", row, dut.g_table[row]);
       $display("a2_code%0d = %.17g", row, dut.a2_table[row]);
@@ -480,28 +518,39 @@ module alfit_tb;
     end
   endtask
 
-  // The known answer needs an ideal file, whose response is exactly
-  // -(g/C2) s / (s^2 + (g/C1) s + g^2/(C1 C2)) times the buffer's gain of 1.
+  // The known answer needs an ideal file, whose response in bandpass is exactly
+  // -(g/C2) s / (s^2 + (g/C1) s + g^2/(C1 C2)) and in lowpass
+  // g^2/(C1 C2) / (s^2 + (g/C2) s + g^2/(C1 C2)), times the buffer's gain of 1.
+  // At the lowpass cutoff that is -j Q.
   task automatic check(input int code);
-    real c1, c2, expected_centre, expected_q, expected_gain, expected_dc;
+    int  of_mode;
+    real value, c1, c2, expected_centre, expected_q, expected_re, expected_im, expected_dc;
     bit  missed;
-    if (dut.c_v1_extra != 0.0 || dut.c_v2_extra != 0.0 || dut.c_vo != 0.0 || dut.g_v1 != 0.0 ||
-        dut.g_v2 != 0.0 || dut.g_vo_extra != 0.0 || dut.buffer_pole_hz != 0.0 || dut.buffer_gain != 1.0 ||
-        dut.scale2 != 1.0 || dut.scale3 != 1.0 || dut.scale4 != 1.0 || dut.lag2 != 0.0 || dut.lag3 != 0.0 ||
-        dut.lag4 != 0.0 || dut.vcm_share != 0.0)
-      $fatal(1, "alfit_tb: check needs an ideal file (no extras, no G, c_vo 0, no buffer pole, buffer_gain 1, OTA scales 1, no lags, no vcm share)");
+    of_mode = int'(lowpass);
+    for (int key = 0; key < dut.key_count; key++) begin
+      value = dut.figure[of_mode][key];
+      if (key == dut.ota_scale2_key || key == dut.ota_scale3_key || key == dut.ota_scale4_key ||
+          key == dut.buffer_gain_key ? value != 1.0 : key != dut.code_nominal_key && key != dut.buffer_offset_key && value != 0.0)
+        $fatal(1, "alfit_tb: check needs an ideal file, but %s is %g", dut.key_name(of_mode, key), value);
+    end
     for (int row = 0; row < 32; row++)
       if (dut.a2_table[row] != 0.0 || dut.a3_table[row] != 0.0)
         $fatal(1, "alfit_tb: check needs an ideal file, but code %0d has a2 or a3", row);
 
-    c1 = c1_design_units*dut.c_unit;
-    c2 = c2_design_units*dut.c_unit;
+    c1 = (lowpass ? c1_lowpass_design_units : c1_design_units)*dut.c_unit;
+    c2 = (lowpass ? c2_lowpass_design_units : c2_design_units)*dut.c_unit;
     expected_centre = dut.g_table[code]/(2.0*pi*$sqrt(c1*c2));
     expected_q = $sqrt(c1/c2);
-    expected_gain = -c1/c2;
-    expected_dc = vss + dut.vcm_table[code] + dut.buffer_offset;
+    expected_re = lowpass ? 0.0 : -c1/c2;
+    expected_im = lowpass ? -expected_q : 0.0;
+    expected_dc = vss + dut.vcm_table[code] + dut.figure[of_mode][dut.buffer_offset_key];
 
-    find_centre(code);
+    if (lowpass) begin
+      find_cutoff(code);
+      centre_q = $sqrt(gain_cutoff_re*gain_cutoff_re + gain_cutoff_im*gain_cutoff_im);
+    end else begin
+      find_centre(code);
+    end
     measure(centre_hz, small_amplitude);
     $display("centre_hz = %.9g", centre_hz);
     $display("q = %.6g", centre_q);
@@ -509,15 +558,16 @@ module alfit_tb;
     $display("expected_q = %.6g", expected_q);
     $display("centre_gain = %.6g", gain_re);
     $display("centre_gain_imag = %.6g", gain_im);
-    $display("expected_centre_gain = %.6g", expected_gain);
+    $display("expected_centre_gain = %.6g", expected_re);
+    $display("expected_centre_gain_imag = %.6g", expected_im);
     $display("out_dc_v = %.6g", out_dc);
     $display("expected_out_dc_v = %.6g", expected_dc);
 
     // written so that a NaN misses
     missed = !(absolute(centre_hz/expected_centre - 1.0) <= 0.005) || !(absolute(centre_q/expected_q - 1.0) <= 0.005) ||
-             !(absolute(gain_re/expected_gain - 1.0) <= 0.005) || !(absolute(gain_im/expected_gain) <= 0.005) ||
+             !(absolute(gain_re - expected_re) <= 0.005*expected_q) || !(absolute(gain_im - expected_im) <= 0.005*expected_q) ||
              !(absolute(out_dc - expected_dc) <= 1e-3);
-    if (missed) $fatal(1, "alfit_tb: model check failed at code %0d", code);
+    if (missed) $fatal(1, "alfit_tb: model check failed at code %0d%s", code, lowpass ? " in lowpass" : "");
     $display("model check passed");
   endtask
 
@@ -525,11 +575,12 @@ module alfit_tb;
     int  code, chosen;
     real amplitude, reference_deg;
     step_s = step_ns*1e-9;
+    lowpass = $test$plusargs("lowpass");
 
     // the model reads its file at time 0, and the bench works half a step off its edges
     #(step_ns/2.0);
     vdd = dut.supply_nominal;
-    code = dut.code_nominal;
+    code = code_nominal();
     void'($value$plusargs("code=%d", code));
     if (code < 0 || code > 31) $fatal(1, "alfit_tb: +code=%0d is not 0 to 31", code);
     amplitude = 0.0125;
@@ -543,10 +594,10 @@ module alfit_tb;
     end else if (mode == "search") begin
       if (!$value$plusargs("reference_deg=%f", reference_deg)) $fatal(1, "alfit_tb: search needs +reference_deg=D");
       search(amplitude, reference_deg, chosen);
-      find_centre(chosen);
+      find_f0(chosen);
       $display("code = %0d", chosen);
-      $display("trim_centre_hz = %.9g", centre_hz);
-      $display("trim_error_pct = %.6g", 100.0*absolute(centre_hz/1e6 - 1.0));
+      $display("trim_%s_hz = %.9g", lowpass ? "cutoff" : "centre", centre_hz);
+      $display("trim_error_pct = %.6g", 100.0*absolute(centre_hz/target_hz() - 1.0));
     end else if (mode == "sweep") begin
       sweep();
     end else if (mode == "parameters") begin

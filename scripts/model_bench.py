@@ -16,6 +16,10 @@ from command_bench import BLOCKS, ROOT, BenchError, checked_figures, defines, ru
 from open_loop import expose, find_subckt, logical_lines
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+MODES = ("bandpass", "lowpass")
+
+# bottom plates of the switched MIM units in netlist/alfit_core.spice, and the mode whose switch grounds them
+SWITCHED_PLATES = {"b1": "bandpass", "b2": "lowpass"}
 NETLIST = (ROOT / "netlist").resolve()
 INCLUDE = re.compile(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$')
 
@@ -83,15 +87,16 @@ def unit_size():
     return size
 
 
-def without_mim(text):
-    """The core as alfit_core_nodes, v2 made a port and its bandpass MIM units taken out; and their count on each net.
+def without_mim(text, mode="bandpass"):
+    """The core as alfit_core_nodes, v2 made a port and the MIM units of MODE taken out; and their count on each net.
 
-    The bandpass units are every unit on v1 and the units from v2 to vss, of the size that the MIM
-    unit bench measures. The units of the lowpass part of C2 stay in, because in bandpass they hang
-    from v2 through their idle bottom plates, and that load belongs to v2's own capacitance, as
-    does any MIM of another size (the balancing load on v1).
+    The units of a mode are those of the size that the MIM unit bench measures, from v1 or v2 to vss
+    or to a bottom plate that the mode's switch grounds. The idle units stay in, because they hang
+    from their node through their bottom plates, and that load belongs to the node's own capacitance
+    in that mode, as does any MIM of another size (the balancing load on v1).
     """
     size = unit_size()
+    plates = {"vss", *(plate for plate, on in SWITCHED_PLATES.items() if on == mode)}
     lines = logical_lines(text)
     start, end = find_subckt(lines, "alfit_core")
     units = {}
@@ -99,7 +104,7 @@ def without_mim(text):
     for line in lines[start + 1:end]:
         fields = line.split()
         if len(fields) > 3 and fields[0][0] in "xX" and fields[3] == MIM and sizes(fields[4:]) == size \
-                and (fields[1] == "v1" or fields[1:3] == ["v2", "vss"]):
+                and fields[1] in ("v1", "v2") and fields[2] in plates:
             units[fields[1]] = units.get(fields[1], 0) + 1
         else:
             kept.append(line)
@@ -110,16 +115,20 @@ def without_mim(text):
 
 
 def tester_constants():
+    """The nominal code and the tone search's reference phase of each mode, from benches/nominal.inc."""
     text = (ROOT / "benches" / "nominal.inc").read_text()
     values = dict(re.findall(r"(?m)^set (\w+) = ([-+0-9.eE]+)\s*$", text))
     try:
-        return int(values["code_nominal"]), float(values["tone_phase_deg"]) + float(values["reference_offset_deg"])
+        return {"bandpass": (int(values["code_nominal"]),
+                             float(values["tone_phase_deg"]) + float(values["reference_offset_deg"])),
+                "lowpass": (int(values["lowpass_code_nominal"]),
+                            float(values["lowpass_tone_phase_deg"]) + float(values["lowpass_offset_deg"]))}
     except KeyError as error:
         raise BenchError(f"benches/nominal.inc sets no {error}") from None
 
 
-def parameter_text(corner, ota, unit, nodes, buffer, code_nominal):
-    """The model's parameter file. The core-node bench holds vcm at AC ground except where it takes vcm_share."""
+def node_lines(prefix, ota, nodes, buffer, code_nominal):
+    """The node keys of one mode, named PREFIX + key, from that mode's core-node and buffer figures."""
     g_nominal = ota[f"g_code{code_nominal}_us"]
     inputs = {2: ("inn",), 3: ("inp", "inn"), 4: ("inp", "inn")}
     scales = {number: sum(nodes[f"g_ota{number}_{pin}_us"] for pin in pins) / len(pins) / g_nominal
@@ -128,32 +137,47 @@ def parameter_text(corner, ota, unit, nodes, buffer, code_nominal):
             for number, pins in inputs.items()}
     share_rad = math.radians(nodes["vcm_share_deg"])
     phase = math.radians(buffer["buffer_phase_deg"])
+    mode = prefix or "bandpass "
     if not 0 < share_rad < math.pi / 2:
-        raise BenchError(f"vcm follows vo at {nodes['vcm_share_deg']:.2f} degrees, which no high-pass gives")
+        raise BenchError(f"{mode}vcm follows vo at {nodes['vcm_share_deg']:.2f} degrees, which no high-pass gives")
     if not -math.pi / 2 < phase < 0:
-        raise BenchError(f"the buffer's phase at 1 MHz is {buffer['buffer_phase_deg']:.3f} degrees, which no pole gives")
+        raise BenchError(f"the {mode}buffer's phase at 1 MHz is {buffer['buffer_phase_deg']:.3f} degrees, "
+                         "which no pole gives")
     leads = [f"{number}_{pin}" for number, pins in inputs.items() for pin in pins if nodes[f"phase_ota{number}_{pin}_deg"] > 0]
     if leads:
-        raise BenchError(f"OTA inputs {' '.join(leads)} lead at 1 MHz, which no lag gives")
+        raise BenchError(f"{mode}OTA inputs {' '.join(leads)} lead at 1 MHz, which no lag gives")
 
+    values = {
+        "code_nominal": f"{code_nominal}",
+        "c_v1_extra": f"{nodes['c_v1_pf'] * 1e-12:.6e}",
+        "c_v2_extra": f"{nodes['c_v2_pf'] * 1e-12:.6e}",
+        "c_vo": f"{nodes['c_vo_pf'] * 1e-12:.6e}",
+        "g_v1": f"{nodes['g_v1_us'] * 1e-6:.6e}",
+        "g_v2": f"{nodes['g_v2_us'] * 1e-6:.6e}",
+        "g_vo_extra": f"{(nodes['g_vo_us'] - g_nominal) * 1e-6:.6e}",
+        **{f"ota_scale{number}": f"{scale:.6f}" for number, scale in scales.items()},
+        **{f"ota_lag{number}": f"{lag:.6e}" for number, lag in lags.items()},
+        "vcm_share": f"{nodes['vcm_share'] / math.cos(share_rad):.6e}",
+        "vcm_pole_hz": f"{1e6 * math.tan(share_rad):.6e}",
+        "buffer_gain": f"{buffer['buffer_gain']:.6f}",
+        "buffer_offset": f"{buffer['buffer_offset']:.6f}",
+        "buffer_pole_hz": f"{1e6 / math.tan(-phase):.6e}",
+    }
+    return [f"{prefix}{key} {value}" for key, value in values.items()]
+
+
+def parameter_text(corner, ota, unit, modes):
+    """The model's parameter file; MODES gives (nodes, buffer, nominal code) of bandpass and lowpass.
+
+    The core-node bench holds vcm at AC ground except where it takes vcm_share.
+    """
     lines = [
         f"# ALFIT model parameters, corner {corner}; written by scripts/model_bench.py from its block benches",
         f"vdd {os.environ['SIGNOFF_VDD']}",
         f"c_unit {unit['unit_pf'] * 1e-12:.6e}",
-        f"c_v1_extra {nodes['c_v1_pf'] * 1e-12:.6e}",
-        f"c_v2_extra {nodes['c_v2_pf'] * 1e-12:.6e}",
-        f"c_vo {nodes['c_vo_pf'] * 1e-12:.6e}",
-        f"g_v1 {nodes['g_v1_us'] * 1e-6:.6e}",
-        f"g_v2 {nodes['g_v2_us'] * 1e-6:.6e}",
-        f"g_vo_extra {(nodes['g_vo_us'] - g_nominal) * 1e-6:.6e}",
-        *(f"ota_scale{number} {scale:.6f}" for number, scale in scales.items()),
-        *(f"ota_lag{number} {lag:.6e}" for number, lag in lags.items()),
-        f"vcm_share {nodes['vcm_share'] / math.cos(share_rad):.6e}",
-        f"vcm_pole_hz {1e6 * math.tan(share_rad):.6e}",
-        f"code_nominal {code_nominal}",
-        f"buffer_gain {buffer['buffer_gain']:.6f}",
-        f"buffer_offset {buffer['buffer_offset']:.6f}",
-        f"buffer_pole_hz {1e6 / math.tan(-phase):.6e}",
+        *node_lines("", ota, *modes["bandpass"]),
+        "# lowpass, with the lowpass units taken out of the core-node bench",
+        *node_lines("lowpass_", ota, *modes["lowpass"]),
         "# ota CODE G_S A2_PER_V A3_PER_V2 VCM_V",
     ]
     for code in range(32):
@@ -189,49 +213,63 @@ def worst_pct(model, macro):
     return max(100 * abs(model[key] / macro[key] - 1) for key in macro)
 
 
+NODE_FIGURES = [*(f"{kind}_{net}_{unit}" for net in ("v1", "v2", "vo") for kind, unit in (("c", "pf"), ("g", "us"))),
+                *(f"{kind}_ota{pin}_{unit}" for pin in ("2_inn", "3_inp", "3_inn", "4_inp", "4_inn")
+                  for kind, unit in (("g", "us"), ("phase", "deg"))),
+                "vcm_share", "vcm_share_deg"]
+BUFFER_FIGURES = ["buffer_gain", "buffer_offset", "buffer_phase_deg"]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    code_nominal, reference_deg = tester_constants()
-    codes = sorted({0, code_nominal, 31})
+    constants = tester_constants()
+    codes = {mode: sorted({0, constants[mode][0], 31}) for mode in MODES}
+    prefixes = {"bandpass": "", "lowpass": "lowpass_"}
 
-    # block benches of this corner
+    # block benches of this corner; the core nodes once a mode, each without that mode's units
     ota = simulate(folder, "ota", "ota.sp", netlist, required=[
         f"{kind}_code{code}_{unit}" for code in range(32)
         for kind, unit in (("g", "us"), ("a2", "per_v"), ("a3", "per_v2"), ("vcm", "v"))])
     unit = simulate(folder, "mim_unit", "mim_unit.sp", netlist, required=["unit_pf"])
-    nodes_cell, units = without_mim(netlist.read_text())
-    nodes = simulate(folder, "core_nodes", "core_nodes.sp", netlist, nodes_cell, required=[
-        *(f"{kind}_{net}_{unit}" for net in ("v1", "v2", "vo") for kind, unit in (("c", "pf"), ("g", "us"))),
-        *(f"{kind}_ota{pin}_{unit}" for pin in ("2_inn", "3_inp", "3_inn", "4_inp", "4_inn")
-          for kind, unit in (("g", "us"), ("phase", "deg"))),
-        "vcm_share", "vcm_share_deg"])
     buffer = simulate(folder, "buffer", "model_buffer.sp", netlist,
-                      required=["buffer_gain", "buffer_offset", "buffer_phase_deg"])
+                      required=[prefix + name for prefix in prefixes.values() for name in BUFFER_FIGURES])
+    units, figures = {}, {}
+    for mode, prefix in prefixes.items():
+        cell, units[mode] = without_mim(netlist.read_text(), mode)
+        nodes = simulate(folder, f"core_nodes_{mode}", "core_nodes.sp", netlist,
+                         f"{cell}\n.control\nset modes = {mode}\n.endc\n",
+                         required=[prefix + name for name in NODE_FIGURES])
+        figures[mode] = ({name: nodes[prefix + name] for name in NODE_FIGURES},
+                         {name: buffer[prefix + name] for name in BUFFER_FIGURES}, constants[mode][0])
     macro = simulate(folder, "centre", "model_centre.sp", netlist,
-                     required=[f"centre_code{code}_hz" for code in codes])
+                     required=[f"{kind}_code{code}_hz" for kind, mode in (("centre", "bandpass"), ("cutoff", "lowpass"))
+                               for code in codes[mode]])
 
-    # the model of this corner
+    # the model of this corner, its centre and cutoff against the macro's, and both searches
     params = folder / "alfit.params"
-    params.write_text(parameter_text(corner, ota, unit, nodes, buffer, code_nominal))
+    params.write_text(parameter_text(corner, ota, unit, figures))
     build = model_build(folder)
-    model = {}
-    for code in codes:
-        name = f"centre_code{code}_hz"
-        model[code] = model_run(build, f"centre_code{code}", params, [name], "+mode=centre", f"+code={code}")[name]
-        print(f"model_{name} = {model[code]:.1f}")
-        print(f"macro_{name} = {macro[name]:.1f}")
-    agreement = worst_pct(model, {code: macro[f"centre_code{code}_hz"] for code in codes})
-    search = model_run(build, "search", params, ["code", "trim_centre_hz", "trim_error_pct"],
-                       "+mode=search", f"+reference_deg={reference_deg}")
-
-    for net, count in sorted(units.items()):
-        print(f"mim_units_{net} = {count}")
-    print(f"agreement_pct = {agreement:.3f}")
-    print(f"model_code = {search['code']:.0f}")
-    print(f"model_trim_centre_khz = {search['trim_centre_hz'] / 1e3:.2f}")
-    print(f"trim_error_pct = {search['trim_error_pct']:.3f}")
+    for mode, kind, target in (("bandpass", "centre", "trim_centre_hz"), ("lowpass", "cutoff", "trim_cutoff_hz")):
+        prefix = prefixes[mode]
+        flags = ["+lowpass"] if mode == "lowpass" else []
+        model = {}
+        for code in codes[mode]:
+            name = f"{kind}_code{code}_hz"
+            model[code] = model_run(build, f"{prefix}{kind}_code{code}", params, [name], "+mode=centre", *flags,
+                                    f"+code={code}")[name]
+            print(f"model_{name} = {model[code]:.1f}")
+            print(f"macro_{name} = {macro[name]:.1f}")
+        agreement = worst_pct(model, {code: macro[f"{kind}_code{code}_hz"] for code in codes[mode]})
+        search = model_run(build, f"{prefix}search", params, ["code", target, "trim_error_pct"], "+mode=search", *flags,
+                           f"+reference_deg={constants[mode][1]}")
+        for net, count in sorted(units[mode].items()):
+            print(f"{prefix}mim_units_{net} = {count}")
+        print(f"{prefix}agreement_pct = {agreement:.3f}")
+        print(f"{prefix}model_code = {search['code']:.0f}")
+        print(f"{prefix}model_trim_{kind}_khz = {search[target] / 1e3:.2f}")
+        print(f"{prefix}trim_error_pct = {search['trim_error_pct']:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the model's testbench in Icarus and in Verilator, and fails unless both pass the known answer,
-read the parameter file alike and agree on the centre at the given codes."""
+"""Runs the model's testbench in Icarus and in Verilator, and fails unless both pass the known answer in
+both modes, read the parameter file alike and agree on the centre and the lowpass cutoff at the given codes."""
 import argparse
 import subprocess
 import sys
@@ -30,14 +30,15 @@ def main():
 
     simulators = {"icarus": ["vvp", "-n", args.icarus], "verilator": [args.verilator]}
     tasks = [("check", ["+mode=check", f"+alfit_params={args.known}"]),
+             ("lowpass check", ["+mode=check", "+lowpass", f"+alfit_params={args.known}"]),
              ("parameters", ["+mode=parameters", f"+alfit_params={args.realistic}"])]
-    tasks += [(f"centre at code {code}", ["+mode=centre", f"+code={code}", f"+alfit_params={args.realistic}"])
-              for code in args.codes]
+    tasks += [(f"{mode} at code {code}", ["+mode=centre", *lowpass, f"+code={code}", f"+alfit_params={args.realistic}"])
+              for code in args.codes for mode, lowpass in (("centre", []), ("cutoff", ["+lowpass"]))]
     jobs = [(simulator, task, command + plusargs) for task, plusargs in tasks for simulator, command in simulators.items()]
 
-    # two simulations at a time
+    # four simulations at a time
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(run, jobs))
 
     failures = []
@@ -48,27 +49,29 @@ def main():
         if done.returncode != 0:
             failures.append(f"{simulator} {task} exited with {done.returncode}: {(done.stdout + done.stderr)[-600:]}")
     for simulator in simulators:
-        if "model check passed" not in outputs[simulator, "check"]:
-            failures.append(f"{simulator} did not pass the known-answer check")
+        for check in ("check", "lowpass check"):
+            if "model check passed" not in outputs[simulator, check]:
+                failures.append(f"{simulator} did not pass the known-answer {check}")
     read = [FIGURE.findall(outputs[simulator, "parameters"]) for simulator in simulators]
     if not read[0] or read[0] != read[1]:
         failures.append("the two simulators read the parameter file differently")
 
-    print(f"\n{'code':>4s}  {'icarus centre_hz':>16s}  {'verilator centre_hz':>19s}  {'difference':>10s}  {'icarus q':>8s}  {'verilator q':>11s}")
-    for code in args.codes:
-        figures = {simulator: dict(FIGURE.findall(outputs[simulator, f"centre at code {code}"])) for simulator in simulators}
-        try:
-            centres = [float(figures[simulator][f"centre_code{code}_hz"]) for simulator in simulators]
-            qs = [float(figures[simulator][f"q_code{code}"]) for simulator in simulators]
-        except KeyError:
-            failures.append(f"no centre printed at code {code}")
-            continue
-        difference = 100 * (centres[1] / centres[0] - 1)
-        print(f"{code:4d}  {centres[0]:16.2f}  {centres[1]:19.2f}  {difference:+9.5f}%  {qs[0]:8.5f}  {qs[1]:11.5f}")
-        if not abs(difference) <= args.tolerance_pct:
-            failures.append(f"the centres at code {code} differ by {difference:+.4f} %")
+    print(f"\n{'':6s}  {'code':>4s}  {'icarus hz':>12s}  {'verilator hz':>12s}  {'difference':>10s}")
+    for mode in ("centre", "cutoff"):
+        for code in args.codes:
+            name = f"{mode}_code{code}_hz"
+            try:
+                hertz = [float(dict(FIGURE.findall(outputs[simulator, f"{mode} at code {code}"]))[name])
+                         for simulator in simulators]
+            except KeyError:
+                failures.append(f"no {mode} printed at code {code}")
+                continue
+            difference = 100 * (hertz[1] / hertz[0] - 1)
+            print(f"{mode:6s}  {code:4d}  {hertz[0]:12.2f}  {hertz[1]:12.2f}  {difference:+9.5f}%")
+            if not abs(difference) <= args.tolerance_pct:
+                failures.append(f"the {mode}s at code {code} differ by {difference:+.4f} %")
 
-    print(f"\n{len(jobs)} runs in {time.monotonic() - start:.1f} s, two at a time")
+    print(f"\n{len(jobs)} runs in {time.monotonic() - start:.1f} s, four at a time")
     for failure in failures:
         print(f"FAIL {failure}")
     if not failures:

@@ -2,9 +2,9 @@
 """Write doc/records.md from the logs of make records: trim yield and distortion on the model, and the
 transistor points that the distortion record is checked against.
 
-Usage: record_table.py FOLDER OUTPUT.md --command "..." --yield-args "..."
-FOLDER holds yield.log and model_distortion.log (the model) and distortion.log (signoff's run.log of
-benches/distortion.sp on the extracted core).
+Usage: record_table.py FOLDER OUTPUT.md --command "..." --yield-args "..." --lowpass-yield-args "..."
+FOLDER holds yield.log, lowpass_yield.log and model_distortion.log (the model) and distortion.log
+(signoff's run.log of benches/distortion.sp on the extracted core).
 """
 import argparse
 import sys
@@ -31,8 +31,18 @@ def distortion_names(sizes):
             (("out", ""), ("hd3", "_dbc"), ("thd", "_dbc"))]
 
 
-def table(folder, command, yield_args):
+def yield_rows(dies):
+    return [
+        "| Dies | Untrimmed sigma | Trimmed within 2 % | Worst trimmed error of those | Dies stuck at code 0 or 31 |",
+        "|---|---|---|---|---|",
+        f"| {dies['dies']:.0f} | {dies['untrimmed_sigma_pct']:.2f} % | {dies['yield_pct']:.2f} % | "
+        f"{dies['trimmed_error_max_pct']:.2f} % | {dies['edge_miss_dies']:.0f} |",
+    ]
+
+
+def table(folder, command, yield_args, lowpass_yield_args):
     dies = figures(folder / "yield.log", YIELD)
+    lowpass_dies = figures(folder / "lowpass_yield.log", YIELD)
     model = figures(folder / "model_distortion.log", distortion_names(SIZES))
     transistors = figures(folder / "distortion.log", distortion_names(CHECKED))
     lines = [
@@ -44,12 +54,16 @@ def table(folder, command, yield_args):
         "",
         "## Trim yield on the model",
         "",
-        f"Five-step search on {dies['dies']:.0f} dies ({yield_args}).",
+        f"Five-step search at 1 MHz on {dies['dies']:.0f} dies ({yield_args}).",
         "",
-        "| Dies | Untrimmed sigma | Trimmed within 2 % | Worst trimmed error of those | Dies stuck at code 0 or 31 |",
-        "|---|---|---|---|---|",
-        f"| {dies['dies']:.0f} | {dies['untrimmed_sigma_pct']:.2f} % | {dies['yield_pct']:.2f} % | "
-        f"{dies['trimmed_error_max_pct']:.2f} % | {dies['edge_miss_dies']:.0f} |",
+        *yield_rows(dies),
+        "",
+        "## Lowpass trim yield on the model",
+        "",
+        f"Five-step search at 500 kHz with the lowpass pin high on {lowpass_dies['dies']:.0f} dies "
+        f"({lowpass_yield_args}). The trimmed error is the cutoff's distance from 500 kHz.",
+        "",
+        *yield_rows(lowpass_dies),
         "",
         "## Distortion against amplitude",
         "",
@@ -78,9 +92,10 @@ def main():
     parser.add_argument("output", type=Path)
     parser.add_argument("--command", required=True)
     parser.add_argument("--yield-args", required=True)
+    parser.add_argument("--lowpass-yield-args", required=True)
     args = parser.parse_args()
     try:
-        text = table(args.folder, args.command, args.yield_args)
+        text = table(args.folder, args.command, args.yield_args, args.lowpass_yield_args)
     except (OSError, ValueError) as error:
         sys.exit(f"record_table: {error}")
     args.output.write_text(text)

@@ -271,6 +271,31 @@ def test_supply_current(space):
     near(figures, "idd_ua", 137, 0.1)
 
 
+# Known answer of the stand-in's supply path: a fraction of vdd through one pole.
+def coupled_db(fraction, hertz, pole=300e3):
+    return 20 * math.log10(fraction / math.sqrt(1 + (hertz / pole) ** 2))
+
+
+def test_supply_rejection_of_a_known_pole(space):
+    figures, log, code = space.run("supply_rejection", "fake_f_low=853k fake_psr=0.01 fake_lp_psr=0.05 fake_psr_pole=300k")
+    assert not failed(log, code), log[-2000:]
+    near(figures, "psr_100k_db", coupled_db(0.01, 100e3), 0.05)
+    near(figures, "psr_1meg_db", coupled_db(0.01, 1e6), 0.05)
+    near(figures, "lowpass_psr_100k_db", coupled_db(0.05, 100e3), 0.05)
+    near(figures, "lowpass_psr_1meg_db", coupled_db(0.05, 1e6), 0.05)
+
+
+def test_supply_rejection_fails_without_its_output(space):
+    netlist = space.folder / "netlist" / "alfit.spice"
+    original = netlist.read_text()
+    try:
+        netlist.write_text(original.replace("Bout out vss", "Bout dangling vss"))
+        figures, log, code = space.run("supply_rejection", "fake_f_low=853k fake_psr=0.01 fake_lp_psr=0.05")
+        assert failed(log, code) or not figures, "supply_rejection ran on a macro with no output"
+    finally:
+        netlist.write_text(original)
+
+
 def test_a_missing_output_fails(space):
     netlist = space.folder / "netlist" / "alfit.spice"
     original = netlist.read_text()
@@ -625,15 +650,17 @@ def test_core_nodes_of_known_nodes(_space):
     figures, done = run_core_nodes(CASES / "fake_core_nodes.spice")
     assert done.returncode == 0, done.stdout + done.stderr
     # 16 and 4 units of 0.89888 pF and a 0.392 pF balancing unit on v1; v1 and vo also carry their 15 fF wires
-    # of netlist/alfit_wires.spice, vo 0.1 pF to vcm. In bandpass the 20 idle units on v2 add their 10 fF plate
-    # in series; in lowpass they join v2 through 1 Ohm, whose loss at 1 MHz is (w 17.98 pF)^2 1 Ohm.
+    # of netlist/alfit_wires.spice, vo 0.1 pF to vcm. An idle group of units adds its 10 fF plate in series,
+    # and a group that is switched in joins through 1 Ohm, whose loss at 1 MHz is (w C)^2 1 Ohm: in bandpass
+    # the 20 units on b2 are idle, and in lowpass the 5 units on b1.
     unit = 21.2 * 21.2 * 2e-3
-    v1 = 16 * unit + 0.5 + 0.392 + 0.015
-    idle = 1 / (1 / (20 * unit) + 1 / 0.01)
-    loss = (2 * math.pi * 1e6 * 20 * unit * 1e-12) ** 2 * 1e6
-    for mode, net, picofarads, microsiemens in (("", "v1", v1, 0.05), ("", "v2", 4 * unit + 0.2 + idle, 1),
-                                                ("", "vo", 0.465, 50), ("lowpass_", "v1", v1, 0.05),
-                                                ("lowpass_", "v2", 24 * unit + 0.2, 1 + loss),
+    fixed_v1 = 11 * unit + 0.5 + 0.392 + 0.015
+    idle = lambda count: 1 / (1 / (count * unit) + 1 / 0.01)
+    loss = lambda count: (2 * math.pi * 1e6 * count * unit * 1e-12) ** 2 * 1e6
+    for mode, net, picofarads, microsiemens in (("", "v1", fixed_v1 + 5 * unit, 0.05 + loss(5)),
+                                                ("", "v2", 4 * unit + 0.2 + idle(20), 1),
+                                                ("", "vo", 0.465, 50), ("lowpass_", "v1", fixed_v1 + idle(5), 0.05),
+                                                ("lowpass_", "v2", 24 * unit + 0.2, 1 + loss(20)),
                                                 ("lowpass_", "vo", 0.465, 50)):
         near(figures, f"{mode}c_{net}_pf", picofarads, 0.002 * picofarads)
         near(figures, f"{mode}g_{net}_us", microsiemens, 0.002 * microsiemens)
@@ -702,23 +729,33 @@ def test_model_bench_reads_a_known_ota(_space):
 def test_model_bench_reads_a_known_buffer(_space):
     with ModelBenchCase() as case:
         figures = case.simulate("model_buffer.sp")
-    near(figures, "buffer_gain", 0.8, 0.001)
-    near(figures, "buffer_offset", -0.5, 0.001)
-    near(figures, "buffer_phase_deg", -math.degrees(math.atan(0.1)), 0.01)
+    for prefix in ("", "lowpass_"):
+        near(figures, f"{prefix}buffer_gain", 0.8, 0.001)
+        near(figures, f"{prefix}buffer_offset", -0.5, 0.001)
+        near(figures, f"{prefix}buffer_phase_deg", -math.degrees(math.atan(0.1)), 0.01)
 
 
 def test_model_bench_takes_the_mim_units_out(_space):
+    # In bandpass the 16 units on v1 and the 4 from v2 to vss go, and the 20 on b2 stay as an idle load. In
+    # lowpass the 11 units from v1 to vss and all 24 on v2 go, and the 5 on b1 stay. The mode's run of the
+    # core-node bench then sees only the parasitics, the balancing unit and the idle units in series with
+    # their 10 fF plates.
+    idle = lambda count: 1 / (1 / (count * 21.2 * 21.2 * 2e-3) + 1 / 0.01)
     with ModelBenchCase() as case:
-        cell, units = model_bench.without_mim(case.netlist.read_text())
-        assert units == {"v1": 16, "v2": 4}, units
-        assert re.search(r"(?m)^\.subckt alfit_core_nodes vdd vss in1 in2 in3 vo vbn v1 lowpass v2$", cell), cell
-        kept = re.findall(r"(?m)^X\S+ (?:v1 \S+|v2 vss) sky130_fd_pr__cap_mim_m3_1 .*$", cell)
-        assert kept == ["Xbalance v1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14"], kept
-        assert len(re.findall(r"(?m)^X\S+ v2 b2 sky130_fd_pr__cap_mim_m3_1", cell)) == 20, cell
-        figures = case.simulate("core_nodes.sp", cell)
-        near(figures, "c_v1_pf", 0.5 + 0.392 + 0.015, 0.001)
-        near(figures, "c_v2_pf", 0.2 + 1 / (1 / (20 * 21.2 * 21.2 * 2e-3) + 1 / 0.01), 0.001)
-        near(figures, "c_vo_pf", 0.465, 0.001)
+        for mode, prefix, counts, kept_units, c_v1, c_v2 in (
+                ("bandpass", "", {"v1": 16, "v2": 4}, 20, 0.5 + 0.392 + 0.015, 0.2 + idle(20)),
+                ("lowpass", "lowpass_", {"v1": 11, "v2": 24}, 5, 0.5 + 0.392 + 0.015 + idle(5), 0.2)):
+            cell, units = model_bench.without_mim(case.netlist.read_text(), mode)
+            assert units == counts, (mode, units)
+            assert re.search(r"(?m)^\.subckt alfit_core_nodes vdd vss in1 in2 in3 vo vbn v1 lowpass v2$", cell), cell
+            kept = re.findall(r"(?m)^X\S+ v[12] \S+ sky130_fd_pr__cap_mim_m3_1 .*$", cell)
+            assert "Xbalance v1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14" in kept, kept
+            assert len(kept) == 1 + kept_units, (mode, kept)
+            figures = case.simulate("core_nodes.sp", f"{cell}\n.control\nset modes = {mode}\n.endc\n")
+            assert not any(name.startswith("lowpass_" if mode == "bandpass" else "c_") for name in figures), figures
+            near(figures, f"{prefix}c_v1_pf", c_v1, 0.001)
+            near(figures, f"{prefix}c_v2_pf", c_v2, 0.001)
+            near(figures, f"{prefix}c_vo_pf", 0.465, 0.001)
     bare = re.sub(r"(?m)^Xc\d_\d+ .*$", "", (CASES / "fake_core_nodes.spice").read_text())
     for text in (bare, bare.replace("alfit_core", "other_core")):
         try:
@@ -748,6 +785,7 @@ def test_model_bench_reads_the_unit_size(_space):
 
 
 def known_figures():
+    """Block bench figures with known parameters; the lowpass ones differ from the bandpass ones in every key."""
     ota = {f"{kind}_code{code}_{unit}": value for code in range(32)
            for kind, unit, value in (("g", "us", 40 + code), ("a2", "per_v", 0.5), ("a3", "per_v2", -6),
                                      ("vcm", "v", 0.9 + 0.001 * code))}
@@ -756,35 +794,56 @@ def known_figures():
              "g_ota3_inn_us": 57, "phase_ota3_inn_deg": -1.08, "g_ota4_inp_us": 54, "phase_ota4_inp_deg": -1.08,
              "g_ota4_inn_us": 54, "phase_ota4_inn_deg": -0.36, "vcm_share": 0.026, "vcm_share_deg": 1.2}
     buffer = {"buffer_gain": 0.8, "buffer_offset": -0.5, "buffer_phase_deg": -math.degrees(math.atan(0.1))}
-    return ota, {"unit_pf": 0.98}, nodes, buffer
+    lowpass_nodes = {"c_v1_pf": 0.7, "c_v2_pf": 0.3, "c_vo_pf": 0.35, "g_v1_us": 0.04, "g_v2_us": 2, "g_vo_us": 55,
+                     "g_ota2_inn_us": 52, "phase_ota2_inn_deg": -0.72, "g_ota3_inp_us": 53, "phase_ota3_inp_deg": -0.36,
+                     "g_ota3_inn_us": 53, "phase_ota3_inn_deg": -0.36, "g_ota4_inp_us": 51, "phase_ota4_inp_deg": -1.44,
+                     "g_ota4_inn_us": 51, "phase_ota4_inn_deg": -1.44, "vcm_share": 0.02, "vcm_share_deg": 0.6}
+    lowpass_buffer = {"buffer_gain": 0.9, "buffer_offset": -0.4, "buffer_phase_deg": -math.degrees(math.atan(0.05))}
+    modes = {"bandpass": (nodes, buffer, 14), "lowpass": (lowpass_nodes, lowpass_buffer, 12)}
+    return ota, {"unit_pf": 0.98}, modes
 
 
-def test_model_parameters_of_known_figures(_space):
+def test_model_parameters_of_known_figures(space):
     with ModelBenchCase() as case:
         path = case.folder / "known.params"
-        path.write_text(model_bench.parameter_text("tt", *known_figures(), 14))
+        path.write_text(model_bench.parameter_text("tt", *known_figures()))
         keys, rows = read_model_parameters(path)
+        figures, log, code = run_model(model_build(space), "+mode=parameters", f"+alfit_params={path}")
     expected = {"vdd": 1.8, "c_unit": 0.98e-12, "c_v1_extra": 0.5e-12, "c_v2_extra": 0.2e-12, "c_vo": 0.4e-12,
                 "g_v1": 0.05e-6, "g_v2": 1e-6, "g_vo_extra": 2e-6, "ota_scale2": 1, "ota_scale3": 56 / 54,
                 "ota_scale4": 1, "ota_lag2": 1e-9, "ota_lag3": 2.5e-9, "ota_lag4": 2e-9,
                 "vcm_share": 0.026 / math.cos(math.radians(1.2)), "vcm_pole_hz": 1e6 * math.tan(math.radians(1.2)),
-                "code_nominal": 14, "buffer_gain": 0.8, "buffer_offset": -0.5, "buffer_pole_hz": 10e6}
+                "code_nominal": 14, "buffer_gain": 0.8, "buffer_offset": -0.5, "buffer_pole_hz": 10e6,
+                # lowpass, against g = 52 uS at its nominal code 12
+                "lowpass_c_v1_extra": 0.7e-12, "lowpass_c_v2_extra": 0.3e-12, "lowpass_c_vo": 0.35e-12,
+                "lowpass_g_v1": 0.04e-6, "lowpass_g_v2": 2e-6, "lowpass_g_vo_extra": 3e-6, "lowpass_ota_scale2": 1,
+                "lowpass_ota_scale3": 53 / 52, "lowpass_ota_scale4": 51 / 52, "lowpass_ota_lag2": 2e-9,
+                "lowpass_ota_lag3": 1e-9, "lowpass_ota_lag4": 4e-9,
+                "lowpass_vcm_share": 0.02 / math.cos(math.radians(0.6)),
+                "lowpass_vcm_pole_hz": 1e6 * math.tan(math.radians(0.6)), "lowpass_code_nominal": 12,
+                "lowpass_buffer_gain": 0.9, "lowpass_buffer_offset": -0.4, "lowpass_buffer_pole_hz": 20e6}
+    assert sorted(keys) == sorted(expected), sorted(set(keys) ^ set(expected))
+    assert code == 0, log[-2000:]
     for name, value in expected.items():
         assert abs(keys[name] - value) <= 1e-4 * abs(value), f"{name} = {keys[name]}, expected {value}"
+        near(figures, name, keys[name], 1e-9 * abs(value))
     assert rows[31] == [71e-6, 0.5, -6, 0.931], rows[31]
     assert sorted(rows) == list(range(32))
 
 
 def test_model_parameters_refuse_a_wrong_sign(_space):
-    for name, value in (("phase_ota3_inn_deg", 0.5), ("vcm_share_deg", -1.2), ("buffer_phase_deg", 1.0)):
-        ota, unit, nodes, buffer = known_figures()
-        (buffer if name in buffer else nodes)[name] = value
-        with ModelBenchCase():
-            try:
-                model_bench.parameter_text("tt", ota, unit, nodes, buffer, 14)
-            except model_bench.BenchError:
-                continue
-        raise AssertionError(f"{name} = {value} was taken")
+    for mode in ("bandpass", "lowpass"):
+        for name, value in (("phase_ota3_inn_deg", 0.5), ("vcm_share_deg", -1.2), ("buffer_phase_deg", 1.0)):
+            ota, unit, modes = known_figures()
+            nodes, buffer, _code = modes[mode]
+            (buffer if name in buffer else nodes)[name] = value
+            with ModelBenchCase():
+                try:
+                    model_bench.parameter_text("tt", ota, unit, modes)
+                except model_bench.BenchError as error:
+                    assert mode != "lowpass" or "lowpass_" in str(error), error
+                    continue
+            raise AssertionError(f"{mode} {name} = {value} was taken")
 
 
 def test_model_agreement_is_the_worst_code_in_both_orders(_space):
@@ -821,24 +880,61 @@ def test_model_bench_refuses_a_missing_include(_space):
     raise AssertionError("a missing include was taken")
 
 
+def test_plot_response_of_known_files(_space):
+    folder = Path(tempfile.mkdtemp(prefix="alfit_plot_"))
+    command = [sys.executable, str(ROOT / "scripts" / "plot_response.py"), str(folder), str(folder / "response.png")]
+    try:
+        for code in (0, 14, 31):
+            (folder / f"response_code{code}.txt").write_text(" 1.0e+05 -15.0\n 1.0e+06 10.0\n 1.0e+07 -17.0\n")
+            (folder / f"response_lowpass_code{code}.txt").write_text(" 1.0e+05 -1.8\n 5.0e+05 -4.8\n 1.0e+07 -48.0\n")
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        assert (folder / "response.png").read_bytes().startswith(b"\x89PNG"), "no PNG was written"
+
+        (folder / "response_lowpass_code31.txt").unlink()
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode != 0 and "response_lowpass_code31.txt" in done.stderr, done.stderr
+
+        (folder / "response_lowpass_code31.txt").write_text("")
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode != 0 and "response_lowpass_code31.txt" in done.stderr, done.stderr
+
+        (folder / "response_lowpass_code31.txt").write_text(" 1.0e+05 -1.8\n 5.0e+05 nan?\n")
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode != 0 and "response_lowpass_code31.txt:2" in done.stderr, done.stderr
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def test_record_table_of_known_logs(_space):
     folder = Path(tempfile.mkdtemp(prefix="alfit_records_"))
     try:
         (folder / "yield.log").write_text("dies = 10000\nyield_pct = 99.5\nuntrimmed_sigma_pct = 5.25\n"
                                           "trimmed_error_max_pct = 1.37\nedge_miss_dies = 3\n")
+        (folder / "lowpass_yield.log").write_text("dies = 10000\nyield_pct = 98.25\nuntrimmed_sigma_pct = 5.5\n"
+                                                  "trimmed_error_max_pct = 1.91\nedge_miss_dies = 7\n")
         (folder / "model_distortion.log").write_text("".join(
             f"out_{size}mvpp = {size * 0.9}\nhd3_{size}mvpp_dbc = {-70 + size / 10}\nthd_{size}mvpp_dbc = {-60 + size / 10}\n"
             for size in (20, 50, 100, 200, 400)))
         (folder / "distortion.log").write_text("out_50mvpp = 50.2\nhd3_50mvpp_dbc = -59.6\nthd_50mvpp_dbc = -49.7\n"
                                                "out_400mvpp = 330.1\nhd3_400mvpp_dbc = -24.1\nthd_400mvpp_dbc = -22.1\n")
         command = [sys.executable, str(ROOT / "scripts" / "record_table.py"), str(folder), str(folder / "records.md"),
-                   "--command", "make records", "--yield-args", "+dies=10000"]
+                   "--command", "make records", "--yield-args", "+dies=10000", "--lowpass-yield-args", "+lowpass"]
         done = subprocess.run(command, capture_output=True, text=True)
         assert done.returncode == 0, done.stderr
         text = (folder / "records.md").read_text()
         assert "| 10000 | 5.25 % | 99.50 % | 1.37 % | 3 |" in text, text
+        assert "| 10000 | 5.50 % | 98.25 % | 1.91 % | 7 |" in text.split("## Lowpass trim yield")[1], text
         assert "| 400 | 360.0 | -30.0 | -20.0 | 330.1 | -24.1 | -22.1 |" in text, text
         assert "| 20 | 18.0 | -68.0 | -58.0 |  |  |  |" in text, text
+        (folder / "lowpass_yield.log").write_text("dies = 10000\nyield_pct = 98.25\n")
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode != 0 and "lowpass_yield.log gives no untrimmed_sigma_pct" in done.stderr, done.stderr
+        (folder / "lowpass_yield.log").unlink()
+        done = subprocess.run(command, capture_output=True, text=True)
+        assert done.returncode != 0 and "lowpass_yield.log" in done.stderr, done.stderr
+        (folder / "lowpass_yield.log").write_text("dies = 1\nyield_pct = 1\nuntrimmed_sigma_pct = 1\n"
+                                                  "trimmed_error_max_pct = 1\nedge_miss_dies = 0\n")
         (folder / "distortion.log").write_text("out_50mvpp = 50.2\nhd3_50mvpp_dbc = -59.6\n")
         done = subprocess.run(command, capture_output=True, text=True)
         assert done.returncode != 0 and "thd_50mvpp_dbc" in done.stderr, done.stderr
@@ -1004,9 +1100,14 @@ def two_at_a_time(function, cases):
         return list(pool.map(function, cases))
 
 
-# Known answers of tests/cases/model/ideal.params: C1 = 16 pF, C2 = 4 pF, centre 853 kHz + 10 kHz a code.
+# Known answers of tests/cases/model/ideal.params: C1 = 16 pF, C2 = 4 pF, centre 853 kHz + 10 kHz a code; in
+# lowpass C1 = 11 pF and C2 = 24 pF.
 def model_centre(code):
     return 853e3 + 10e3 * code
+
+
+def model_cutoff(code):
+    return model_centre(code) * 8 / math.sqrt(11 * 24)
 
 
 def read_model_parameters(path):
@@ -1020,28 +1121,33 @@ def read_model_parameters(path):
     return keys, rows
 
 
-def linear_response(keys, rows, code, hertz):
+def linear_response(keys, rows, code, hertz, lowpass=False):
     """out/in of the model's node equations with linear OTAs, solved by hand in the frequency domain.
 
-    The source rides on the vcm pin, so in = 1 + vcm, and vcm moves by a high-passed share of vo.
+    The source rides on the vcm pin, so in = 1 + vcm, and vcm moves by a high-passed share of vo. In
+    lowpass the node figures are the lowpass_ keys, C1 and C2 have 11 and 24 units, and out follows V1.
     """
+    mode = {key: keys[("lowpass_" if lowpass else "") + key] for key in (
+        "code_nominal", "c_v1_extra", "c_v2_extra", "c_vo", "g_v1", "g_v2", "g_vo_extra", "ota_scale2", "ota_scale3",
+        "ota_scale4", "ota_lag2", "ota_lag3", "ota_lag4", "vcm_share", "vcm_pole_hz", "buffer_gain", "buffer_pole_hz")}
+    units = (11, 24) if lowpass else (16, 4)
     s = 2j * math.pi * hertz
     g = rows[code][0]
-    scale = g / rows[int(keys["code_nominal"])][0]
-    late = {number: keys[f"ota_scale{number}"] * g / (1 + s * keys[f"ota_lag{number}"]) for number in (2, 3, 4)}
-    share = keys["vcm_share"]
-    if keys["vcm_pole_hz"] > 0:
-        share *= s / (s + 2 * math.pi * keys["vcm_pole_hz"])
-    node1 = (16 * keys["c_unit"] + keys["c_v1_extra"]) * s + keys["g_v1"] * scale
-    node2 = (4 * keys["c_unit"] + keys["c_v2_extra"]) * s + keys["g_v2"] * scale
-    node_o = keys["c_vo"] * s + g * (1 - share) + keys["g_vo_extra"] * scale
+    scale = g / rows[int(mode["code_nominal"])][0]
+    late = {number: mode[f"ota_scale{number}"] * g / (1 + s * mode[f"ota_lag{number}"]) for number in (2, 3, 4)}
+    share = mode["vcm_share"]
+    if mode["vcm_pole_hz"] > 0:
+        share *= s / (s + 2 * math.pi * mode["vcm_pole_hz"])
+    node1 = (units[0] * keys["c_unit"] + mode["c_v1_extra"]) * s + mode["g_v1"] * scale
+    node2 = (units[1] * keys["c_unit"] + mode["c_v2_extra"]) * s + mode["g_v2"] * scale
+    node_o = mode["c_vo"] * s + g * (1 - share) + mode["g_vo_extra"] * scale
     # unknowns v1, v2 and vo
     matrix = [[node1, 0, late[2] * (1 - share)], [late[4], node2, -late[4] * share], [-late[3], late[3], node_o]]
     drive = [0, late[4], 0]
-    vo = solve3(matrix, drive)[2]
-    response = vo * keys["buffer_gain"]
-    if keys["buffer_pole_hz"] > 0:
-        response /= 1 + 1j * hertz / keys["buffer_pole_hz"]
+    nodes = solve3(matrix, drive)
+    response = (nodes[0] if lowpass else nodes[2]) * mode["buffer_gain"]
+    if mode["buffer_pole_hz"] > 0:
+        response /= 1 + 1j * hertz / mode["buffer_pole_hz"]
     return response
 
 
@@ -1073,6 +1179,17 @@ def linear_centre(keys, rows, code):
 
     lower, upper = crossing(peak, peak / 3), crossing(peak, peak * 3)
     return math.sqrt(lower * upper), math.sqrt(lower * upper) / (upper - lower)
+
+
+def linear_cutoff(keys, rows, code):
+    """Where the lowpass response of linear_response lags by 90 degrees, by bisection."""
+    lag = lambda hertz: -math.degrees(cmath.phase(linear_response(keys, rows, code, hertz, lowpass=True)))
+    low, high = 2e5, 1.2e6
+    assert lag(low) < 90 < lag(high)
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if lag(middle) < 90 else (low, middle)
+    return math.sqrt(low * high)
 
 
 class ModelDies:
@@ -1109,6 +1226,18 @@ def test_model_check_passes_on_the_known_answer(space):
     near(figures, "out_dc_v", 0.928 - 0.1, 1e-4)
 
 
+def test_model_check_passes_on_the_known_lowpass_answer(space):
+    # C1 = 11 pF and C2 = 24 pF, so the cutoff is 8/sqrt(264) of the bandpass centre, and out is -j Q there
+    figures, log, code = run_model(model_build(space), "+mode=check", "+lowpass",
+                                   f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+    assert code == 0 and "model check passed" in log, log[-2000:]
+    near(figures, "centre_hz", model_cutoff(14), 1e-4 * model_cutoff(14))
+    near(figures, "q", math.sqrt(11 / 24), 2e-4)
+    near(figures, "centre_gain", 0, 1e-4)
+    near(figures, "centre_gain_imag", -math.sqrt(11 / 24), 2e-4)
+    near(figures, "out_dc_v", 0.928 - 0.1, 1e-4)
+
+
 def test_model_check_fails_under_planted_faults(space):
     def check_with(patch):
         folder = Path(tempfile.mkdtemp(prefix="alfit_model_fault_"))
@@ -1118,14 +1247,16 @@ def test_model_check_fails_under_planted_faults(space):
                                   capture_output=True, text=True)
             assert done.returncode == 0, done.stdout + done.stderr
             binary = icarus(folder, folder / "model" / "alfit.sv", folder / "model" / "alfit_tb.sv")
-            return run_model(binary, "+mode=check", f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+            return [run_model(binary, "+mode=check", *mode, f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+                    for mode in ((), ("+lowpass",))]
         finally:
             shutil.rmtree(folder, ignore_errors=True)
 
     patches = ("model_swapped_sign.patch", "model_double_g.patch")
-    for patch, (_figures, log, code) in zip(patches, two_at_a_time(check_with, patches)):
-        assert code != 0 and "model check passed" not in log, f"{patch}: {log[-2000:]}"
-        assert "alfit_tb: " in log, f"{patch} did not fail in the check: {log[-2000:]}"
+    for patch, runs in zip(patches, two_at_a_time(check_with, patches)):
+        for mode, (_figures, log, code) in zip(("bandpass", "lowpass"), runs):
+            assert code != 0 and "model check passed" not in log, f"{patch} in {mode}: {log[-2000:]}"
+            assert "alfit_tb: " in log, f"{patch} did not fail in the check in {mode}: {log[-2000:]}"
 
 
 def test_model_refuses_garbled_parameter_files(space):
@@ -1134,28 +1265,47 @@ def test_model_refuses_garbled_parameter_files(space):
     for name, message in (("missing_key", r"missing_key\.params: key c_vo is missing"),
                           ("repeated_key", r"repeated_key\.params line 4: key c_unit is repeated"),
                           ("bad_number", r"bad_number\.params line 8: '0\.0\.1' is not a number"),
-                          ("code_32", r"code_32\.params line 54: code 32 is not 0 to 31"),
+                          ("missing_lowpass_key", r"missing_lowpass_key\.params: key lowpass_buffer_gain is missing"),
+                          ("code_32", r"code_32\.params line 73: code 32 is not 0 to 31"),
                           ("negative_c_unit", r"negative_c_unit\.params line 3: c_unit must be positive"),
                           ("missing_file", r"cannot open the parameter file .*missing_file\.params")):
         figures, log, code = run_model(binary, "+mode=centre", f"+alfit_params={MODEL_CASES / name}.params")
         assert code != 0 and not figures and re.search(message, log), f"{name}: {log[-1000:]}"
 
 
-def test_model_search_lands_on_the_known_code(space):
-    # The ideal file's phase at the centre is exactly 180 degrees. With the offset
-    # the bit is kept below 1005.0 kHz, so code 15 (1003 kHz) is the answer, and
-    # without it code 14 (993 kHz).
+def check_model_search(space, flags, references, expected, target_hz, answer):
+    """Run the model's search on the ideal file at each reference; it must choose EXPECTED and report ANSWER."""
     binary = model_build(space)
-    references = (180 + nominal_constant("reference_offset_deg"), 180.0)
-    expected = [max(code for code in range(32) if model_centre(code) < kept_below(reference)) for reference in references]
-    assert expected == [15, 14], expected
-    results = two_at_a_time(lambda reference: run_model(binary, "+mode=search", f"+reference_deg={reference}",
+    name = "trim_cutoff_hz" if flags else "trim_centre_hz"
+    results = two_at_a_time(lambda reference: run_model(binary, "+mode=search", *flags, f"+reference_deg={reference}",
                                                         f"+alfit_params={MODEL_CASES / 'ideal.params'}"), references)
     for chosen, (figures, log, code) in zip(expected, results):
         assert code == 0, log[-2000:]
         near(figures, "code", chosen, 0)
-        near(figures, "trim_centre_hz", model_centre(chosen), 1e-4 * model_centre(chosen))
-        near(figures, "trim_error_pct", 100 * abs(model_centre(chosen) / 1e6 - 1), 0.01)
+        near(figures, name, answer(chosen), 1e-4 * answer(chosen))
+        near(figures, "trim_error_pct", 100 * abs(answer(chosen) / target_hz - 1), 0.01)
+
+
+def test_model_search_lands_on_the_known_code(space):
+    # The ideal file's phase at the centre is exactly 180 degrees. With the offset
+    # the bit is kept below 1005.0 kHz, so code 15 (1003 kHz) is the answer, and
+    # without it code 14 (993 kHz).
+    references = (180 + nominal_constant("reference_offset_deg"), 180.0)
+    expected = [max(code for code in range(32) if model_centre(code) < kept_below(reference)) for reference in references]
+    assert expected == [15, 14], expected
+    check_model_search(space, [], references, expected, 1e6, model_centre)
+
+
+def test_model_lowpass_search_lands_on_the_known_code(space):
+    # The ideal file lags by exactly 90 degrees at its cutoff. A reference of 270 degrees plus the offset keeps
+    # the bit while the lag at 500 kHz is over 89.58 degrees, which code 16 (498.8 kHz) gives and code 17
+    # (503.7 kHz) does not; a reference of 269 degrees keeps it only up to code 14 (488.9 kHz).
+    references = (270 + nominal_constant("lowpass_offset_deg"), 269.0)
+    q = math.sqrt(11 / 24)
+    expected = [max(code for code in range(32) if lowpass_lag(500e3, model_cutoff(code), q) > 360 - reference)
+                for reference in references]
+    assert expected == [16, 14], expected
+    check_model_search(space, ["+lowpass"], references, expected, 500e3, model_cutoff)
 
 
 def test_model_centre_matches_the_linear_solution(space):
@@ -1173,6 +1323,19 @@ def test_model_centre_matches_the_linear_solution(space):
     response = linear_response(keys, rows, 14, figures["centre_code14_hz"])
     near(figures, "peak_gain_code14_db", 20 * math.log10(abs(response)), 0.01)
     near(figures, "phase_code14_deg", math.degrees(cmath.phase(response)) % 360, 0.05)
+
+
+def test_model_cutoff_matches_the_linear_solution(space):
+    # The lowpass keys of this file differ from the bandpass ones, so a model that took the wrong set, the wrong
+    # counts or the wrong node for out misses.
+    keys, rows = read_model_parameters(MODEL_CASES / "linear.params")
+    cutoff = linear_cutoff(keys, rows, 14)
+    figures, log, code = run_model(model_build(space), "+mode=centre", "+lowpass", "+code=14",
+                                   f"+alfit_params={MODEL_CASES / 'linear.params'}")
+    assert code == 0, log[-2000:]
+    near(figures, "cutoff_code14_hz", cutoff, 2.5e-4 * cutoff)
+    response = linear_response(keys, rows, 14, figures["cutoff_code14_hz"], lowpass=True)
+    near(figures, "cutoff_gain_code14_db", 20 * math.log10(abs(response)), 0.01)
 
 
 def test_model_yield_takes_the_worst_die_in_both_orders(space):
@@ -1199,20 +1362,40 @@ def test_model_yield_takes_the_worst_die_in_both_orders(space):
         near(figures, "edge_miss_dies", 0, 0)
 
 
+def test_model_lowpass_yield_is_taken_against_500khz(space):
+    # The same spread in lowpass: every die trims to code 16 (498.8 kHz), and its error is from 500 kHz.
+    figures, log, code = run_model(
+        model_build(space), "+mode=yield", "+lowpass", "+seed=1", "+dies=3",
+        f"+reference_deg={270 + nominal_constant('lowpass_offset_deg')}", "+sigma_mismatch_pct=0", "+sigma_res_pct=0",
+        "+sigma_cap_pct=0.1", "+print_dies", f"+alfit_params={MODEL_CASES / 'ideal.params'}")
+    assert code == 0, log[-2000:]
+    dies = ModelDies(1)
+    scales = [dies.scales(0, 0, 0.1) for _ in range(3)]
+    errors = [100 * abs(model_cutoff(16) * g_scale / c_scale / 500e3 - 1) for g_scale, c_scale in scales]
+    for die, error in enumerate(errors):
+        near(figures, f"die{die}_code", 16, 0)
+        near(figures, f"die{die}_error_pct", error, 1e-3)
+    near(figures, "trimmed_error_max_pct", max(errors), 1e-3)
+    near(figures, "yield_pct", 100, 0)
+
+
 def test_model_pins(space):
     folder = space.folder / "model_pins"
     folder.mkdir(exist_ok=True)
     binary = icarus(folder, ROOT / "model" / "alfit.sv", MODEL_CASES / "pins_tb.sv")
     figures, log, code = run_model(binary, f"+alfit_params={MODEL_CASES / 'ideal.params'}")
     assert code == 0, log[-2000:]
-    # vss is 0.2 V: out and vcm sit at vss while a trim pin is unknown, and at vss + 0.928 V and 0.1 V below otherwise
+    # vss is 0.2 V: out and vcm sit at vss while a trim or the lowpass pin is unknown, and at vss + 0.928 V and 0.1 V
+    # below otherwise, and in lowpass out follows 10 mV on in
     near(figures, "out_unknown_v", 0.2, 1e-9)
     near(figures, "vcm_unknown_v", 0.2, 1e-9)
     near(figures, "vcm_known_v", 1.128, 1e-9)
     near(figures, "out_known_v", 1.028, 1e-6)
     near(figures, "out_unknown_again_v", 0.2, 1e-9)
-    near(figures, "out_low_supply_v", 1.028, 1e-6)
-    assert len(re.findall(r"trim pins unknown", log)) == 1, log
+    near(figures, "out_lowpass_unknown_v", 0.2, 1e-9)
+    near(figures, "out_lowpass_v", 1.038, 1e-6)
+    near(figures, "out_low_supply_v", 1.038, 1e-6)
+    assert len(re.findall(r"trim or lowpass pin unknown", log)) == 1, log
     assert len(re.findall(r"outside 1\.62 to 1\.98 V", log)) == 1, log
 
 

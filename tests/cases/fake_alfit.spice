@@ -1,11 +1,13 @@
 * Behavioural stand-in for the macro, with answers known in closed form
 * It lets the project's measurement decks run on a filter whose centre,
-* Q, distortion, noise, supply current and drift are set here, and so are
-* the lowpass mode's cutoff, Q and the level step of out on a mode change.
+* Q, distortion, noise, supply current, supply coupling and drift are set
+* here, and so are the lowpass mode's cutoff, Q and the level step of out on
+* a mode change.
 .param fake_f_low=850k fake_slope=10k fake_jump_code=16 fake_jump=6k
 .param fake_q=2 fake_k2=0 fake_k3=0 fake_rnoise=99k fake_idd=100u
 .param fake_tc_hot=0 fake_tc_cold=0 fake_lag=1e-18 fake_dc=0 fake_code_tau=1e-18
 .param fake_lp_ratio=0.5 fake_lp_q=0.7071 fake_lp_level=0 fake_lp_tau_on=1n fake_lp_tau_off=1n
+.param fake_psr=0 fake_lp_psr=0 fake_psr_pole=300k
 
 .subckt alfit vdd vss in out vcm trim0 trim1 trim2 trim3 trim4 lowpass
 Vvcm vcm vss 0.9
@@ -63,8 +65,14 @@ Bselect lag_in vss v='v(mode)*v(w1) + (1 - v(mode))*v(vo)'
 * ngspice's ^ takes the magnitude of a negative base, so the powers are products.
 Rlag lag_in lag 1 noisy=0
 Clag lag vss {fake_lag}
-Bout out vss v='v(lag) + v(level) + fake_dc + fake_k2*(v(lag) - v(vcm))*(v(lag) - v(vcm)) + fake_k3*(v(lag) - v(vcm))*(v(lag) - v(vcm))*(v(lag) - v(vcm))'
+Bout out vss v='v(lag) + v(level) + v(ripple) + fake_dc + fake_k2*(v(lag) - v(vcm))*(v(lag) - v(vcm)) + fake_k3*(v(lag) - v(vcm))*(v(lag) - v(vcm))*(v(lag) - v(vcm))'
 
 * supply
 Rsupply vdd vss {vdd/fake_idd}
+
+* supply into out: fake_psr of vdd in bandpass, fake_lp_psr in lowpass, through one pole at fake_psr_pole
+* Only the departure of vdd from its DC value couples, so the DC level of out is untouched.
+Bcouple couple vss v='(fake_psr*(1 - v(mode)) + fake_lp_psr*v(mode))*(v(vdd) - vdd)'
+Rripple couple ripple 1 noisy=0
+Cripple ripple vss {1/(6.283185307*fake_psr_pole)}
 .ends alfit

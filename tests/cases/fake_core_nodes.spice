@@ -27,8 +27,9 @@ Cunit c0 c1 {w*l*2f}
 .ends sky130_fd_pr__cap_mim_m3_1
 
 * v1: 16 units, 0.5 pF and 20 MOhm; v2: 4 units, 0.2 pF and 1 MOhm; vo: 0.35 pF and 20 kOhm, 0.1 pF to vcm
-* v1 also holds a 14 um balancing unit; v2 holds 20 units on the bottom plate b2, with 10 fF to vss, which
-* a 1 Ohm switch takes to vss in lowpass.
+* v1 also holds a 14 um balancing unit, and 5 of its units sit on the bottom plate b1, with 10 fF to vss,
+* which a 1 Ohm switch takes to vss in bandpass; v2 holds 20 units on the bottom plate b2, with 10 fF to vss,
+* which a 1 Ohm switch takes to vss in lowpass.
 * OTA2, OTA3 and OTA4 as 40, 50 and 60 uS behind lags of 1, 2 and 3 ns; OTA1 is left out.
 .subckt alfit_core vdd vss in1 in2 in3 vo vbn v1 lowpass
 Xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
@@ -42,11 +43,11 @@ Xc1_8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc1_9 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc1_10 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc1_11 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-Xc1_12 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-Xc1_13 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-Xc1_14 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-Xc1_15 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-Xc1_16 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_12 v1 b1 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_13 v1 b1 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_14 v1 b1 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_15 v1 b1 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xc1_16 v1 b1 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc2_1 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc2_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc2_3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
@@ -72,6 +73,8 @@ Xc2s_18 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc2s_19 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xc2s_20 v2 b2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 Xbalance v1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Cb1 b1 vss 10f
+Bswitch1 b1 vss i='v(b1)*(v(lowpass) > 0.9 ? 1e-15 : 1)'
 Cb2 b2 vss 10f
 Bswitch b2 vss i='v(b2)*(v(lowpass) > 0.9 ? 1 : 1e-15)'
 Cv1 v1 vss 0.5p
