@@ -79,11 +79,11 @@ plots: build build/model/verilator/alfit_tb
 	$(PYTHON) scripts/plot_distortion.py doc/distortion.png build/records/model_distortion.log build/records/distortion.log
 
 # long records on the model at tt (Verilator), with the transistor points they are checked against; writes doc/records.md
-# The mismatch sigma of each mode is the untrimmed spread of the 40 samples at ss on the extracted core (trim and
-# lowpass_trim), and the RC spread is the kit's sheet resistance and MIM density sigma.
+# The mismatch sigma of each mode is the population sigma of the untrimmed spread of the 40 samples at ss on the
+# extracted core (trim and lowpass_trim), and the RC spread is the kit's sheet resistance and MIM density sigma.
 RECORD_DIES ?= 10000
 RECORD_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.18 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
-RECORD_LOWPASS_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.12 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
+RECORD_LOWPASS_YIELD := +dies=$(RECORD_DIES) +seed=1 +sigma_mismatch_pct=2.09 +sigma_res_pct=3.5 +sigma_cap_pct=2.7
 REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()["bandpass"][1])')
 LOWPASS_REFERENCE_DEG = $(shell cd scripts && $(PYTHON) -c 'import model_bench; print(model_bench.tester_constants()["lowpass"][1])')
 records: build build/model/verilator/alfit_tb

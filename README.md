@@ -32,7 +32,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` of commit 5137fb6. The clean-clone run of 959f9e4, whose benches share the search loop and the code decoder of both modes and whose source differs from this one only in its documents, gave the same tables. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The two model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in bandpass. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` of commit 00d6287, which added the model's lowpass mode, its two rows and the supply rejection bench; every row that the runs of 5137fb6 and 959f9e4 had gave the same figure. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in each mode. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 Bandpass (`lowpass` low), the specification's rows:
 
@@ -82,12 +82,19 @@ Lowpass (`lowpass` high), the project's own rows, with the limits of the plan:
 | OTA1 follower phase margin, highest crossing | at least 45 deg | 66.00 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn | at least 45 deg | 83.58 deg | ss | extracted core |
 | Mode change, out within 10 mV after `lowpass` and the code change together, both ways | at most 50 us | 2.95 us | ss | extracted core |
+| Model cutoff against the macro's, codes 0, 14 and 31 | at most 2 % | 1.08 % | ss, 27 C | model and extracted core |
+| Cutoff after the trim search at 500 kHz on the model | at most 2 % | 0.41 % | tt, 27 C | model |
 | Q after trim, distance from 0.707 (stretch) | at most 5 % | 5.04 %, missed (pending) | ff, 27 C | extracted core |
 | Untrimmed cutoff at the nominal code (reported) | none | -0.09 % (tt), +3.20 % (ss), -0.52 % (ff) | 27 C | extracted core |
 
-The lowpass rows of the model (the model's cutoff against the macro's, and the search on the model) are not built yet; they are on the pending list (below).
+Supply rejection, the gain from vdd to out of the trimmed filter, is reported with no limit (rows of the project's own), each corner at its own supply and temperature:
 
-signoff/alfit.toml ended with SIGNOFF OPEN: every row is met but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.56 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield 99.95 % over 10,000 dies, distortion against amplitude) are in doc/records.md.
+| Mode | 100 kHz, worst | 1 MHz, worst | Source |
+|---|---|---|---|
+| Bandpass | -41.1 dB (ss) | -25.8 dB (ss) | extracted core |
+| Lowpass | -39.7 dB (ss) | -37.1 dB (ss) | extracted core |
+
+signoff/alfit.toml ended with SIGNOFF OPEN: every row is met, both lowpass model rows at tt, ss and ff among them, but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.56 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield over 10,000 dies, 99.95 % in bandpass and 99.94 % in lowpass, and distortion against amplitude) are in doc/records.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
@@ -95,7 +102,9 @@ Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
 ## Using it
 
-The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.75 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. The radio's controller then drives the trim pins with the code of the mode that it selects. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.75 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. The radio's controller then drives the trim pins with the code of the mode that it selects, together with `lowpass`. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+
+For radio simulations, model/alfit.sv has the macro's pins, `lowpass` among them, and reads the parameter file that the model bench writes for a corner (`+alfit_params=PATH`); the datasheet's section on the model gives the equations, the parameters of tt, ss and ff and the use in both modes.
 
 ## Running it
 
@@ -110,15 +119,15 @@ The main job and the tests are two commands:
 |---|---|
 | `make layout` | draws the core with Magic from layout/alfit_core.tcl into build/layout/alfit_core.gds |
 | `make layout-png` | draws doc/layout.png from that GDS (needs KLayout's Python module, outside CI) |
-| `make model` | builds the SystemVerilog model in Icarus and Verilator, runs its known-answer check in both, and fails unless their centres at codes 0, 14 and 31 agree within 0.1 % |
+| `make model` | builds the SystemVerilog model in Icarus and Verilator, runs its known-answer check of each mode in both, and fails unless their centres and lowpass cutoffs at codes 0, 14 and 31 agree within 0.1 % |
 | `make demo` | runs the tester's trim search on the typical die and prints the code, the centre (centre_khz) and Q (q_trimmed) |
 | `make test` | runs the short tests, `make model`, then `signoff run` on every configuration in `signoff/` |
 | `make headroom` | least Vds - Vdsat of every MOS device of every block at ss (1.62 V, -20 C and 27 C) and ff (1.62 V), codes 0 and 31, in both modes (outside CI) |
-| `make records` | the model's trim yield over 10,000 dies and its distortion from 20 to 400 mVpp, with two transistor points, into doc/records.md (outside CI, about 7 minutes) |
-| `make plots` | draws doc/response.png, doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
+| `make records` | the model's trim yield over 10,000 dies in each mode and its distortion from 20 to 400 mVpp, with two transistor points, into doc/records.md (outside CI, about 14 minutes) |
+| `make plots` | draws doc/response.png (both modes), doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 5137fb6 with an empty HOME and 8 cores it took 18 min 9 s, 20 min 3 s for 6c42071 and 18 min 14 s for 959f9e4, both with the same figures (21 min 44 s for bb4759a, whose buffer switch had low-Vt devices; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 63 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer and on the centres at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 00d6287 with an empty HOME and 8 cores it took 21 min 28 s (18 min 9 s for 5137fb6 and 18 min 14 s for 959f9e4, before the model's lowpass mode and the supply rejection bench; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 70 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commit after 00d6287 changes only the documents, doc/records.md and the lowpass mismatch sigma of `make records`, which CI does not run.
 
 ## Layout of the repository
 
@@ -135,4 +144,4 @@ The main job and the tests are two commands:
 
 ## Open items
 
-`signoff/pending` holds five rows. The model's lowpass mode, with its two rows and the datasheet's lowpass section, is not built yet, and the lowpass Q after trim is 5.04 % over 0.707 at ff against its stretch limit of 5 % (two rows with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 888.9 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.6 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.2 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds four rows. The lowpass Q after trim is 5.04 % over 0.707 at ff against its stretch limit of 5 % (a row with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 888.9 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.6 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.2 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.

@@ -1,6 +1,6 @@
 # ALFIT datasheet
 
-ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, built as a hard macro on SKY130 (sky130A) with one supply of 1.62 to 1.98 V, from -20 to 85 C. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. With the pin `lowpass` high the same OTAs give a 500 kHz, Q = 0.707 lowpass for the zero-IF channel, trimmed with its own code. There is no logic on the chip, and the trim search runs on the tester.
+ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, built as a hard macro on SKY130 (sky130A) with one supply of 1.62 to 1.98 V, from -20 to 85 C. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. With the pin `lowpass` high the same OTAs give a 500 kHz second-order lowpass close to Butterworth (Q of 0.735 to 0.743 against 0.707) for the zero-IF channel, trimmed with its own code. There is no logic on the chip, and the trim search runs on the tester.
 
 All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. Figures that name the model come from the SystemVerilog real-number model with the parameters of the same corner.
 
@@ -25,9 +25,9 @@ The core is the four-OTA voltage-mode universal biquad with two grounded capacit
 
 so f0 = g / (2 pi sqrt(C1 C2)) and Q = sqrt(C1/C2). C1 is 16 MIM units and C2 is 4 (14.6 and 3.6 pF at tt), which gives Q = 2 and a centre gain of -4; the 20 idle lowpass units on C2 and a balancing pair of small units on C1 (about 0.8 pF) keep that ratio with the loads of the array. A constant-gm bias makes g follow 1/R, so the centre follows 1/(RC), and the trim DAC scales the four OTA tails together by (45 + code) units. The output buffer is a flipped voltage follower with a gain of about 0.83, so the gain from `in` to `out` at the centre is about 10.5 dB.
 
-![Gain from the source to out at codes 0, 14 and 31](response.png)
+![Gain from the source to out in both modes at codes 0, 14 and 31](response.png)
 
-The response at codes 0, 14 and 31, from the response bench at tt on the extracted core (`make plots`).
+The response in bandpass (left) and lowpass (right) at codes 0, 14 and 31, from the response bench at tt on the extracted core (`signoff sim signoff/alfit.toml response --corner tt` on the sources of 00d6287, drawn by scripts/plot_response.py as `make plots` does). In lowpass the gain is flat at about -1.75 dB, the buffer's gain times a core gain of about 0.99, and falls through -3 dB near 447, 525 and 603 kHz at the three codes; at code 14 the cutoff (90 degrees of lag) is 499.5 kHz.
 
 ![Centre against the trim code at tt, ss and ff, transistors and model](centre.png)
 
@@ -53,15 +53,15 @@ The tester trims each die at 27 C, at the die's own supply.
 3. Keep the bit high if the phase of `out` against the tone is below the reference of 172.75 degrees. The centre is then still below 1 MHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits. The code runs from 0 (about 848 kHz at tt) to 31 (about 1152 kHz), in steps of 1.0 to 1.5 %, and the typical die stores 14.
 
-The lowpass code is found the same way with `lowpass` high and a 500 kHz tone of 12.5 mV. At its cutoff the lowpass output lags its DC phase by 90 degrees, and the tone reads 269.9 degrees there. A bit is kept if the phase of `out` is below 270.32 degrees (the cutoff still below 500 kHz plus half a step, 0.42 degrees at Q = 0.74). The lowpass code runs from 0 (about 423 kHz at tt) to 31 (about 575 kHz), and the typical die stores 14. The radio's controller stores both codes and drives the trim pins with the code of the active mode whenever it changes `lowpass`; out settles within the mode-change time in the characteristics below.
+The lowpass code is found by the same search with `lowpass` high and a 500 kHz tone (Lowpass mode, below).
 
-The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of 5137fb6).
+The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of 00d6287).
 
 The reference is the phase at the centre as the tone reads it (171.6 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.7 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit 5137fb6 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit 00d6287 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`; the runs of 5137fb6 and 959f9e4 gave the same figures for every row that they had), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
 
 Bandpass (`lowpass` low):
 
@@ -90,7 +90,46 @@ Bandpass (`lowpass` low):
 | Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.21 % | 0.36 % | 0.23 % | model and extracted core, model bench |
 | Centre after the five-step search on the model | 27 C | at most 2 % | 0.15 % (code 14) | 0.39 % (code 10) | 0.61 % (code 15) | model, model bench |
 
-Lowpass (`lowpass` high), the project's own rows:
+The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
+
+Supply rejection, the gain from vdd to out with the filter trimmed, is a reported row of the project's own, with no limit. Each corner runs at its own supply and temperature:
+
+| Parameter | Condition | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Gain from vdd to out, bandpass | 100 kHz | -41.7 dB | -41.1 dB | -41.6 dB | extracted core, supply_rejection bench |
+| Gain from vdd to out, bandpass | 1 MHz | -26.3 dB | -25.8 dB | -26.0 dB | extracted core, supply_rejection bench |
+| Gain from vdd to out, lowpass | 100 kHz | -40.6 dB | -39.7 dB | -40.7 dB | extracted core, supply_rejection bench |
+| Gain from vdd to out, lowpass | 1 MHz | -38.4 dB | -37.1 dB | -38.5 dB | extracted core, supply_rejection bench |
+
+The bench puts 1 V of AC on vdd alone. The trim and `lowpass` pins stay quiet, as if driven from a clean supply, while the source of `in`, referred to the vcm pin, follows whatever ripple the macro puts on vcm. In bandpass the rejection is about 15 dB worse at 1 MHz, where the filter has its peak gain of about 10.5 dB; the path by which the ripple enters the core was not traced. A radio that needs more than about 26 dB at the channel centre should filter vdd.
+
+
+## Lowpass mode
+
+With `lowpass` high the filter is a second-order lowpass for the zero-IF channel, taken from the biquad's V1 node:
+
+    V1/in = (g^2/(C1 C2)) / (s^2 + (g/C1) s + g^2/(C1 C2))
+
+Bottom-plate switches take C1 from 16 MIM units to 11 and C2 from 4 to 24, and two transmission gates move the buffer's input from vo to V1. The OTA currents, the trim DAC and the bias stay as in bandpass, so the supply current (117.5 uA at tt) and the trim step are those of bandpass, and the cutoff is 0.498 to 0.500 of the bandpass centre at the same code at every corner. With the node loads C1 is about 11.9 pF and C2 about 22.5 pF at tt, which gives Q = sqrt(C1/C2) = 0.73; measured after trim it is 0.735 to 0.743. The gain from `in` to V1 at DC is about 0.99, and from `in` to `out` about -1.75 dB.
+
+The cutoff is the pole frequency f0, where `out` lags its DC phase by 90 degrees. The -3 dB frequency lies about 4 % above it (521.5 kHz at the trimmed code at tt), because Q is a little over 0.707. The response of both modes is the plot under Function above.
+
+### Lowpass trim procedure
+
+The tester trims the lowpass mode after the bandpass mode, at 27 C, and stores a second code.
+
+1. Set `lowpass` high and every trim pin low, and wait 100 us.
+2. For each bit from trim4 down to trim0: set the bit high, drive `in` with a 500 kHz tone of 12.5 mV peak about vcm, wait 40 us, and take the phase of `out` against the tone over the next four periods, after removing the mean of `out` over that window.
+3. Keep the bit high if the phase of `out` against the tone is below the reference of 270.32 degrees, which means that `out` lags by more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. Otherwise set the bit low again.
+4. Store the five bits as the lowpass code. It runs from 0 (about 423 kHz at tt) to 31 (about 575 kHz), and the typical die stores 14.
+
+The reference is the phase at the cutoff as the tone reads it (269.9 degrees, 0.1 degrees short of the small-signal 270) plus 0.42 degrees, which is half of the 1 % step near the nominal code at Q = 0.74. Both constants come from the lowpass_trim bench at tt on the extracted core. On transistors the lowpass search has run with settled tones (lowpass_trim bench), not in the tester's timing as the timed_trim bench runs the bandpass one (design review, L5). Near the cutoff the lowpass phase moves 0.84 degrees per 1 % of frequency, against 2.3 degrees in bandpass, so it is more sensitive to a phase error of the timing.
+
+The chip stores neither code. The radio's controller keeps both and drives trim4 to trim0 with the code of the mode that it selects, at the same time as it changes `lowpass`. `out` is then within 10 mV of its settled level after 2.45 to 2.95 us in either direction (mode_change bench, below). A change of the code alone also moves vcm, by about 7 mV a code with a time constant of about 12 us.
+
+### Characteristics in lowpass
+
+These are the project's own rows, with the limits of the plan, from the same clean-clone CI run of 00d6287 and at the same corners as the bandpass table.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -113,8 +152,10 @@ Lowpass (`lowpass` high), the project's own rows:
 | OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 66.8 deg | 67.8 deg | 66.0 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.6 deg | 83.9 deg | extracted core, stability bench |
 | Mode change, out within 10 mV | from a supply ramp, pin and code together, worse of both ways | at most 50 us | 2.70 us | 2.95 us | 2.45 us | extracted core, mode_change bench |
+| Model cutoff against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.62 % | 1.08 % | 0.63 % | model and extracted core, model bench |
+| Cutoff after the five-step search on the model | 27 C | at most 2 % | 0.41 % (code 15) | 0.18 % (code 11) | 0.03 % (code 15) | model, model bench |
 
-The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), and the lowpass noise into the OTAs and switches (58.6), the bias (55.7), the buffer (26.7), the vcm generator and filter (26.0), the trim DAC (20.8) and the source (2.9), from the noise benches' parts. In lowpass the bias and DAC current noise reaches out through vcm, which the driver of `in` follows. The mode change starts from a supply ramp 100 us after it, with the idle bottom plates at the level that the ramp left them. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
+The lowpass noise at tt splits into the OTAs and switches (58.6 uVrms), the bias (55.7), the buffer (26.7), the vcm generator and filter (26.0), the trim DAC (20.8) and the source (2.9), from the noise bench's parts. Below the cutoff the bias and DAC current noise reaches `out` through vcm, which the driver of `in` follows. The mode-change bench starts from a supply ramp, waits 100 us, then changes `lowpass` and the code together (from the die's bandpass code to its lowpass code, and back 100 us later), with the idle bottom plates at the level that the ramp left them, which is the largest kick that a first change can see. The model's cutoff lies 0.3 to 1.1 % below the macro's, most at code 31 and at ss (578.95 against 585.26 kHz).
 
 ## Trim coverage
 
@@ -122,16 +163,22 @@ The trim range is about -15 % to +15 % about the typical centre. It covers the c
 
 | Case | Untrimmed centre at code 14 | Trimmed centre | Source |
 |---|---|---|---|
-| tt, ss, ff at 27 C | +0.10, +3.51, -0.50 % | 0.10, 0.34, 0.53 % from 1 MHz | extracted core, trim bench, CI run of 5137fb6 |
-| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 1.02 % | extracted core, trim bench, CI run of 5137fb6 |
-| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 7 to 15) | at most 0.51 % from 500 kHz | extracted core, lowpass_trim bench, CI run of 5137fb6 |
+| tt, ss, ff at 27 C | +0.10, +3.51, -0.50 % | 0.10, 0.34, 0.53 % from 1 MHz | extracted core, trim bench, CI run of 00d6287 |
+| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 1.02 % | extracted core, trim bench, CI run of 00d6287 |
+| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 7 to 15) | at most 0.51 % from 500 kHz | extracted core, lowpass_trim bench, CI run of 00d6287 |
 | Resistance and capacitance both high, tt transistors | -19.9 % | 927.4 kHz at code 31, -7.3 % | extracted core, crossing record |
 | Resistance and capacitance both low, tt transistors | +28.9 % | 1101.8 kHz at code 0, +10.2 % | extracted core, crossing record |
 
 The combined passive extremes each lie about four sigma out in the kit's process spread, and no 5-bit trim at the 1.5 % step limit can span both (design notes, Passive extremes). A die whose untrimmed centre lies outside about -15 to +15 % saturates at code 31 or 0 and misses the 2 % of the trimmed centre.
 
-The model's trim yield over 10,000 dies (`make records`, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.18 %, 40 samples at ss on the extracted core) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search on the model at tt.
-Of 10,000 dies, whose untrimmed centre spreads with a sigma of 4.95 %, 99.95 % trim to within 2 % of 1 MHz, the worst of them at 1.75 %. The five that miss saturate at code 0 or 31.
+The sigmas are the population sigmas of the 40 samples. The model's trim yield over 10,000 dies (`make records` with the Makefile of this datasheet's commit, on the model of 00d6287, doc/records.md) draws each die's spread from the measured untrimmed sigma under mismatch (2.18 % in bandpass, 2.09 % in lowpass) and the kit's process sigma of sheet resistance (3.5 %) and MIM density (2.7 %), and runs the tester's five-step search of each mode on the model at tt.
+
+| Mode | Untrimmed sigma | Trimmed within 2 % | Worst trimmed error of those | Dies stuck at code 0 or 31 |
+|---|---|---|---|---|
+| Bandpass, 1 MHz | 4.95 % | 99.95 % | 1.75 % | 5 |
+| Lowpass, 500 kHz | 4.91 % | 99.94 % | 1.23 % | 6 |
+
+Every die that misses 2 % saturates at code 0 or 31.
 
 ## Distortion against amplitude
 
@@ -151,16 +198,16 @@ The model follows HD3 within 1.5 dB. Its THD is low by 5 to 7 dB at small amplit
 
 ## The model
 
-`model/alfit.sv` is a real-number model of the macro for radio simulations, with the macro's pins: `in`, `out` and `vcm` as real voltages, `vdd` and `vss` as reals, and trim4 to trim0 as logic. It steps itself every 1 ns (parameter `step_ns`) and integrates the node equations of the core by RK4:
+`model/alfit.sv` is a real-number model of the macro for radio simulations, with the macro's pins: `in`, `out` and `vcm` as real voltages, `vdd` and `vss` as reals, and trim4 to trim0 and `lowpass` as logic. It steps itself every 1 ns (parameter `step_ns`) and integrates the node equations of the core by RK4:
 
     C1 dv1/dt = i2 - G1 (v1 - vcm)         i1 = g f(vcm - vo)          f(x) = x + a2 x^2 + a3 x^3
     C2 dv2/dt = i4 - G2 (v2 - vcm)         i2 = s2 g f(vcm - vo), through a lag of tau2
     Co dvo/dt = i1 + i3 - Go (vo - vcm)    i3 = s3 g f(v1 - v2),  through a lag of tau3
                                            i4 = s4 g f(in - v1),  through a lag of tau4
 
-with C1 = 16 c_unit + c_v1_extra and C2 = 4 c_unit + c_v2_extra. vcm is the DAC's level at the code plus a share of vo through a high-pass, and `out` follows buffer_gain vo + buffer_offset through one pole. Outside the cubic's turning points the OTA current is held, so large signals compress rather than fold back. An unknown trim bit holds `out` and `vcm` at vss with a warning.
+In bandpass C1 = 16 c_unit + c_v1_extra and C2 = 4 c_unit + c_v2_extra, and `out` follows buffer_gain vo + buffer_offset through one pole. With `lowpass` high C1 = 11 c_unit + lowpass_c_v1_extra and C2 = 24 c_unit + lowpass_c_v2_extra, every node figure takes its lowpass value, and `out` follows V1. The node voltages carry over a change of mode. vcm is the DAC's level at the code plus a share of vo through a high-pass. Outside the cubic's turning points the OTA current is held, so large signals compress rather than fold back. An unknown trim bit or `lowpass` holds `out` and `vcm` at vss with a warning.
 
-Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. The model bench writes the file of a corner from block benches of that corner:
+Its parameters are read at time 0 from the file named by `+alfit_params=PATH`: a line `KEY VALUE` for vdd, c_unit and each node figure, the node figures again as `lowpass_KEY`, and a line `ota CODE G A2 A3 VCM` for each code. A missing, repeated, unknown or garbled entry stops the simulation with the file's name and line. The model bench writes the file of a corner from block benches of that corner, the core-node and buffer benches once in each mode:
 
 | Parameter | From | tt | ss | ff |
 |---|---|---|---|---|
@@ -168,18 +215,19 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`. T
 | a3 at code 14 (1/V^2) | OTA bench, 40 and 80 mV | -8.68 | -6.69 | -10.49 |
 | c_unit (pF) | MIM unit bench, one 21.2 um unit | 0.912 | 1.026 | 0.804 |
 | c_v1_extra, c_v2_extra, c_vo (pF) | core-node bench, bandpass MIM units taken out | 1.498, 0.685, 0.443 | 1.608, 0.691, 0.448 | 1.396, 0.678, 0.433 |
+| the same in lowpass (pF) | core-node bench with `lowpass` high, lowpass MIM units taken out | 1.838, 0.578, 0.297 | 1.943, 0.581, 0.310 | 1.737, 0.575, 0.285 |
 | G1, G2, Go (uS) | core-node bench | 0.63, 0.64, 1.27 | 0.84, 0.84, 1.79 | 0.51, 0.52, 1.02 |
 | tau2, tau3, tau4 (ns) | core-node bench, OTA transadmittance at 1 MHz | 3.04, 2.65, 3.64 | 2.53, 2.22, 3.09 | 3.54, 3.12, 4.21 |
 | vcm share of vo, its pole | core-node bench | 2.62 %, 30.4 kHz | 2.42 %, 38.2 kHz | 2.90 %, 25.9 kHz |
 | buffer gain, offset | buffer bench, +-20 mV about vcm | 0.826, -0.525 V | 0.828, -0.551 V | 0.824, -0.503 V |
 
-c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 idle lowpass units on v2, which hang from it through their bottom plates in bandpass; the core-node bench takes out only the units of the 21.2 um size that bandpass connects. The model has no lowpass pin yet.
+In bandpass c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 idle lowpass units, which hang from v2 through their bottom plates. In lowpass c_v1_extra also holds the five idle C1 units and the buffer's gate (0.34 pF more in all at tt), and c_vo loses the gate (0.15 pF less). The other lowpass figures (G, the lags, the vcm share and the buffer) are within 0.5 % of the bandpass ones. The core-node bench counts the units that it takes out, 16 and 4 in bandpass and 11 and 24 in lowpass, and the model takes its counts from its own parameters, so a core with a wrong count makes the model disagree with the macro.
 
-These come from the model bench of the clean-clone CI run of commit 5137fb6 (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator and checks both on a known answer.
+These come from the model bench of the clean-clone CI run of commit 00d6287 (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator, checks both on the known answer of each mode, and compares their centres and cutoffs at codes 0, 14 and 31 (they agree to the hertz).
 
-In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use and runs the tester's search (`+mode=search +reference_deg=172.75`). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
+In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, drive `lowpass` and the trim pins with the mode and its stored code, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use: `+mode=centre` prints the centre, or with `+lowpass` the cutoff, at `+code=N`, and `+mode=search +reference_deg=172.75` runs the tester's search (with `+lowpass +reference_deg=270.32` the lowpass one). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 
-The model does not carry the tail's second-order distortion (design review F11), so its THD at small amplitudes is low by about 7 dB, and it holds vcm's DC level at each code at once where the DAC's filter takes a few microseconds.
+The model does not carry the tail's second-order distortion (design review F11), so its THD at small amplitudes is low by about 7 dB, and it holds vcm's DC level at each code at once where the DAC's filter takes a few microseconds. It does not model the charge that the switches move on a change of mode. Its lowpass cutoff lies 0.3 to 1.1 % below the macro's (Characteristics in lowpass).
 
 ## Area
 
@@ -189,8 +237,9 @@ The drawn core is 346.47 x 138.4 um (47,951 um², the figure alfit_core.area_um2
 
 ## Known limits
 
-- The trim range misses at ss: code 0 gives 889.5 kHz at ss and 27 C, against at most 850 kHz, so at the slow corner a die whose centre lies more than 14.7 % above the corner's own (1020 / 889.5 kHz) saturates at code 0 and misses 2 %, where the limit allows 20 % (1020 / 850 kHz). tt and ff hold (849.3 and 836.4 kHz at code 0), and code 31 holds at every corner. The pair's exponent alpha differs by corner (0.52 mean at ss against 0.67 at ff and code 0), and with the binary-weighted DAC and the 1.5 % step limit no base count gives the range at every corner; the row is pending as out of reach after analysis and three recorded attempts (design notes, range at every corner). The largest step is 0.02 % inside its limit (1.48 % at ff).
-- The lowpass range is the bandpass range times about 0.5, so it misses in the same place: code 0 gives 442.9 kHz at ss and 27 C, against at most 425 kHz. Its largest step is 1.49 % at ff, and its Q after trim is up to 4.8 % over 0.707 (ff), inside the stretch limit of 5 %.
+- The trim range misses at ss: code 0 gives 888.9 kHz at ss and 27 C, against at most 850 kHz, so at the slow corner a die whose centre lies more than 14.8 % above the corner's own (1020 / 888.9 kHz) saturates at code 0 and misses 2 %, where the limit allows 20 % (1020 / 850 kHz). tt and ff hold (848.7 and 835.7 kHz at code 0), and code 31 holds at every corner. The pair's exponent alpha differs by corner (0.52 mean at ss against 0.67 at ff and code 0), and with the binary-weighted DAC and the 1.5 % step limit no base count gives the range at every corner; the row is pending as out of reach after analysis and three recorded attempts (design notes, range at every corner). The largest step is 0.02 % inside its limit (1.48 % at ff).
+- The lowpass range is the bandpass range times about 0.5, so it misses in the same place: code 0 gives 442.6 kHz at ss and 27 C, against at most 425 kHz. Its largest step is 1.49 % at ff, and its Q after trim is 5.04 % over 0.707 at ff, 0.04 % past the stretch limit of 5 % (the row gates nothing).
+- Supply rejection in bandpass is about 26 dB at 1 MHz (Characteristics). The lowpass search has not been run on transistors in the tester's timing.
 - The output sits about 0.7 V below vcm. At ss, -20 C and code 0 the buffer's shunt device keeps 41.5 mV beyond the signal peak in bandpass and 36.5 mV in lowpass (headroom run), less than the 50 mV of the plan.
 - vcm settles behind its two-section filter with a time constant of about 12 us and moves about 7 mV a code, so the tester waits 100 us after power-up and 40 us after each trim edge (Trim procedure). A controller that changes the code by many steps at once should allow out a few tens of microseconds to follow vcm.
 - Both passive extremes at once are outside the trim (Trim coverage above).

@@ -355,6 +355,20 @@ Each lowpass margin is the bandpass one less the 5 mV of larger allowance, becau
 
 The buffer's gate is switched by two transmission gates. The first cut used regular devices of W = 4 / L = 0.15, sized for a pole near 300 MHz with the bootstrapped gate. At ss, 1.62 V and -20 C the NMOS is off with both its sides near 1 V and the PMOS, with its well at vdd, is barely on, so the switch's resistance followed the signal and the buffer added distortion: HD2 and HD3 at out were -32.2 and -39.6 dBc against -38.8 and -46.4 dBc on vo (hd3 bench, extracted core), and the bandpass THD was -31.5 dBc against the limit of -35. Regular devices of W = 16 and 40 gave -43.5 and -43.9 dBc of HD3 (hd3 bench with the sizes edited in a copy). Low-Vt devices of W = 8 / L = 0.35 gave -38.9 and -46.0 dBc, within 0.5 dB of a gate wired straight to vo, and the CI run of bb4759a used them, but they are not among the devices that the specification names, so they were taken out. Each PMOS now sits in its own n-well tied to its input (vo or v1), which takes the body effect off it: at W = 16 / L = 0.15, HD2 and HD3 at out at ss, -20 C are -38.6 and -45.5 dBc, and the THD of the crossing row at ss, 1.62 V, -20 C with high R and low C is -35.8 dBc against -35.6 at W = 8 and -36.3 with the low-Vt pair (bandpass bench at that crossing, sizes edited in a copy). The wells add a few femtofarads of junction to vo and v1, and in layout each PMOS needs a well of its own.
 
+## The model in both modes
+
+The model gained the `lowpass` pin. Each node figure of the parameter file now comes twice, the second time as `lowpass_KEY`, and the model bench runs the core-node deck once in each mode on a copy of the core without that mode's units: in bandpass the 16 units on v1 (eleven to vss, five on the plate b1) and the four from v2 to vss, in lowpass the eleven from v1 to vss and the 24 on v2. Which plate a mode grounds is a table in scripts/model_bench.py (b1 in bandpass, b2 in lowpass), taken from netlist/alfit_core.spice. The buffer and centre decks also run in both modes. In the clean-clone CI run of 00d6287 the model's lowpass cutoff agrees with the macro's within 0.62, 1.08 and 0.63 % at tt, ss and ff (worst of codes 0, 14 and 31), and its 500 kHz search lands 0.41, 0.18 and 0.03 % from 500 kHz (codes 15, 11 and 15, against 14, 11 and 14 on transistors).
+
+The model's cutoff lies below the macro's at every code, by 0.3 % at code 0 and 0.6 to 1.1 % at code 31, while its bandpass centre lies within 0.36 %. The error grows with the OTA current, which points at something the model carries at 1 MHz but not at 500 kHz, such as the lags or the conductances taken from the core-node bench at 1 MHz; it was not traced, since the row holds with half its limit to spare.
+
+The hand-written tokenizer and number parser went, and the file is read with `$fgets` and `$sscanf`. Three things differed between the simulators:
+
+1. Icarus 13 gave 1 for `$isunknown` of the concatenation of the six pins inside the model, with every pin known, so the first build held `out` at vss. The pins now go through a vector first.
+2. Verilator's `$sscanf` returns -1 when the text ends before the format, even after every field was read, where Icarus returns the count. The reader counts the non-empty words instead of trusting the return value.
+3. Verilator's `%f` takes `0.0.1` as 0 and `1e`, `-` and `.` as numbers, which Icarus refuses. A word is now a number only if `%f` reads all of it and it holds a digit, one point at most, no point after its exponent and ends in a digit or a point, so both simulators refuse the garbled test file alike.
+
+The model file went from 602 to 552 lines with the lowpass mode in it, and its equations, OTA transfer and buffer stand together ahead of the reading.
+
 ## Block benches
 
 The bias and the buffer were sized with design-time block decks that carried the tt model files and a one-unit bias reference. They went out of date when the reference and the buffer shunt changed, and were removed; the bias is covered by the startup bench and `make headroom`, the buffer by the stability, hd3 and headroom runs. The trim DAC was sized with a deck of stand-in OTAs that no longer matched the pair, so it is not kept; the DAC is covered by the trim_sweep bench on the whole macro. `benches/ota.sp` (g, the curvature a2 and a3, vcm and alpha at every code) and `benches/mim_unit.sp` (0.981 pF at tt, 1.104 pF at ss, 0.866 pF at ff) are sign-off benches without a row.
@@ -362,7 +376,8 @@ The bias and the buffer were sized with design-time block decks that carried the
 ## What the benches do not cover
 
 - The OTA bench includes `netlist/alfit_ota.spice` itself, so its g, a2, a3 and alpha are from the schematic OTA. The model takes g from it and each OTA's scale against it from the extracted core's transadmittances, which read within 0.2 % of it at every corner.
-- The model bench runs the OTA, MIM unit, core-node and buffer decks itself at each corner, in its own run folder, so no figure passes between benches. Its buffer deck drives the buffer from an ideal source at vcm, and its core-node deck takes the MIM units out of a copy of the core.
+- The model bench runs the OTA, MIM unit, core-node and buffer decks itself at each corner, in its own run folder, so no figure passes between benches. Its buffer deck drives the buffer from an ideal source at vcm, and its core-node deck takes the MIM units of one mode out of a copy of the core, once for each mode.
+- The supply rejection bench puts AC on vdd alone. The trim and `lowpass` pins stay at DC, as if a controller on a clean supply drove them, and the path by which the ripple reaches out in bandpass at 1 MHz (about -26 dB) was not traced.
 - signoff runs a bench only where a row reads it. The ota, mim_unit, response and headroom benches have no row and run only by hand or from make targets; the core-node bench runs in CI through its stretch rows.
 - The start-up bench's checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
@@ -370,6 +385,8 @@ The bias and the buffer were sized with design-time block decks that carried the
 - The bandpass Q depends on the load on the vcm pin, because vo couples into vcm through OTA1's and OTA2's gates and vcm's share of vo lowers the damping. Capacitance on the pin at tt (AC runs by hand on the extracted core, code 14): none, Q 2.015; 5 pF, 2.129 (+5.7 %); 10 pF, 2.171 (+7.8 %). The datasheet limits the pin to 1 pF. This was so before the lowpass mode, since the pin has always been the node that the OTAs take.
 
 ## CI time
+
+`bash .ci/run` on a clean clone of commit 00d6287 with an empty HOME and 8 cores took 21 min 28 s. signoff/alfit.toml took 621 s for its rows and 330 s for its three faults: the model bench now runs the core-node deck twice and the model in both modes, about 2.5 min a corner (the model's lowpass runs in Icarus take about 38 s of it), and the c1_count fault reruns it at three corners. The supply rejection bench adds three short AC runs. The tests printed 70 passed, 0 failed, and `make model`, now with both modes and four runs at a time, took about 100 s with the Verilator build (74 s).
 
 `bash .ci/run` on a clean clone of commit 5137fb6 with an empty HOME and 8 cores took 18 min 9 s of wall time, and 20 min 3 s for 6c42071 and 18 min 14 s for 959f9e4 with the same figures (21 min 44 s for bb4759a, with the low-Vt buffer switch). The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 608 s for its rows and 230 s for its three faults (711 and 272 s for bb4759a). The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
 
