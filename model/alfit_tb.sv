@@ -520,7 +520,7 @@ module alfit_tb;
 
   // The known answer needs an ideal file, whose response in bandpass is exactly
   // -(g/C2) s / (s^2 + (g/C1) s + g^2/(C1 C2)) and in lowpass
-  // g^2/(C1 C2) / (s^2 + (g/C2) s + g^2/(C1 C2)), times the buffer's gain of 1.
+  // g^2/(C1 C2) / (s^2 + (g/C1) s + g^2/(C1 C2)), times the buffer's gain of 1.
   // At the lowpass cutoff that is -j Q.
   task automatic check(input int code);
     int  of_mode;
