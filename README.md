@@ -127,7 +127,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png (both modes), doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 00d6287 with an empty HOME and 8 cores it took 21 min 28 s (18 min 9 s for 5137fb6 and 18 min 14 s for 959f9e4, before the model's lowpass mode and the supply rejection bench; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 70 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commit after 00d6287 changes only the documents, doc/records.md and the lowpass mismatch sigma of `make records`, which CI does not run.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 00d6287 with an empty HOME and 8 cores it took 21 min 28 s (18 min 9 s for 5137fb6 and 18 min 14 s for 959f9e4, before the model's lowpass mode and the supply rejection bench; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 70 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commits after 00d6287 change the documents, doc/records.md and the lowpass mismatch sigma of `make records` (which CI does not run), and fold the supply rejection and response decks into one loop over the modes, which gave the same figures at tt and the same response files.
 
 ## Layout of the repository
 
