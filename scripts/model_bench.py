@@ -3,7 +3,9 @@
 
 signoff runs this once a corner as the bench `model`. Every deck runs in its own folder under
 $SIGNOFF_DIR on the cells that signoff hands over in $SIGNOFF_NETLIST (the core extracted), and
-the parameter file and the model's build stay in $SIGNOFF_DIR too.
+the parameter file and the model's build stay in $SIGNOFF_DIR too. The centre deck runs once more
+with the core's schematic from netlist/ in place of the handed-over core, so that the model is
+also held against the macro built from schematics.
 """
 import math
 import os
@@ -64,6 +66,18 @@ def simulate(folder, name, deck, netlist, cells="", required=()):
                                  f".include {netlist}\n{cells}\n" + "\n".join(body) + "\n")
     log, failed = run_ngspice(work)
     return figure_values(log, required, failed, f"{name}: ngspice", work / "ngspice.log")
+
+
+def schematic_macro(folder, netlist):
+    """A copy of NETLIST without the core, so that the macro runs on the core's schematic from netlist/."""
+    lines = logical_lines(netlist.read_text())
+    try:
+        start, end = find_subckt(lines, "alfit_core")
+    except ValueError as error:
+        raise BenchError(f"{netlist.name}: {error}") from None
+    path = folder / "schematic_cells.spice"
+    path.write_text("\n".join(lines[:start] + lines[end + 1:]) + "\n")
+    return path
 
 
 def figure_values(log, required, failed, what, path):
@@ -243,11 +257,13 @@ def main():
                          required=[prefix + name for name in NODE_FIGURES])
         figures[mode] = ({name: nodes[prefix + name] for name in NODE_FIGURES},
                          {name: buffer[prefix + name] for name in BUFFER_FIGURES}, constants[mode][0])
-    macro = simulate(folder, "centre", "model_centre.sp", netlist,
-                     required=[f"{kind}_code{code}_hz" for kind, mode in (("centre", "bandpass"), ("cutoff", "lowpass"))
-                               for code in codes[mode]])
+    centres = [f"{kind}_code{code}_hz" for kind, mode in (("centre", "bandpass"), ("cutoff", "lowpass"))
+               for code in codes[mode]]
+    macro = simulate(folder, "centre", "model_centre.sp", netlist, required=centres)
+    schematic = simulate(folder, "centre_schematic", "model_centre.sp", schematic_macro(folder, netlist),
+                         required=centres)
 
-    # the model of this corner, its centre and cutoff against the macro's, and both searches
+    # the model of this corner, its centre and cutoff against both macros, and both searches
     params = folder / "alfit.params"
     params.write_text(parameter_text(corner, ota, unit, figures))
     build = model_build(folder)
@@ -261,12 +277,15 @@ def main():
                                     f"+code={code}")[name]
             print(f"model_{name} = {model[code]:.1f}")
             print(f"macro_{name} = {macro[name]:.1f}")
+            print(f"schematic_{name} = {schematic[name]:.1f}")
         agreement = worst_pct(model, {code: macro[f"{kind}_code{code}_hz"] for code in codes[mode]})
+        schematic_agreement = worst_pct(model, {code: schematic[f"{kind}_code{code}_hz"] for code in codes[mode]})
         search = model_run(build, f"{prefix}search", params, ["code", target, "trim_error_pct"], "+mode=search", *flags,
                            f"+reference_deg={constants[mode][1]}")
         for net, count in sorted(units[mode].items()):
             print(f"{prefix}mim_units_{net} = {count}")
         print(f"{prefix}agreement_pct = {agreement:.3f}")
+        print(f"{prefix}schematic_agreement_pct = {schematic_agreement:.3f}")
         print(f"{prefix}model_code = {search['code']:.0f}")
         print(f"{prefix}model_trim_{kind}_khz = {search[target] / 1e3:.2f}")
         print(f"{prefix}trim_error_pct = {search['trim_error_pct']:.3f}")

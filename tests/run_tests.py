@@ -857,6 +857,24 @@ def test_model_agreement_is_the_worst_code_in_both_orders(_space):
     raise AssertionError("a missing code was taken")
 
 
+def test_model_bench_takes_the_core_out_for_the_schematic(_space):
+    # The macro on schematics keeps the handed-over bias, DAC, buffer and devices and loses only the core, so that
+    # the core comes from netlist/; a netlist without a core is refused.
+    with ModelBenchCase() as case:
+        given = case.netlist.read_text()
+        text = model_bench.schematic_macro(case.folder, case.netlist).read_text()
+        kept = re.findall(r"(?m)^\.subckt (\S+)", text)
+        assert kept == [cell for cell in re.findall(r"(?m)^\.subckt (\S+)", given) if cell != "alfit_core"], kept
+        assert not re.search(r"(?m)^Xc1_1 ", text) and re.search(r"(?m)^Xc1_1 ", given), text
+        assert len(text.splitlines()) == len(model_bench.logical_lines(given)) - 67, len(text.splitlines())
+        case.netlist.write_text(re.sub(r"alfit_core\b", "other_core", given))
+        try:
+            model_bench.schematic_macro(case.folder, case.netlist)
+        except model_bench.BenchError:
+            return
+    raise AssertionError("a netlist without a core was taken")
+
+
 def test_model_bench_refuses_a_model_that_stops(_space):
     with ModelBenchCase() as case:
         build = model_bench.model_build(case.folder)
