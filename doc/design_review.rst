@@ -141,7 +141,7 @@ The first transistor cut was reviewed against the specification and the plan, wi
 Review of the signed-off macro
 ------------------------------
 
-The signed-off macro was reviewed on its netlists, benches, layout script, model and documents, with a clean-clone CI run. Findings F21 to F24 are on the trim range and the tester's search; F25 to F28, on the lowpass mode, are taken up with that mode. None of the fixes below changed the OTA's, the bias's or the DAC's architecture: the one change of architecture that the analysis points to, a base leg whose share follows the corner, was tried as per-corner base counts in copies of the DAC and not built.
+The signed-off macro was reviewed on its netlists, benches, layout script, model and documents, with a clean-clone CI run. Findings F21 to F24 are on the trim range and the tester's search; F25 to F28, on the lowpass mode, are taken up with that mode. F29, on the core's schematic, was found later. None of the fixes below changed the OTA's, the bias's or the DAC's architecture: the one change of architecture that the analysis points to, a base leg whose share follows the corner, was tried as per-corner base counts in copies of the DAC and not built.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ The signed-off macro was reviewed on its netlists, benches, layout script, model
      - Medium
      - The mode-change bench starts from a supply ramp, in bandpass, and changes the pin and the code together 100 us later and back. The weak path to vss is the off switch itself (13 to 60 pA at 0.9 V, 27 C, about 20 pS of load). Two dedicated pull-downs were tried and removed, because any path that drains the plate before the tester's wait loads v2 while it does (design notes, idle bottom plates): a diode-connected device moved a trim decision in the tester's timing, and a long current-limited one lowered the bandpass Q by 2.3 %.
      - lowpass_mode_change at tt, ss and ff, from the supply ramp, both ways (2.70, 2.95 and 2.45 us in the clean-clone CI run of 5137fb6); timed_trim_centre.
+   * - F29
+     - The core's schematic carries none of the drawn core's wiring or idle plates, so the macro on schematics centres 7 % above the chip.
+     - High
+     - Estimated loads from the extraction, left out of LVS.
+     - model_schematic_agreement, every corner.
 
 Review of the changed lowpass plan
 ----------------------------------

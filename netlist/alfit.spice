@@ -1,5 +1,6 @@
 * ALFIT macro top: wiring only
 .include alfit_core.spice
+.include alfit_core_loads.spice
 .include alfit_bias.spice
 .include alfit_trim_dac.spice
 .include alfit_buffer.spice

@@ -109,4 +109,7 @@ Xsw2_6 b2 lowpass vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=
 Xsw2_7 b2 lowpass vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xsw2_8 b2 lowpass vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* estimated wiring and idle plate loads, defined in alfit_core_loads.spice
+Xloads vdd vss v1 v2 vo b1 b2 alfit_core_loads
+
 .ends alfit_core

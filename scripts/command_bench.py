@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-BLOCKS = ("alfit_ota", "alfit_bias", "alfit_trim_dac", "alfit_buffer", "alfit_wires")
+BLOCKS = ("alfit_ota", "alfit_core_loads", "alfit_bias", "alfit_trim_dac", "alfit_buffer", "alfit_wires")
 
 
 class BenchError(Exception):

@@ -17,7 +17,7 @@ ALFIT is a hard macro for SKY130 (sky130A): a 1.000 MHz, Q = 2 bandpass gm-C cha
 
 With `lowpass` high the same biquad gives a second-order Butterworth lowpass on its V1 node: bottom-plate NMOS switches take C1 from 16 to 11 MIM units and C2 from 4 to 24, which sets Q near 0.707 and a cutoff of half the bandpass centre at the same code (about 500 kHz trimmed), and two transmission gates move the buffer's input from vo to V1. The OTA currents, the trim DAC and the bias are the same in both modes. The tester trims each mode with its own five-step search and stores two codes, and the radio's controller drives the trim pins with the code of the active mode.
 
-Everything here is on transistors. The core (four OTAs with common-centroid input pairs, the switched C1 and C2 arrays in common centroid) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. A SystemVerilog real-number model (model/alfit.sv) takes its parameters from block benches of the same corner, for radio simulations and for records too long for ngspice. There is no on-chip logic: the trim word comes in on pins and the search runs on the tester, so there is no OpenROAD flow and no logic fault.
+Everything here is on transistors. The core (four OTAs with common-centroid input pairs, the switched C1 and C2 arrays in common centroid) is drawn from the kit's generators by one Magic script, and every macro row runs on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with estimated wire loads. The core's schematic carries estimated loads of its drawn wiring and idle bottom plates (netlist/alfit_core_loads.spice), which LVS leaves out, so the macro built wholly from schematics centres within 0.1 % of the one with the extracted core. A SystemVerilog real-number model (model/alfit.sv) takes its parameters from block benches of the same corner, for radio simulations and for records too long for ngspice. There is no on-chip logic: the trim word comes in on pins and the search runs on the tester, so there is no OpenROAD flow and no logic fault.
 
 ## Pins
 
@@ -57,7 +57,8 @@ Bandpass (`lowpass` low), the specification's rows:
 | OTA1 follower phase margin, highest crossing | at least 45 deg | 70.38 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.54 deg | ss | extracted core |
 | Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
-| Model centre against the macro's, codes 0, 14 and 31 | at most 2 % | 0.36 % | ss, 27 C | model and extracted core |
+| Model centre against the macro with the extracted core, codes 0, 14 and 31 | at most 2 % | 0.36 % | ss, 27 C | model and extracted core |
+| Model centre against the macro built from schematics, codes 0, 14 and 31 (the project's own row) | at most 2 % | 0.42 % | ss, 27 C | model and schematics |
 | Centre after the trim search on the model | at most 2 % | 0.61 % | ff, 27 C | model |
 | Centre after the search in the tester's own timing (the project's own row) | at most 2 % | 0.53 % | ff, 27 C | extracted core |
 
@@ -82,7 +83,7 @@ Lowpass (`lowpass` high), the project's own rows, with the limits of the plan:
 | OTA1 follower phase margin, highest crossing | at least 45 deg | 66.00 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn | at least 45 deg | 83.58 deg | ss | extracted core |
 | Mode change, out within 10 mV after `lowpass` and the code change together, both ways | at most 50 us | 2.95 us | ss | extracted core |
-| Model cutoff against the macro's, codes 0, 14 and 31 | at most 2 % | 1.08 % | ss, 27 C | model and extracted core |
+| Model cutoff against the macro with the extracted core, codes 0, 14 and 31 | at most 2 % | 1.08 % | ss, 27 C | model and extracted core |
 | Cutoff after the trim search at 500 kHz on the model | at most 2 % | 0.41 % | tt, 27 C | model |
 | Q after trim, distance from 0.707 (stretch) | at most 5 % | 5.04 %, missed (pending) | ff, 27 C | extracted core |
 | Untrimmed cutoff at the nominal code (reported) | none | -0.09 % (tt), +3.20 % (ss), -0.52 % (ff) | 27 C | extracted core |
@@ -133,9 +134,9 @@ The main job and the tests are two commands:
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit for each block, and the top cell `alfit` |
+| netlist/ | one hand-written SPICE subcircuit for each block, the core's estimated loads, and the top cell `alfit` |
 | benches/ | ngspice decks of the sign-off benches and their shared includes, and the configurations of the crossings and records |
-| layout/ | the Magic script that draws the core |
+| layout/ | the Magic script that draws the core, and the empty cell that LVS takes for the core's estimated loads |
 | model/ | the SystemVerilog model and its self-checking testbench |
 | scripts/ | `stability.py` and `core_nodes.py`, which run their decks on copies of the cells that signoff hands over (a loop broken at its gates, inner nets made ports, with `open_loop.py` and `command_bench.py`), `model_bench.py`, which runs the block benches of a corner, writes the model's parameters and runs the model, `model_compare.py` for `make model`, `crossing_table.py` and `record_table.py`, which write the crossing record and the records, and the plot scripts |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |

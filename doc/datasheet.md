@@ -2,7 +2,7 @@
 
 ALFIT is a 1.000 MHz, Q = 2 bandpass gm-C filter for the low-IF channel of a short-range receiver, built as a hard macro on SKY130 (sky130A) with one supply of 1.62 to 1.98 V, from -20 to 85 C. Its centre is trimmed at final test to within 2 % by a 5-bit word on pins. With the pin `lowpass` high the same OTAs give a 500 kHz second-order lowpass close to Butterworth (Q of 0.735 to 0.743 against 0.707) for the zero-IF channel, trimmed with its own code. There is no logic on the chip, and the trim search runs on the tester.
 
-All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. Figures that name the model come from the SystemVerilog real-number model with the parameters of the same corner.
+All four blocks are transistors. The core (four OTAs, C1 and C2) is drawn, and every figure below that names the extracted core was simulated on its extracted netlist, with the bias, the trim DAC and the buffer as schematics with junction areas and estimated wire loads between the blocks. The core's schematic carries estimated loads of its drawn wiring and idle bottom plates, typed from the extraction, so the macro built wholly from schematics centres within 0.1 % of the one with the extracted core at every code (trim_sweep at tt, ss and ff at 27 C, with and without `--schematic`). Figures that name the model come from the SystemVerilog real-number model with the parameters of the same corner.
 
 ## Function
 
@@ -87,7 +87,8 @@ Bandpass (`lowpass` low):
 | OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 71.0 deg | 72.0 deg | 70.4 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.5 deg | 83.9 deg | extracted core, stability bench |
 | Bias start-up | ramps of 10 us and 1 ms from 0 V | at most 50 us | 0 us | 0 us | 0 us | extracted core, startup bench |
-| Model centre against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.21 % | 0.36 % | 0.23 % | model and extracted core, model bench |
+| Model centre against the macro with the extracted core | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.21 % | 0.36 % | 0.23 % | model and extracted core, model bench |
+| Model centre against the macro built from schematics | 27 C, worst of codes 0, 14 and 31 | at most 2 % (the project's own row) | 0.22 % | 0.42 % | 0.24 % | model and schematics, model bench |
 | Centre after the five-step search on the model | 27 C | at most 2 % | 0.15 % (code 14) | 0.39 % (code 10) | 0.61 % (code 15) | model, model bench |
 
 The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
@@ -152,7 +153,7 @@ These are the project's own rows, with the limits of the plan, from the same cle
 | OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 66.8 deg | 67.8 deg | 66.0 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.6 deg | 83.9 deg | extracted core, stability bench |
 | Mode change, out within 10 mV | from a supply ramp, pin and code together, worse of both ways | at most 50 us | 2.70 us | 2.95 us | 2.45 us | extracted core, mode_change bench |
-| Model cutoff against the macro's | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.62 % | 1.08 % | 0.63 % | model and extracted core, model bench |
+| Model cutoff against the macro with the extracted core | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.62 % | 1.08 % | 0.63 % | model and extracted core, model bench |
 | Cutoff after the five-step search on the model | 27 C | at most 2 % | 0.41 % (code 15) | 0.18 % (code 11) | 0.03 % (code 15) | model, model bench |
 
 The lowpass noise at tt splits into the OTAs and switches (58.6 uVrms), the bias (55.7), the buffer (26.7), the vcm generator and filter (26.0), the trim DAC (20.8) and the source (2.9), from the noise bench's parts. Below the cutoff the bias and DAC current noise reaches `out` through vcm, which the driver of `in` follows. The mode-change bench starts from a supply ramp, waits 100 us, then changes `lowpass` and the code together (from the die's bandpass code to its lowpass code, and back 100 us later), with the idle bottom plates at the level that the ramp left them, which is the largest kick that a first change can see. The model's cutoff lies 0.3 to 1.1 % below the macro's, most at code 31 and at ss (578.95 against 585.26 kHz).
@@ -224,6 +225,8 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`: a
 In bandpass c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 idle lowpass units, which hang from v2 through their bottom plates. In lowpass c_v1_extra also holds the five idle C1 units and the buffer's gate (0.34 pF more in all at tt), and c_vo loses the gate (0.15 pF less). The other lowpass figures (G, the lags, the vcm share and the buffer) are within 0.5 % of the bandpass ones. The core-node bench counts the units that it takes out, 16 and 4 in bandpass and 11 and 24 in lowpass, and the model takes its counts from its own parameters, so a core with a wrong count makes the model disagree with the macro.
 
 These come from the model bench of the clean-clone CI run of commit 00d6287 (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator, checks both on the known answer of each mode, and compares their centres and cutoffs at codes 0, 14 and 31 (they agree to the hertz).
+
+The block benches run on the extracted core, so the model follows the chip. The same bench takes the centre of the macro at codes 0, 14 and 31 twice, once with the extracted core and once with every block from its schematic, the core's with its estimated loads, and the model rows hold the model within 2 % of each.
 
 In a radio simulation, compile model/alfit.sv with the radio's testbench (Icarus `-g2012`, or Verilator with `--timing`), drive `in` from the `vcm` pin plus the IF signal, drive `lowpass` and the trim pins with the mode and its stored code, and give the simulator `+alfit_params=PATH`. The model warns once if the supply is outside 1.62 to 1.98 V or differs from the file's by more than 10 mV. Its own testbench, model/alfit_tb.sv, shows the use: `+mode=centre` prints the centre, or with `+lowpass` the cutoff, at `+code=N`, and `+mode=search +reference_deg=172.75` runs the tester's search (with `+lowpass +reference_deg=270.32` the lowpass one). The variables `g_scale` and `c_scale` inside the model scale every g and every capacitance, for die spreads.
 

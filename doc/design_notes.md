@@ -197,6 +197,20 @@ The model's distortion mode first raised the tone until out reached each amplitu
 
 On the test file with every term large (5 % vcm share, lags of 1 to 3 ns), the model's centre and Q came out 1.5e-4 from the frequency-domain solution at the 1 ns step and 0.4e-4 at 0.25 ns. The testbench drives in from the vcm pin of the step before, so the share of vo that rides on in arrives half a step late. The test allows 2.5e-4, which still fails a factor of 2 or a swapped sign on any term.
 
+### The core's schematic sat 7 % above its layout
+
+When the core was drawn it lost its estimated wire loads, and from then on every macro row and every block bench of the model ran on the extracted core. Nothing compared the model with the macro built from schematics, which is what the specification holds it to, and that macro sat well above the chip. Its centre at 27 C (`signoff sim signoff/alfit.toml trim_sweep --corner C --at temp=27`, with and without `--schematic`):
+
+| Corner | Code 14, extracted core | Code 14, core's schematic | Schematic over extracted, codes 0 to 31 |
+|---|---|---|---|
+| tt | 1001.0 kHz | 1074.1 kHz | +7.30 to +7.31 % |
+| ss | 1035.1 kHz | 1102.5 kHz | +6.52 % |
+| ff | 995.0 kHz | 1076.9 kHz | +8.24 % |
+
+The model follows the extracted core, so the row model_schematic_agreement, written first on that schematic, read 6.94, 6.45 and 7.75 % at tt, ss and ff (model bench at 27 C) against its 2 %. The cause is the drawn core's own capacitance, which the schematic did not carry. Magic's extraction gives 319 fF from b2 to vss and 255 fF from b2 to v2 (the bottom plates of the twenty idle C2 units, which hang from v2 in bandpass, about 8 % of C2), 243 fF from v1 to vss, 237 fF from b1 to vss, 123 fF from v2 to vss, 63 fF from b1 to v1, 26 fF from vo to vss and about 20 fF each from v1 to v2 and from b1 to b2.
+
+The core's schematic now instantiates alfit_core_loads, fourteen capacitors typed from that extraction, which also include the few femtofarads from v1, v2 and vo to vdd and between v1, v2 and vo. LVS of the drawn core takes the cell from layout/alfit_core_loads.spice, where it is empty, because in the layout these loads are wiring and not devices. The layout, the device sizes and the model are as before. With the loads, the same sweeps put the schematic 0.08 % above the extracted core at every code at tt, 0.06 % at ss and 0.10 % at ff, and its peak gain 0.08 to 0.1 dB lower. The model bench then gives 0.22, 0.42 and 0.24 % for model_schematic_agreement at tt, ss and ff, beside 0.21, 0.36 and 0.23 % against the extracted core, and the lowpass cutoff of the model lies 0.82, 1.25 and 0.87 % from the schematic's (0.62, 1.08 and 0.63 % from the extracted core's). Each of these runs was made with `signoff sim` on the working copy, extracted core of the committed layout.
+
 ## Headroom run
 
 `make headroom` prints the least Vds - Vdsat of every MOS device of every block at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, and ff at 85 C. The core and buffer devices lose a further 57 mV, the signal peak of V2 at 100 mVpp out. Least margin of each block on the final cut (W = 12 / L = 8 tails, four load units a side, extracted core), with the first cut in parentheses:
