@@ -25,7 +25,12 @@ Cfollower follower_gate follower_inject 1
 Vfollower follower_inject 0 dc 0 ac 0
 
 * buffer with the gate of its shunt device on its own node
-Xbuffer vdd 0 vo out ibuf v1 lowpass buffer_drive buffer_gate alfit_buffer_open
+* While its loop is measured, x keeps the gate's load: a copy of the shunt,
+* its drain held at out, is tied to x through Lcopy. Otherwise Lcopy holds
+* the copy's gate at x's level at DC alone.
+Xbuffer vdd 0 vo out ibuf v1 lowpass buffer_drive buffer_gate buffer_copy buffer_load alfit_buffer_open
+Lcopy buffer_drive buffer_copy 1G
+Eload buffer_load 0 out 0 1
 Lbuffer buffer_drive buffer_gate 1G
 Cbuffer buffer_gate buffer_inject 1
 Vbuffer buffer_inject 0 dc 0 ac 0
@@ -34,8 +39,6 @@ Xwires 0 vbn vcm vo v1 alfit_wires
 
 .control
 .include nominal.inc
-set trial = $code_nominal
-.include set_code.inc
 
 * In lowpass the buffer follows v1 and the arrays are rebuilt, so each loop
 * is measured again with the figures named lowpass_*.
@@ -44,31 +47,46 @@ foreach mode bandpass lowpass
   strcmp other_mode $mode "lowpass"
   if $other_mode = 0
     alterparam lp = 1
-    reset
     set prefix = lowpass_
   end
 
-  * buffer loop
-  alter lfollower 1e-12
-  alter cfollower 1e-18
-  alter vfollower acmag=0
-  alter lreplica 1e-12
-  alter creplica 1e-18
-  alter vreplica acmag=0
-  alter lbuffer 1g
-  alter cbuffer 1
-  alter vbuffer acmag=1
-  ac dec 50 10k 2g
-  let loop_gain = -v(buffer_drive)/v(buffer_gate)
-  .include loop_margin.inc
-  let {$prefix}buffer_pm_deg = phase_margin
+  * buffer loop at codes 0, nominal and 31, the worst kept
+  * The code's reset undoes every alter, so the breaks are set after it.
+  set buffer_worst = 360
+  foreach trial 0 $code_nominal 31
+    .include set_code.inc
+    alter lfollower 1e-12
+    alter cfollower 1e-18
+    alter vfollower acmag=0
+    alter lreplica 1e-12
+    alter creplica 1e-18
+    alter vreplica acmag=0
+    alter lbuffer 1g
+    alter cbuffer 1
+    alter vbuffer acmag=1
+    alter lcopy 1e-12
+    ac dec 50 10k 2g
+    let loop_gain = -v(buffer_drive)/v(buffer_gate)
+    .include loop_margin.inc
+    let {$prefix}buffer_pm_code{$trial}_deg = phase_margin
+    print {$prefix}buffer_pm_code{$trial}_deg
+    if phase_margin lt $buffer_worst
+      set buffer_worst = "$&phase_margin"
+    end
+    destroy all
+  end
+  let {$prefix}buffer_pm_deg = $buffer_worst
   print {$prefix}buffer_pm_deg
-  destroy all
 
-  * follower loop
+  * follower loop, nominal code
+  set trial = $code_nominal
+  .include set_code.inc
   alter lbuffer 1e-12
   alter cbuffer 1e-18
   alter vbuffer acmag=0
+  alter lreplica 1e-12
+  alter creplica 1e-18
+  alter vreplica acmag=0
   alter lfollower 1g
   alter cfollower 1
   alter vfollower acmag=1

@@ -33,6 +33,8 @@ end
 * ramp. Otherwise no settling time is printed and the row fails. The test is
 * written so that a vector that is missing also reads as not started.
 set settle_worst = 0
+set unsettled = 0
+set settle_hold = 50u
 foreach ramp_time 10u 1m
   alterparam ramp_from=0
   alterparam ramp=$ramp_time
@@ -57,22 +59,20 @@ foreach ramp_time 10u 1m
   echo "ramp $ramp_time: idac $&final A ($&idac_off_pct % off), vbn $&vbn_final V ($&vbn_off_mv mV off), vcm $&vcm_final V ($&vcm_off_mv mV off), out $&out_final V ($&out_off_mv mV off)"
 
   if idac_off_pct <= 5 & vbn_off_mv <= 10 & vcm_off_mv <= 10 & out_off_mv <= 10
-    let outside = abs(idac - final) > 0.01*final
-    let settle = vecmax(time*outside) - $ramp_time
-    if settle > $settle_worst
-      set settle_worst = "$&settle"
-    end
+    let current = idac
+    set start_time = $ramp_time
+    .include settle.inc
   else
     set dead = 1
   end
   destroy all
 end
 
-if $dead eq 0
+if $dead eq 0 & $unsettled eq 0
   let settle_us = $settle_worst*1e6
   print settle_us
 else
-  echo "start-up failed: the bias or a node is not at its working point"
+  echo "start-up failed: the bias or a node is not at its working point, or idac did not settle"
 end
 .endc
 .end

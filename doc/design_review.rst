@@ -141,7 +141,7 @@ The first transistor cut was reviewed against the specification and the plan, wi
 Review of the signed-off macro
 ------------------------------
 
-The signed-off macro was reviewed on its netlists, benches, layout script, model and documents, with a clean-clone CI run. Findings F21 to F24 are on the trim range and the tester's search; F25 to F28, on the lowpass mode, are taken up with that mode. F29, on the core's schematic, was found later. None of the fixes below changed the OTA's, the bias's or the DAC's architecture: the one change of architecture that the analysis points to, a base leg whose share follows the corner, was tried as per-corner base counts in copies of the DAC and not built.
+The signed-off macro was reviewed on its netlists, benches, layout script, model and documents, with a clean-clone CI run. Findings F21 to F24 are on the trim range and the tester's search; F25 to F28, on the lowpass mode, are taken up with that mode. F29 and F30, on the core's schematic and on two measurements, were found later. None of the fixes below changed the OTA's, the bias's or the DAC's architecture: the one change of architecture that the analysis points to, a base leg whose share follows the corner, was tried as per-corner base counts in copies of the DAC and not built.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ The signed-off macro was reviewed on its netlists, benches, layout script, model
      - High
      - Estimated loads from the extraction, left out of LVS.
      - model_schematic_agreement, every corner.
+   * - F30
+     - Start-up settling read 0 us (a ``>`` in a let redirects), and the buffer's break dropped the shunt's gate from x, 6 degrees too high.
+     - Medium
+     - Comparison with gt, tested; a copy of the gate kept on x, codes 0, 14 and 31.
+     - bias_startup; buffer_stability.
 
 Review of the changed lowpass plan
 ----------------------------------

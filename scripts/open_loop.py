@@ -3,8 +3,13 @@
 The stability bench breaks a local loop at a gate with open_loop(), since the loop has no port
 of its own. The copy is named CELL_open. It gets the port `loop_gate` (the gates alone) and,
 where the gates were on an inner net, `loop_drive` (that net) before it. Devices that are broken
-together must share their gate net, as the eight units of a tail mirror do. The core-node bench
-makes inner nets ports with expose().
+together must share their gate net, as the eight units of a tail mirror do. With keep_load, a
+copy of each broken device (NAME_load) gets two more ports: `loop_copy`, its gate, which the
+bench ties to the driving net while it measures that loop, so that the net keeps the gate's
+load, and `loop_load`, its first node, which the bench holds at the level of the broken
+device's first node. The copy keeps the device's other nodes, so it suits a device whose source
+and body sit on a supply, as the buffer's shunt does. The core-node bench makes inner nets ports
+with expose().
 """
 import re
 
@@ -70,7 +75,7 @@ def gates_between(text, cell, gate, terminal):
     return found
 
 
-def open_loop(text, cell, devices, gate_index):
+def open_loop(text, cell, devices, gate_index, keep_load=False):
     """Return the text of CELL_open, or raise ValueError. devices is one name or a list of names."""
     if isinstance(devices, str):
         devices = [devices]
@@ -83,6 +88,7 @@ def open_loop(text, cell, devices, gate_index):
 
     body = lines[start + 1:end]
     drives = set()
+    loads = []
     for device in devices:
         found = [n for n, line in enumerate(body) if line.split() and line.split()[0].lower() == device.lower()]
         if len(found) != 1:
@@ -93,6 +99,10 @@ def open_loop(text, cell, devices, gate_index):
         if words[gate_index] in ("loop_drive", "loop_gate"):
             raise ValueError(f"{device} is already open")
         drives.add(words[gate_index])
+        if keep_load:
+            if gate_index == 1:
+                raise ValueError(f"{device} has its gate on its first node, so no load copy can follow it")
+            loads.append([f"{words[0]}_load", "loop_load", *re.split(r"\s\$\s", body[found[0]])[0].split()[2:]])
         words[gate_index] = "loop_gate"
         body[found[0]] = " ".join(words)
     if len(drives) != 1:
@@ -102,12 +112,16 @@ def open_loop(text, cell, devices, gate_index):
     head = lines[start].split()
     head[1] = f"{cell}_open"
     ports = head[2:]
+    for words in loads:
+        words[gate_index] = "loop_copy"
+    body += [" ".join(words) for words in loads]
     if drive in ports:
         # The bench drives the gate from that port, so only the gate moves.
         renamed, added = body, ["loop_gate"]
     else:
         renamed = [line if line.lstrip().startswith("*") else rename(line, drive) for line in body]
         added = ["loop_drive", "loop_gate"]
+    added += ["loop_copy", "loop_load"] * bool(loads)
     header = " ".join(head[:2] + ports + added)
     return "\n".join([header, *renamed, f".ends {cell}_open", ""])
 

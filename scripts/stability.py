@@ -2,7 +2,8 @@
 """Run benches/stability.sp with its three loops broken in copies of the cells that signoff hands over.
 
 OTA1's inn gates are broken by instance in the schematic core and by net in the flat, extracted
-core, where they are the units with their gate on vo and their source on xota1_sn.
+core, where they are the units with their gate on vo and their source on xota1_sn. The buffer's
+shunt keeps a copy of its gate, which the bench ties to x while it measures the buffer's loop.
 """
 import re
 import sys
@@ -25,7 +26,7 @@ def open_cells(text):
         opened = [open_loop(core, "alfit_core", "Xota1", 4)]
     else:
         opened = [open_loop(core, "alfit_core", gates_between(core, "alfit_core", "vo", "xota1_sn"), 2)]
-    opened.append(open_loop(cell_text(text, "alfit_buffer"), "alfit_buffer", "Xshunt", 2))
+    opened.append(open_loop(cell_text(text, "alfit_buffer"), "alfit_buffer", "Xshunt", 2, keep_load=True))
     opened.append(open_loop(cell_text(text, "alfit_trim_dac"), "alfit_trim_dac",
                             [f"Xrtail{unit}" for unit in range(1, 9)], 2))
     return "\n".join(opened)

@@ -453,6 +453,32 @@ def test_mode_change_that_never_settles_prints_no_time(space):
     assert "out_lowpass_v" in figures and "settle_us" not in figures and "settle_lowpass_us" not in figures, figures
 
 
+def test_settling_of_known_steps_in_both_orders(_space):
+    # A first-order step enters 1 % of its final value tau ln(100) after its edge: 9.21 us at 2 us and 2.30 us at
+    # 0.5 us. The start-up bench keeps the worse of its two ramps, whichever comes first.
+    for extra in ("", ".param first_tau=0.5u second_tau=2u"):
+        figures, log, code = run_case("settle_known.sp", extra)
+        assert not failed(log, code), log[-2000:]
+        near(figures, "settle_us", 2 * math.log(100), 0.01)
+    figures, log, code = run_case("settle_known.sp", ".param first_tau=1u second_tau=0.5u")
+    near(figures, "settle_us", math.log(100), 0.01)
+
+
+def test_settling_inside_the_band_from_the_start_reads_zero(_space):
+    figures, log, code = run_case("settle_known.sp", edit=lambda text: text.replace("start_time = 10u", "start_time = 150u"))
+    assert not failed(log, code), log[-2000:]
+    near(figures, "settle_us", 0, 1e-9)
+
+
+def test_settling_that_never_comes_prints_no_time(_space):
+    # 50 mV of ringing on a final value of 1 V never stays within 1 %; a missing vector stops the run
+    figures, log, code = run_case("settle_known.sp", ".param ringing_amp=0.05")
+    assert not failed(log, code), log[-2000:]
+    assert "settle_us" not in figures and "not settled" in log, figures
+    figures, log, code = run_case("settle_known.sp", edit=lambda text: text.replace("v($node)", "v(missing)"))
+    assert failed(log, code) and "settle_us" not in figures, figures
+
+
 def test_lowpass_sweep_fails_without_its_include(space):
     figures, log, code = space.run("lowpass_sweep", "", lambda text: text.replace(".include lowpass_cutoff.inc", ".include cutoff_missing.inc"))
     assert failed(log, code) or "step_max_pct" not in figures
@@ -514,6 +540,41 @@ def margin(response):
     return 180 + phase + 360 * math.floor(-phase / 360)
 
 
+def run_stability(extra=""):
+    """The stability bench on the stand-in open cells, with EXTRA lines after them."""
+    folder = Path(tempfile.mkdtemp(prefix="alfit_stability_"))
+    try:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.sp").write_text(f"* stability bench on stand-in cells\n.param vdd=1.8\n"
+                                       f".include {CASES / 'fake_stability_cells.spice'}\n{extra}\n"
+                                       f".include {ROOT / 'netlist' / 'alfit_wires.spice'}\n"
+                                       f".include {ROOT / 'benches' / 'stability.sp'}\n")
+        return run_ngspice(folder / "run.sp", folder)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def stand_in_buffer_margin(slope, code, copy=4e-12):
+    gain = 1000 * (1 + slope * (code - 14))
+    return margin(lambda s: gain / ((1 + s * 1e3 * 15.9e-9) * (1 + s * 1e3 * (4e-12 + copy))))
+
+
+def test_stability_keeps_the_shunt_gate_load_and_the_worst_code(_space):
+    # The buffer's loop is measured with the copy of the gate (4 pF here) tied to x, at codes 0, 14 and 31, and the
+    # worst is kept whichever end it lies at. Without the copy the stand-in would read 10.8 degrees more.
+    assert stand_in_buffer_margin(0, 14, 0) - stand_in_buffer_margin(0, 14) > 10
+    one_pole = margin(lambda s: 100 / (1 + s * 1e3 * 1.59e-9))
+    for slope, worst in ((0.02, 31), (-0.02, 0)):
+        figures, log, code = run_stability(f".param fake_gain_slope={slope}")
+        assert not failed(log, code), log[-2000:]
+        for prefix in ("", "lowpass_"):
+            for trial in (0, 14, 31):
+                near(figures, f"{prefix}buffer_pm_code{trial}_deg", stand_in_buffer_margin(slope, trial), 0.2)
+            near(figures, f"{prefix}buffer_pm_deg", stand_in_buffer_margin(slope, worst), 0.2)
+            near(figures, f"{prefix}follower_pm_deg", one_pole, 0.2)
+            near(figures, f"{prefix}replica_pm_deg", one_pole, 0.2)
+
+
 def run_case(name, extra="", edit=None):
     folder = Path(tempfile.mkdtemp(prefix="alfit_case_"))
     try:
@@ -543,6 +604,19 @@ def test_open_loop_moves_one_gate(_space):
     at_port = open_loop(text, "follower", "Xfollow", 2)
     assert at_port.split("\n")[0] == ".subckt follower_open vdd vss in out loop_gate", at_port
     assert "Xfollow x loop_gate out vss" in at_port
+    # the kept load: a copy of the shunt with its gate and drain on ports of their own, nothing else moved
+    kept = open_loop(text, "follower", "Xshunt", 2, keep_load=True)
+    assert kept.split("\n")[0] == ".subckt follower_open vdd vss in out loop_drive loop_gate loop_copy loop_load", kept
+    assert "Xshunt out loop_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1" in kept, kept
+    assert "Xshunt_load loop_load loop_copy vss vss sky130_fd_pr__nfet_01v8 w=16 l=1" in kept, kept
+    assert kept.replace("\nXshunt_load loop_load loop_copy vss vss sky130_fd_pr__nfet_01v8 w=16 l=1", "") \
+        .replace(" loop_copy loop_load\n", "\n", 1) == opened, kept
+    try:
+        open_loop(text, "follower", "Xshunt", 1, keep_load=True)
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("a load copy was made of a device broken at its first node")
 
 
 def test_open_loop_moves_several_gates_together(_space):
@@ -557,6 +631,9 @@ def test_open_loop_moves_several_gates_together(_space):
     assert inner.split("\n")[0] == ".subckt mirror_open vdd vss in out loop_drive loop_gate", inner
     assert "Xpunit1 out loop_gate vdd vdd" in inner and "Xpunit2 out loop_gate vdd vdd" in inner, inner
     assert "Xpdiode loop_drive loop_drive vdd vdd" in inner and "Xunit1 loop_drive in vss vss" in inner, inner
+    kept = open_loop(text, "mirror", ["Xpunit2", "Xpunit1"], 2, keep_load=True)
+    copies = re.findall(r"(?m)^(Xpunit\d_load) loop_load loop_copy vdd vdd ", kept)
+    assert sorted(copies) == ["Xpunit1_load", "Xpunit2_load"], kept
 
 
 def test_open_loop_refuses_garbled_input(_space):

@@ -53,10 +53,10 @@ Bandpass (`lowpass` low), the specification's rows:
 | Supply current | at most 500 uA | 117.5 uA | tt | extracted core |
 | Bandpass rejection at f0/4 and 4 f0 | at least 12 dB | 17.58 dB | ss | extracted core |
 | THD of a 100 mVpp tone | at most -35 dBc | -37.8 dBc | ss | extracted core |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 85.37 deg | ss | extracted core |
+| Buffer loop phase margin, 2 pF, worst of codes 0, 14 and 31 | at least 45 deg | 73.85 deg | ss, code 0 | extracted core |
 | OTA1 follower phase margin, highest crossing | at least 45 deg | 70.38 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn, highest crossing | at least 45 deg | 83.54 deg | ss | extracted core |
-| Bias settling after 10 us and 1 ms ramps | at most 50 us | 0 us | every corner | extracted core |
+| Bias settling within 1 % after 10 us and 1 ms ramps, from the ramp's end | at most 50 us | 9.62 us | tt, 10 us ramp | extracted core |
 | Model centre against the macro with the extracted core, codes 0, 14 and 31 | at most 2 % | 0.36 % | ss, 27 C | model and extracted core |
 | Model centre against the macro built from schematics, codes 0, 14 and 31 (the project's own row) | at most 2 % | 0.42 % | ss, 27 C | model and schematics |
 | Centre after the trim search on the model | at most 2 % | 0.61 % | ff, 27 C | model |
@@ -79,7 +79,7 @@ Lowpass (`lowpass` high), the project's own rows, with the limits of the plan:
 | THD of a 100 mVpp tone at 167 kHz | at most -35 dBc | -60.2 dBc | ss | extracted core |
 | Input-referred noise, 10 to 500 kHz | at most 120 uVrms | 102.7 uVrms | ff | extracted core |
 | Supply current | at most 500 uA | 117.5 uA | tt | extracted core |
-| Buffer loop phase margin, 2 pF | at least 45 deg | 74.17 deg | ss | extracted core |
+| Buffer loop phase margin, 2 pF, worst of codes 0, 14 and 31 | at least 45 deg | 61.69 deg | ss, code 0 | extracted core |
 | OTA1 follower phase margin, highest crossing | at least 45 deg | 66.00 deg | ff | extracted core |
 | Replica-tail loop phase margin on vbn | at least 45 deg | 83.58 deg | ss | extracted core |
 | Mode change, out within 10 mV after `lowpass` and the code change together, both ways | at most 50 us | 2.95 us | ss | extracted core |

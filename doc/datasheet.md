@@ -83,15 +83,15 @@ Bandpass (`lowpass` low):
 | Rejection at f0/4 and 4 f0 | | at least 12 dB | 17.64 dB | 17.58 dB | 17.68 dB | extracted core, bandpass bench |
 | Input-referred noise | 0.5 to 1.5 MHz, from .noise | at most 120 uVrms | 64.8 uVrms | 56.4 uVrms | 76.1 uVrms | extracted core, noise bench |
 | Supply current | trimmed, idle | at most 500 uA | 117.5 uA | | | extracted core, supply bench |
-| Buffer loop phase margin | 2 pF load | at least 45 deg | 87.9 deg | 85.4 deg | 87.1 deg | extracted core, stability bench |
+| Buffer loop phase margin | 2 pF load, worst of codes 0, 14 and 31 | at least 45 deg | 80.4 deg | 73.9 deg (code 0) | 79.9 deg | extracted core, stability bench |
 | OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 71.0 deg | 72.0 deg | 70.4 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.5 deg | 83.9 deg | extracted core, stability bench |
-| Bias start-up | ramps of 10 us and 1 ms from 0 V | at most 50 us | 0 us | 0 us | 0 us | extracted core, startup bench |
+| Bias start-up, within 1 % of the final current | ramps of 10 us and 1 ms from 0 V, from the ramp's end | at most 50 us | 9.62 us | 9.47 us | 9.58 us | extracted core, startup bench |
 | Model centre against the macro with the extracted core | 27 C, worst of codes 0, 14 and 31 | at most 2 % | 0.21 % | 0.36 % | 0.23 % | model and extracted core, model bench |
 | Model centre against the macro built from schematics | 27 C, worst of codes 0, 14 and 31 | at most 2 % (the project's own row) | 0.22 % | 0.42 % | 0.24 % | model and schematics, model bench |
 | Centre after the five-step search on the model | 27 C | at most 2 % | 0.15 % (code 14) | 0.39 % (code 10) | 0.61 % (code 15) | model, model bench |
 
-The bias settles before each ramp ends, so the settling time counted from the ramp's end is zero. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
+The start-up figure is the 10 us ramp's: the bias comes within 1 % of its final current about 9.5 us after that ramp ends, while it follows the 1 ms ramp and is settled when that ramp ends. The buffer's margin is taken with its loop broken at the shunt device's gate and a copy of that gate left on x, and is lowest at code 0 at ss, in lowpass (61.7 deg) more than in bandpass (73.9 deg). It holds for the 2 pF load; a heavier load on `out` was not run. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
 
 Supply rejection, the gain from vdd to out with the filter trimmed, is a reported row of the project's own, with no limit. Each corner runs at its own supply and temperature:
 
@@ -149,7 +149,7 @@ These are the project's own rows, with the limits of the plan, from the same cle
 | THD to the fifth harmonic | 100 mVpp at out, 167 kHz | at most -35 dBc | -62.4 dBc | -60.2 dBc | -63.4 dBc | extracted core, lowpass bench |
 | Input-referred noise | 10 to 500 kHz, from .noise | at most 120 uVrms | 91.5 uVrms | 82.6 uVrms | 102.7 uVrms | extracted core, lowpass_noise bench |
 | Supply current | trimmed, idle | at most 500 uA | 117.5 uA | | | extracted core, supply bench |
-| Buffer loop phase margin | 2 pF load | at least 45 deg | 85.8 deg | 74.2 deg | 87.7 deg | extracted core, stability bench |
+| Buffer loop phase margin | 2 pF load, worst of codes 0, 14 and 31 | at least 45 deg | 79.3 deg | 61.7 deg (code 0) | 80.3 deg | extracted core, stability bench |
 | OTA1 follower phase margin | in-filter load, highest crossing | at least 45 deg | 66.8 deg | 67.8 deg | 66.0 deg | extracted core, stability bench |
 | Replica-tail loop phase margin | vbn, nominal code | at least 45 deg | 83.7 deg | 83.6 deg | 83.9 deg | extracted core, stability bench |
 | Mode change, out within 10 mV | from a supply ramp, pin and code together, worse of both ways | at most 50 us | 2.70 us | 2.95 us | 2.45 us | extracted core, mode_change bench |

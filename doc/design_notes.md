@@ -108,7 +108,7 @@ Other figures of attempt 4 against the first cut, all at 27 C unless stated:
 | Follower phase margin, worst | 57.2 deg (ff) | 57.8 deg (ff) | stability |
 | Replica loop phase margin, worst | 72.0 deg (ss) | 80.4 deg (ss) | stability |
 | Buffer phase margin, worst | 82.1 deg (ff) | 85.7 deg (ff) | stability |
-| Start-up settling, every corner | 0 us | 0 us | startup |
+| Start-up settling, every corner | 0 us, misread | 0 us, misread | startup (the start-up bench read 0 us, below) |
 | Worst trimmed centre of the 40 samples | 0.73 % | 1.21 % | trim, CI seed (extracted core) |
 | Core area | 162.86 x 132.8 um | 168.31 x 132.8 um | make layout |
 
@@ -210,6 +210,25 @@ When the core was drawn it lost its estimated wire loads, and from then on every
 The model follows the extracted core, so the row model_schematic_agreement, written first on that schematic, read 6.94, 6.45 and 7.75 % at tt, ss and ff (model bench at 27 C) against its 2 %. The cause is the drawn core's own capacitance, which the schematic did not carry. Magic's extraction gives 319 fF from b2 to vss and 255 fF from b2 to v2 (the bottom plates of the twenty idle C2 units, which hang from v2 in bandpass, about 8 % of C2), 243 fF from v1 to vss, 237 fF from b1 to vss, 123 fF from v2 to vss, 63 fF from b1 to v1, 26 fF from vo to vss and about 20 fF each from v1 to v2 and from b1 to b2.
 
 The core's schematic now instantiates alfit_core_loads, fourteen capacitors typed from that extraction, which also include the few femtofarads from v1, v2 and vo to vdd and between v1, v2 and vo. LVS of the drawn core takes the cell from layout/alfit_core_loads.spice, where it is empty, because in the layout these loads are wiring and not devices. The layout, the device sizes and the model are as before. With the loads, the same sweeps put the schematic 0.08 % above the extracted core at every code at tt, 0.06 % at ss and 0.10 % at ff, and its peak gain 0.08 to 0.1 dB lower. The model bench then gives 0.22, 0.42 and 0.24 % for model_schematic_agreement at tt, ss and ff, beside 0.21, 0.36 and 0.23 % against the extracted core, and the lowpass cutoff of the model lies 0.82, 1.25 and 0.87 % from the schematic's (0.62, 1.08 and 0.63 % from the extracted core's). Each of these runs was made with `signoff sim` on the working copy, extracted core of the committed layout.
+
+### The start-up bench read 0 us at every corner
+
+The start-up bench took the settling time as the last time that idac lay outside 1 % of its final value, from `let outside = abs(idac - final) > 0.01*final`. In a `let`, ngspice takes `>` as an output redirection, so `outside` was idac itself, a file named `0.01*final` was left in the run folder, and the last time outside came out near zero. Any run that reached its working point printed 0 us, whatever its settling. The measurement is now benches/settle.inc, which compares with `gt`, refuses a current that still leaves the band in the last 50 us of the run, and prints nothing when its input is missing; the tests run it on first-order steps (9.21 and 2.30 us, in both orders), on a step that is inside the band from the start (0 us) and on a waveform that rings for ever. The start-up bench at code 14 (`signoff sim signoff/alfit.toml startup --corner tt,ss,ff`) now gives 9.62, 9.47 and 9.58 us after the 10 us ramp at tt, ss and ff, and 0 us after the 1 ms ramp, which the bias follows. No other `let` in the benches holds `<` or `>`.
+
+### The buffer's loop margin left out the shunt's gate
+
+The stability bench breaks the buffer's loop by moving the shunt device's gate (W = 32, L = 1) to the test source, so x lost that gate's capacitance, and it ran at code 14 alone. It read 87.9, 85.4 and 87.1 degrees in bandpass and 85.8, 74.2 and 87.7 in lowpass at tt, ss and ff. open_loop() can now keep a copy of each broken device, with its gate on a port of its own and its drain on another, and the bench ties the copy's gate to x through 1 pH while it measures the buffer's loop (1 GH, open at AC, while it measures the others, so that they see one gate on x) and holds its drain at out by a unity source. The buffer's loop is measured at codes 0, 14 and 31, and the row takes the worst. With `signoff sim signoff/alfit.toml stability --corner tt,ss,ff`:
+
+| Mode | Code | tt | ss | ff |
+|---|---|---|---|---|
+| Bandpass | 0 | 82.3 deg | 73.9 deg | 80.5 deg |
+| Bandpass | 14 | 81.1 deg | 79.4 deg | 79.9 deg |
+| Bandpass | 31 | 80.4 deg | 81.2 deg | 80.3 deg |
+| Lowpass | 0 | 81.5 deg | 61.7 deg | 80.7 deg |
+| Lowpass | 14 | 79.3 deg | 69.4 deg | 80.3 deg |
+| Lowpass | 31 | 79.4 deg | 77.2 deg | 80.5 deg |
+
+The gate costs about 6 degrees at code 14 and the low codes at ss about 6 more. The follower and replica-tail margins are unchanged to 0.1 degree. A stand-in of the open cells in the tests (two poles, the copy's 4 pF on x, a gain that rises or falls with the code) checks the tie and the worst code in both orders.
 
 ## Headroom run
 
@@ -393,7 +412,7 @@ The bias and the buffer were sized with design-time block decks that carried the
 - The model bench runs the OTA, MIM unit, core-node and buffer decks itself at each corner, in its own run folder, so no figure passes between benches. Its buffer deck drives the buffer from an ideal source at vcm, and its core-node deck takes the MIM units of one mode out of a copy of the core, once for each mode.
 - The supply rejection bench puts AC on vdd alone. The trim and `lowpass` pins stay at DC, as if a controller on a clean supply drove them, and the path by which the ripple reaches out in bandpass at 1 MHz (about -26 dB) was not traced.
 - signoff runs a bench only where a row reads it. The ota, mim_unit, response and headroom benches have no row and run only by hand or from make targets; the core-node bench runs in CI through its stretch rows.
-- The start-up bench's checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
+- The start-up bench's settling time comes from benches/settle.inc, which the tests run on steps of known settling time and on a waveform that never settles. Its checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
 - The lowpass search runs on a settled tone (lowpass_trim), not in the tester's timing. Near the cutoff the lowpass phase moves 2 Q rad per unit of relative frequency, 0.84 degrees per 1 % against 2.3 in bandpass, so a timing error of 0.25 degrees would cost about 0.3 % of cutoff, against the 0.11 % in bandpass.
 - The bandpass Q depends on the load on the vcm pin, because vo couples into vcm through OTA1's and OTA2's gates and vcm's share of vo lowers the damping. Capacitance on the pin at tt (AC runs by hand on the extracted core, code 14): none, Q 2.015; 5 pF, 2.129 (+5.7 %); 10 pF, 2.171 (+7.8 %). The datasheet limits the pin to 1 pF. This was so before the lowpass mode, since the pin has always been the node that the OTAs take.
