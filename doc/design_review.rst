@@ -238,10 +238,10 @@ The lowpass mode departed from the plan while it was built: C1 split 11 and 5 wi
      - Not mended; the pin was the node that the OTAs take before the lowpass mode too. AC runs by hand at tt (extracted core, code 14) give Q 2.015 with nothing on the pin, 2.129 with 5 pF and 2.171 with 10 pF. The datasheet and the README now limit the pin to 1 pF of gate load. A separate branch of the filter for the pin would remove the dependence.
      - The runs in the design notes (what the benches do not cover); no row.
    * - L5
-     - The lowpass search is not run in the tester's timing, and its phase slope is 2.7 times lower than in bandpass, so a timing error costs 2.7 times more cutoff.
+     - Lowpass search untested in the tester's timing, at 2.7 times less phase slope.
      - Medium
-     - Not run. The lowpass_trim bench searches on a settled tone. Written down in the design notes (what the benches do not cover).
-     - lowpass_cutoff_after_trim on a settled tone.
+     - Not mended: the 40 us wait keeps trim4 at tt and ff while vcm settles; the datasheet says so.
+     - Settled-tone lowpass_cutoff_after_trim.
    * - L6
      - The lowpass noise figure might be referred to out rather than the input, and the hot case was not run.
      - Low

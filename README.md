@@ -24,7 +24,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
-| in | input | IF input about vcm, driven from a 1 kOhm source |
+| in | input | IF input from a 1 kOhm source, which must follow the vcm pin at the signal frequency as well as at DC (`in` = vcm + signal), because vcm carries part of the bandpass damping; a driver that follows vcm only at DC raises Q well above 2 |
 | out | output | filter output, about 0.2 to 0.45 V DC, drives a 2 pF sampling load |
 | vcm | output | common-mode reference for the driver of `in` (gates only, at most 1 pF, 1 MOhm source through a two-section filter) |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels |
@@ -103,7 +103,7 @@ Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
 ## Using it
 
-The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.75 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. The radio's controller then drives the trim pins with the code of the mode that it selects, together with `lowpass`. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
+The tester trims each die at 27 C, once in each mode, and stores two codes. In bandpass (`lowpass` low) it sets trim4 to trim0 one bit at a time, from the MSB, drives a 1 MHz tone of 12.5 mV into `in`, and keeps the bit if the phase of `out` against the tone is below the reference of 172.75 degrees, which means that the centre is still below 1 MHz plus half a step. It waits 100 us after power-up and 40 us after each bit's edge, then takes the phase over four periods; the timed_trim bench runs the search in that timing from the supply ramp on transistors (figures in the datasheet). In lowpass (`lowpass` high) the same search runs with a 500 kHz tone, and the bit is kept if the phase is below 270.32 degrees, which means that out lags more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. In the tester's timing with the 40 us wait this lowpass search fails at tt and ff: it keeps trim4 and ends two codes above the nearest code, because vcm is still settling after the trim4 edge and `out` follows it in lowpass; the lowpass trim figures are from settled tones. The radio's controller then drives the trim pins with the code of the mode that it selects, together with `lowpass`. The datasheet (doc/datasheet.md) gives the procedure, the figures and their sources.
 
 For radio simulations, model/alfit.sv has the macro's pins, `lowpass` among them, and reads the parameter file that the model bench writes for a corner (`+alfit_params=PATH`); the datasheet's section on the model gives the equations, the parameters of tt, ss and ff and the use in both modes.
 

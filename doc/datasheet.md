@@ -38,7 +38,7 @@ The centre at every code, at 27 C, from the trim_sweep bench on the extracted co
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
-| in | input | IF input, biased at vcm by the driver, from a 1 kOhm source |
+| in | input | IF input from a 1 kOhm source. The source must follow the vcm pin at the signal frequency as well as at DC (`in` = vcm + signal, as the benches and the model's testbench drive it), because vcm carries part of the bandpass damping. A driver that follows vcm only at DC, such as an AC-coupled source biased to vcm through a resistor or a common-mode loop slower than 1 MHz, raises Q well above 2. |
 | out | output | filter output at about 0.2 to 0.45 V DC (0.29 V at tt, code 14), drives a 2 pF sampling load |
 | vcm | output | common-mode reference for the driver of `in`, 0.85 to 1.16 V depending on code and corner, through two filter sections of 500 kOhm, so it must see gates only, at most 1 pF. It carries about 2.6 % of the core output at 1 MHz, which sets part of the bandpass damping: 5 pF on the pin raises Q by 5.7 % at tt. |
 | trim4 to trim0 | input | trim code, trim4 is the MSB, static CMOS levels (0 V or vdd) |
@@ -124,7 +124,9 @@ The tester trims the lowpass mode after the bandpass mode, at 27 C, and stores a
 3. Keep the bit high if the phase of `out` against the tone is below the reference of 270.32 degrees, which means that `out` lags by more than 89.68 degrees and the cutoff is still below 500 kHz plus half a step. Otherwise set the bit low again.
 4. Store the five bits as the lowpass code. It runs from 0 (about 423 kHz at tt) to 31 (about 575 kHz), and the typical die stores 14.
 
-The reference is the phase at the cutoff as the tone reads it (269.9 degrees, 0.1 degrees short of the small-signal 270) plus 0.42 degrees, which is half of the 1 % step near the nominal code at Q = 0.74. Both constants come from the lowpass_trim bench at tt on the extracted core. On transistors the lowpass search has run with settled tones (lowpass_trim bench), not in the tester's timing as the timed_trim bench runs the bandpass one (design review, L5). Near the cutoff the lowpass phase moves 0.84 degrees per 1 % of frequency, against 2.3 degrees in bandpass, so it is more sensitive to a phase error of the timing.
+The reference is the phase at the cutoff as the tone reads it (269.9 degrees, 0.1 degrees short of the small-signal 270) plus 0.42 degrees, which is half of the 1 % step near the nominal code at Q = 0.74. Both constants come from the lowpass_trim bench at tt on the extracted core.
+
+In the tester's timing, with the 40 us wait, this search fails at tt and ff: it keeps trim4 and ends two codes above the nearest code. The trim4 edge moves vcm, which is still settling 40 us later, and in lowpass `out` follows vcm at DC, so its slow ramp over the window reads as phase. Near the cutoff the lowpass phase moves only 0.84 degrees per 1 % of frequency, against 2.3 degrees in bandpass, which makes the search sensitive to such an error. The lowpass trim figures under Characteristics in lowpass are from settled tones (lowpass_trim bench), not from the search in the tester's timing. A longer wait after the high bits, or a fitted slope removed before the phase, has not been run in that timing.
 
 The chip stores neither code. The radio's controller keeps both and drives trim4 to trim0 with the code of the mode that it selects, at the same time as it changes `lowpass`. `out` is then within 10 mV of its settled level after 2.45 to 2.95 us in either direction (mode_change bench, below). A change of the code alone also moves vcm, by about 7 mV a code with a time constant of about 12 us.
 
@@ -242,7 +244,8 @@ The drawn core is 346.47 x 138.4 um (47,951 um², the figure alfit_core.area_um2
 
 - The trim range misses at ss: code 0 gives 888.9 kHz at ss and 27 C, against at most 850 kHz, so at the slow corner a die whose centre lies more than 14.8 % above the corner's own (1020 / 888.9 kHz) saturates at code 0 and misses 2 %, where the limit allows 20 % (1020 / 850 kHz). tt and ff hold (848.7 and 835.7 kHz at code 0), and code 31 holds at every corner. The pair's exponent alpha differs by corner (0.52 mean at ss against 0.67 at ff and code 0), and with the binary-weighted DAC and the 1.5 % step limit no base count gives the range at every corner; the row is pending as out of reach after analysis and three recorded attempts (design notes, range at every corner). The largest step is 0.02 % inside its limit (1.48 % at ff).
 - The lowpass range is the bandpass range times about 0.5, so it misses in the same place: code 0 gives 442.6 kHz at ss and 27 C, against at most 425 kHz. Its largest step is 1.49 % at ff, and its Q after trim is 5.04 % over 0.707 at ff, 0.04 % past the stretch limit of 5 % (the row gates nothing).
-- Supply rejection in bandpass is about 26 dB at 1 MHz (Characteristics). The lowpass search has not been run on transistors in the tester's timing.
+- Supply rejection in bandpass is about 26 dB at 1 MHz (Characteristics).
+- In the tester's timing with the 40 us wait, the lowpass search fails at tt and ff: it keeps trim4 and ends two codes above the nearest code, because vcm is still settling after the trim4 edge and `out` follows it in lowpass. The table's lowpass trim figures are from settled tones (Lowpass trim procedure).
 - The output sits about 0.7 V below vcm. At ss, -20 C and code 0 the buffer's shunt device keeps 41.5 mV beyond the signal peak in bandpass and 36.5 mV in lowpass (headroom run), less than the 50 mV of the plan.
 - vcm settles behind its two-section filter with a time constant of about 12 us and moves about 7 mV a code, so the tester waits 100 us after power-up and 40 us after each trim edge (Trim procedure). A controller that changes the code by many steps at once should allow out a few tens of microseconds to follow vcm.
 - Both passive extremes at once are outside the trim (Trim coverage above).

@@ -414,7 +414,7 @@ The bias and the buffer were sized with design-time block decks that carried the
 - signoff runs a bench only where a row reads it. The ota, mim_unit, response and headroom benches have no row and run only by hand or from make targets; the core-node bench runs in CI through its stretch rows.
 - The start-up bench's settling time comes from benches/settle.inc, which the tests run on steps of known settling time and on a waveform that never settles. Its checks of vbn, vcm and out have no test of their own on the behavioural stand-in, because they read the kit device inside the bias. The planted fault that removes the start-up branch covers the dead-bias case.
 - The startup bench takes the working point from an operating point without a nodeset, and after each ramp it holds idac to 5 % and vbn, vcm and out to 10 mV of it. With the start-up branch removed, that operating point still lands on the working point at tt and ff, but at ss it finds the zero-current state (about 1 pA). The bench therefore also fails a working idac under 1 uA.
-- The lowpass search runs on a settled tone (lowpass_trim), not in the tester's timing. Near the cutoff the lowpass phase moves 2 Q rad per unit of relative frequency, 0.84 degrees per 1 % against 2.3 in bandpass, so a timing error of 0.25 degrees would cost about 0.3 % of cutoff, against the 0.11 % in bandpass.
+- The lowpass search runs on a settled tone (lowpass_trim). No bench of the project runs it in the tester's timing, where it fails at tt and ff with the 40 us wait (datasheet, lowpass trim procedure): vcm still settles after the trim4 edge, and in lowpass out follows vcm at DC. Near the cutoff the lowpass phase moves 2 Q rad per unit of relative frequency, 0.84 degrees per 1 % against 2.3 in bandpass.
 - The bandpass Q depends on the load on the vcm pin, because vo couples into vcm through OTA1's and OTA2's gates and vcm's share of vo lowers the damping. Capacitance on the pin at tt (AC runs by hand on the extracted core, code 14): none, Q 2.015; 5 pF, 2.129 (+5.7 %); 10 pF, 2.171 (+7.8 %). The datasheet limits the pin to 1 pF. This was so before the lowpass mode, since the pin has always been the node that the OTAs take.
 
 ## CI time
