@@ -139,10 +139,10 @@ The main job and the tests are two commands:
 | layout/ | the Magic script that draws the core, and the empty cell that LVS takes for the core's estimated loads |
 | model/ | the SystemVerilog model and its self-checking testbench |
 | scripts/ | `stability.py` and `core_nodes.py`, which run their decks on copies of the cells that signoff hands over (a loop broken at its gates, inner nets made ports, with `open_loop.py` and `command_bench.py`), `model_bench.py`, which runs the block benches of a corner, writes the model's parameters and runs the model, `model_compare.py` for `make model`, `crossing_table.py` and `record_table.py`, which write the crossing record and the records, and the plot scripts |
-| signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
+| signoff/ | the configurations (the macro on transistors, the drawn core, the crossings, and one for each block that is still to be drawn and for the macro drawn whole), the locked limits (a copy, never edited) and the pending list |
 | tests/ | the tests of the measurements, their cases and the planted faults |
 | doc/ | datasheet, design notes and the design review table |
 
 ## Open items
 
-`signoff/pending` holds four rows. The lowpass Q after trim is 5.04 % over 0.707 at ff against its stretch limit of 5 % (a row with no colon, the project's own). The other three are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row) misses at ss and 27 C with 888.9 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.6 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.2 %, and its row carries the three attempts' records (doc/attempts/). The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The bias, the trim DAC and the buffer are not drawn yet.
+`signoff/pending` holds eight rows. The lowpass Q after trim is 5.04 % over 0.707 at ff against its stretch limit of 5 % (a row with no colon, the project's own). Three rows are each out of reach after analysis and three recorded attempts. The centre at code 0 at every corner (trim_range_low, a locked row, which the lock now gives the records of doc/attempts/range_every_corner_*.md) misses at ss and 27 C with 888.9 kHz against 850 kHz: with the binary-weighted DAC and the 1.5 % step limit, the pair's exponent differs too much between ss and ff for one base count to give the span at every corner (design notes, range at every corner). The lowpass cutoff at code 0 (lowpass_range_low) is that range times the capacitor ratio of about 0.5, so it misses at ss in the same way, with 442.6 kHz against 425 kHz. The trimmed centre at both passive extremes at once (signoff/alfit_crossings.toml) is out of reach of a 5-bit trim at the 1.5 % step limit (design notes, Passive extremes); its best figure is 10.2 %, and its row carries the three attempts' records (doc/attempts/). The last four rows are the locked rows of the bias, the trim DAC and the buffer alone and of the whole drawn macro (signoff/alfit_bias.toml, alfit_trim_dac.toml, alfit_buffer.toml and alfit_macro.toml): those blocks are not drawn yet, and the benches of those rows are not written. The design targets that are not met (largest step 1.40 %, range 845 / 1155 kHz, THD -40 dBc and HD3 -45 dBc at every crossing, trimmed centre 1.0 %, untrimmed sigma from mismatch 2 %) are in the design notes with their best figures. The lowpass search fails in the tester's timing with the 40 us wait (datasheet, lowpass trim procedure).

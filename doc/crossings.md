@@ -49,8 +49,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | core | Core rejection at a quarter and four times the centre | 17.46 dB at ff_hot_1v62_res_low_cap_high | 17.72 dB at ss_cold_1v62_res_high_cap_low |
 | ota | OTA g at code 0 | 36.96 uS at ff_hot_1v62_res_high_cap_low | 51.57 uS at ss_cold_1v62_res_low_cap_high |
 | ota | OTA g at code 31 | 50.8 uS at ff_hot_1v62_res_high_cap_low | 68.64 uS at ss_cold_1v62_res_low_cap_high |
-| startup | Bias settling after the supply ramps | 0 us at tt | 0 us at tt |
-| stability | Buffer phase margin | 78.42 deg at sf_cold_1v62 | 90.58 deg at ff_hot_1v62_res_low_cap_high |
+| startup | Bias settling after the supply ramps | 7.433 us at tt_res_low_cap_low | 12.26 us at tt_res_high_cap_high |
+| stability | Buffer phase margin, worst of codes 0, nominal and 31 | 68.96 deg at ss_cold_1v62_res_high_cap_low | 83.78 deg at ff_hot_1v62_res_low_cap_high |
 | stability | OTA1 follower phase margin | 70.15 deg at ff_cold_1v98 | 72.18 deg at sf_cold_1v62 |
 | stability | Replica-tail loop phase margin | 83.52 deg at ss_cold_1v98 | 83.89 deg at ff_hot_1v62_res_high_cap_low |
 | trim_sweep | Centre at code 0 | 675.1 kHz at tt_res_high_cap_high | 1101.8 kHz at tt_res_low_cap_low |
@@ -77,8 +77,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt | core | Core rejection at a quarter and four times the centre | 17.65 dB | at least 12 dB | met |  |  |
 | tt | ota | OTA g at code 0 | 43.85 uS |  |  |  |  |
 | tt | ota | OTA g at code 31 | 59.57 uS |  |  |  |  |
-| tt | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| tt | stability | Buffer phase margin | 87.93 deg | at least 45 deg | met |  |  |
+| tt | startup | Bias settling after the supply ramps | 9.623 us | at most 50 us | met |  |  |
+| tt | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 80.41 deg | at least 45 deg | met |  |  |
 | tt | stability | OTA1 follower phase margin | 70.99 deg | at least 45 deg | met |  |  |
 | tt | stability | Replica-tail loop phase margin | 83.67 deg | at least 45 deg | met |  |  |
 | tt | trim_sweep | Centre at code 0 | 848.7 kHz | at most 850 kHz | met | at most 845 kHz | **missed** |
@@ -100,8 +100,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v62 | core | Core rejection at a quarter and four times the centre | 17.66 dB | at least 12 dB | met |  |  |
 | ss_cold_1v62 | ota | OTA g at code 0 | 44.47 uS |  |  |  |  |
 | ss_cold_1v62 | ota | OTA g at code 31 | 60.29 uS |  |  |  |  |
-| ss_cold_1v62 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ss_cold_1v62 | stability | Buffer phase margin | 82.5 deg | at least 45 deg | met |  |  |
+| ss_cold_1v62 | startup | Bias settling after the supply ramps | 10.54 us | at most 50 us | met |  |  |
+| ss_cold_1v62 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 71.27 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62 | stability | OTA1 follower phase margin | 71.76 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62 | stability | Replica-tail loop phase margin | 83.54 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62 | trim_sweep | Centre at code 0 | 856.8 kHz | at most 850 kHz | **missed** |  |  |
@@ -123,8 +123,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v98 | core | Core rejection at a quarter and four times the centre | 17.66 dB | at least 12 dB | met |  |  |
 | ss_cold_1v98 | ota | OTA g at code 0 | 45.7 uS |  |  |  |  |
 | ss_cold_1v98 | ota | OTA g at code 31 | 62.27 uS |  |  |  |  |
-| ss_cold_1v98 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ss_cold_1v98 | stability | Buffer phase margin | 88.12 deg | at least 45 deg | met |  |  |
+| ss_cold_1v98 | startup | Bias settling after the supply ramps | 9.175 us | at most 50 us | met |  |  |
+| ss_cold_1v98 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 79.76 deg | at least 45 deg | met |  |  |
 | ss_cold_1v98 | stability | OTA1 follower phase margin | 70.82 deg | at least 45 deg | met |  |  |
 | ss_cold_1v98 | stability | Replica-tail loop phase margin | 83.52 deg | at least 45 deg | met |  |  |
 | ss_cold_1v98 | trim_sweep | Centre at code 0 | 878.6 kHz | at most 850 kHz | **missed** |  |  |
@@ -146,8 +146,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_hot_1v62 | core | Core rejection at a quarter and four times the centre | 17.53 dB | at least 12 dB | met |  |  |
 | ss_hot_1v62 | ota | OTA g at code 0 | 43.64 uS |  |  |  |  |
 | ss_hot_1v62 | ota | OTA g at code 31 | 58.14 uS |  |  |  |  |
-| ss_hot_1v62 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ss_hot_1v62 | stability | Buffer phase margin | 87.49 deg | at least 45 deg | met |  |  |
+| ss_hot_1v62 | startup | Bias settling after the supply ramps | 9.623 us | at most 50 us | met |  |  |
+| ss_hot_1v62 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 80.94 deg | at least 45 deg | met |  |  |
 | ss_hot_1v62 | stability | OTA1 follower phase margin | 71.76 deg | at least 45 deg | met |  |  |
 | ss_hot_1v62 | stability | Replica-tail loop phase margin | 83.72 deg | at least 45 deg | met |  |  |
 | ss_hot_1v62 | trim_sweep | Centre at code 0 | 856.8 kHz | at most 850 kHz | **missed** |  |  |
@@ -169,8 +169,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_hot_1v98 | core | Core rejection at a quarter and four times the centre | 17.63 dB | at least 12 dB | met |  |  |
 | ss_hot_1v98 | ota | OTA g at code 0 | 44.65 uS |  |  |  |  |
 | ss_hot_1v98 | ota | OTA g at code 31 | 59.93 uS |  |  |  |  |
-| ss_hot_1v98 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ss_hot_1v98 | stability | Buffer phase margin | 88.31 deg | at least 45 deg | met |  |  |
+| ss_hot_1v98 | startup | Bias settling after the supply ramps | 8.428 us | at most 50 us | met |  |  |
+| ss_hot_1v98 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 81.41 deg | at least 45 deg | met |  |  |
 | ss_hot_1v98 | stability | OTA1 follower phase margin | 71.25 deg | at least 45 deg | met |  |  |
 | ss_hot_1v98 | stability | Replica-tail loop phase margin | 83.71 deg | at least 45 deg | met |  |  |
 | ss_hot_1v98 | trim_sweep | Centre at code 0 | 878.6 kHz | at most 850 kHz | **missed** |  |  |
@@ -192,8 +192,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v62 | core | Core rejection at a quarter and four times the centre | 17.49 dB | at least 12 dB | met |  |  |
 | ff_hot_1v62 | ota | OTA g at code 0 | 41.65 uS |  |  |  |  |
 | ff_hot_1v62 | ota | OTA g at code 31 | 56.45 uS |  |  |  |  |
-| ff_hot_1v62 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ff_hot_1v62 | stability | Buffer phase margin | 88.58 deg | at least 45 deg | met |  |  |
+| ff_hot_1v62 | startup | Bias settling after the supply ramps | 10.03 us | at most 50 us | met |  |  |
+| ff_hot_1v62 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 81.73 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62 | stability | OTA1 follower phase margin | 71.22 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62 | stability | Replica-tail loop phase margin | 83.88 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62 | trim_sweep | Centre at code 0 | 817.1 kHz | at most 850 kHz | met |  |  |
@@ -215,8 +215,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v98 | core | Core rejection at a quarter and four times the centre | 17.6 dB | at least 12 dB | met |  |  |
 | ff_hot_1v98 | ota | OTA g at code 0 | 42.7 uS |  |  |  |  |
 | ff_hot_1v98 | ota | OTA g at code 31 | 58.1 uS |  |  |  |  |
-| ff_hot_1v98 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ff_hot_1v98 | stability | Buffer phase margin | 89.37 deg | at least 45 deg | met |  |  |
+| ff_hot_1v98 | startup | Bias settling after the supply ramps | 8.893 us | at most 50 us | met |  |  |
+| ff_hot_1v98 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 82.19 deg | at least 45 deg | met |  |  |
 | ff_hot_1v98 | stability | OTA1 follower phase margin | 70.65 deg | at least 45 deg | met |  |  |
 | ff_hot_1v98 | stability | Replica-tail loop phase margin | 83.87 deg | at least 45 deg | met |  |  |
 | ff_hot_1v98 | trim_sweep | Centre at code 0 | 839.8 kHz | at most 850 kHz | met |  |  |
@@ -238,8 +238,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_cold_1v62 | core | Core rejection at a quarter and four times the centre | 17.57 dB | at least 12 dB | met |  |  |
 | ff_cold_1v62 | ota | OTA g at code 0 | 42.3 uS |  |  |  |  |
 | ff_cold_1v62 | ota | OTA g at code 31 | 58.15 uS |  |  |  |  |
-| ff_cold_1v62 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ff_cold_1v62 | stability | Buffer phase margin | 85.85 deg | at least 45 deg | met |  |  |
+| ff_cold_1v62 | startup | Bias settling after the supply ramps | 11.3 us | at most 50 us | met |  |  |
+| ff_cold_1v62 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 79.45 deg | at least 45 deg | met |  |  |
 | ff_cold_1v62 | stability | OTA1 follower phase margin | 71.03 deg | at least 45 deg | met |  |  |
 | ff_cold_1v62 | stability | Replica-tail loop phase margin | 83.66 deg | at least 45 deg | met |  |  |
 | ff_cold_1v62 | trim_sweep | Centre at code 0 | 817.1 kHz | at most 850 kHz | met |  |  |
@@ -261,8 +261,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_cold_1v98 | core | Core rejection at a quarter and four times the centre | 17.7 dB | at least 12 dB | met |  |  |
 | ff_cold_1v98 | ota | OTA g at code 0 | 43.6 uS |  |  |  |  |
 | ff_cold_1v98 | ota | OTA g at code 31 | 60.08 uS |  |  |  |  |
-| ff_cold_1v98 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ff_cold_1v98 | stability | Buffer phase margin | 89.32 deg | at least 45 deg | met |  |  |
+| ff_cold_1v98 | startup | Bias settling after the supply ramps | 9.893 us | at most 50 us | met |  |  |
+| ff_cold_1v98 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 81.07 deg | at least 45 deg | met |  |  |
 | ff_cold_1v98 | stability | OTA1 follower phase margin | 70.15 deg | at least 45 deg | met |  |  |
 | ff_cold_1v98 | stability | Replica-tail loop phase margin | 83.65 deg | at least 45 deg | met |  |  |
 | ff_cold_1v98 | trim_sweep | Centre at code 0 | 839.8 kHz | at most 850 kHz | met |  |  |
@@ -284,8 +284,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | sf_cold_1v62 | core | Core rejection at a quarter and four times the centre | 17.58 dB | at least 12 dB | met |  |  |
 | sf_cold_1v62 | ota | OTA g at code 0 | 43.42 uS |  |  |  |  |
 | sf_cold_1v62 | ota | OTA g at code 31 | 59.14 uS |  |  |  |  |
-| sf_cold_1v62 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| sf_cold_1v62 | stability | Buffer phase margin | 78.42 deg | at least 45 deg | met |  |  |
+| sf_cold_1v62 | startup | Bias settling after the supply ramps | 11.54 us | at most 50 us | met |  |  |
+| sf_cold_1v62 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 72.93 deg | at least 45 deg | met |  |  |
 | sf_cold_1v62 | stability | OTA1 follower phase margin | 72.18 deg | at least 45 deg | met |  |  |
 | sf_cold_1v62 | stability | Replica-tail loop phase margin | 83.66 deg | at least 45 deg | met |  |  |
 | sf_cold_1v62 | trim_sweep | Centre at code 0 | 838.1 kHz | at most 850 kHz | met |  |  |
@@ -307,8 +307,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | fs_cold_1v62 | core | Core rejection at a quarter and four times the centre | 17.66 dB | at least 12 dB | met |  |  |
 | fs_cold_1v62 | ota | OTA g at code 0 | 43.35 uS |  |  |  |  |
 | fs_cold_1v62 | ota | OTA g at code 31 | 59.25 uS |  |  |  |  |
-| fs_cold_1v62 | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| fs_cold_1v62 | stability | Buffer phase margin | 86.75 deg | at least 45 deg | met |  |  |
+| fs_cold_1v62 | startup | Bias settling after the supply ramps | 10.53 us | at most 50 us | met |  |  |
+| fs_cold_1v62 | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 79.54 deg | at least 45 deg | met |  |  |
 | fs_cold_1v62 | stability | OTA1 follower phase margin | 71.15 deg | at least 45 deg | met |  |  |
 | fs_cold_1v62 | stability | Replica-tail loop phase margin | 83.54 deg | at least 45 deg | met |  |  |
 | fs_cold_1v62 | trim_sweep | Centre at code 0 | 836 kHz | at most 850 kHz | met |  |  |
@@ -330,8 +330,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v62_res_high_cap_low | core | Core rejection at a quarter and four times the centre | 17.72 dB | at least 12 dB | met |  |  |
 | ss_cold_1v62_res_high_cap_low | ota | OTA g at code 0 | 39.38 uS |  |  |  |  |
 | ss_cold_1v62_res_high_cap_low | ota | OTA g at code 31 | 54.06 uS |  |  |  |  |
-| ss_cold_1v62_res_high_cap_low | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ss_cold_1v62_res_high_cap_low | stability | Buffer phase margin | 79.42 deg | at least 45 deg | met |  |  |
+| ss_cold_1v62_res_high_cap_low | startup | Bias settling after the supply ramps | 11.3 us | at most 50 us | met |  |  |
+| ss_cold_1v62_res_high_cap_low | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 68.96 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_high_cap_low | stability | OTA1 follower phase margin | 71.6 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_high_cap_low | stability | Replica-tail loop phase margin | 83.56 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_high_cap_low | trim_sweep | Centre at code 0 | 852.8 kHz | at most 850 kHz | **missed** |  |  |
@@ -353,8 +353,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ss_cold_1v62_res_low_cap_high | core | Core rejection at a quarter and four times the centre | 17.56 dB | at least 12 dB | met |  |  |
 | ss_cold_1v62_res_low_cap_high | ota | OTA g at code 0 | 51.57 uS |  |  |  |  |
 | ss_cold_1v62_res_low_cap_high | ota | OTA g at code 31 | 68.64 uS |  |  |  |  |
-| ss_cold_1v62_res_low_cap_high | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ss_cold_1v62_res_low_cap_high | stability | Buffer phase margin | 85.37 deg | at least 45 deg | met |  |  |
+| ss_cold_1v62_res_low_cap_high | startup | Bias settling after the supply ramps | 9.473 us | at most 50 us | met |  |  |
+| ss_cold_1v62_res_low_cap_high | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 73.85 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_low_cap_high | stability | OTA1 follower phase margin | 71.95 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_low_cap_high | stability | Replica-tail loop phase margin | 83.54 deg | at least 45 deg | met |  |  |
 | ss_cold_1v62_res_low_cap_high | trim_sweep | Centre at code 0 | 888.9 kHz | at most 850 kHz | **missed** |  |  |
@@ -376,8 +376,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v62_res_high_cap_low | core | Core rejection at a quarter and four times the centre | 17.59 dB | at least 12 dB | met |  |  |
 | ff_hot_1v62_res_high_cap_low | ota | OTA g at code 0 | 36.96 uS |  |  |  |  |
 | ff_hot_1v62_res_high_cap_low | ota | OTA g at code 31 | 50.8 uS |  |  |  |  |
-| ff_hot_1v62_res_high_cap_low | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ff_hot_1v62_res_high_cap_low | stability | Buffer phase margin | 86.31 deg | at least 45 deg | met |  |  |
+| ff_hot_1v62_res_high_cap_low | startup | Bias settling after the supply ramps | 10.71 us | at most 50 us | met |  |  |
+| ff_hot_1v62_res_high_cap_low | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 79.42 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_high_cap_low | stability | OTA1 follower phase margin | 70.97 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_high_cap_low | stability | Replica-tail loop phase margin | 83.89 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_high_cap_low | trim_sweep | Centre at code 0 | 812.9 kHz | at most 850 kHz | met |  |  |
@@ -399,8 +399,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | ff_hot_1v62_res_low_cap_high | core | Core rejection at a quarter and four times the centre | 17.46 dB | at least 12 dB | met |  |  |
 | ff_hot_1v62_res_low_cap_high | ota | OTA g at code 0 | 48.15 uS |  |  |  |  |
 | ff_hot_1v62_res_low_cap_high | ota | OTA g at code 31 | 64 uS |  |  |  |  |
-| ff_hot_1v62_res_low_cap_high | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| ff_hot_1v62_res_low_cap_high | stability | Buffer phase margin | 90.58 deg | at least 45 deg | met |  |  |
+| ff_hot_1v62_res_low_cap_high | startup | Bias settling after the supply ramps | 9.033 us | at most 50 us | met |  |  |
+| ff_hot_1v62_res_low_cap_high | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 83.78 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_low_cap_high | stability | OTA1 follower phase margin | 71.53 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_low_cap_high | stability | Replica-tail loop phase margin | 83.88 deg | at least 45 deg | met |  |  |
 | ff_hot_1v62_res_low_cap_high | trim_sweep | Centre at code 0 | 848.2 kHz | at most 850 kHz | met |  |  |
@@ -422,8 +422,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_high_cap_high | core | Core rejection at a quarter and four times the centre | 17.61 dB | at least 12 dB | met |  |  |
 | tt_res_high_cap_high | ota | OTA g at code 0 | 38.88 uS |  |  |  |  |
 | tt_res_high_cap_high | ota | OTA g at code 31 | 53.47 uS |  |  |  |  |
-| tt_res_high_cap_high | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| tt_res_high_cap_high | stability | Buffer phase margin | 90.07 deg | at least 45 deg | met |  |  |
+| tt_res_high_cap_high | startup | Bias settling after the supply ramps | 12.26 us | at most 50 us | met |  |  |
+| tt_res_high_cap_high | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 82.3 deg | at least 45 deg | met |  |  |
 | tt_res_high_cap_high | stability | OTA1 follower phase margin | 70.92 deg | at least 45 deg | met |  |  |
 | tt_res_high_cap_high | stability | Replica-tail loop phase margin | 83.75 deg | at least 45 deg | met |  |  |
 | tt_res_high_cap_high | trim_sweep | Centre at code 0 | 675.1 kHz | at most 850 kHz | met |  |  |
@@ -445,8 +445,8 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_low_cap_low | core | Core rejection at a quarter and four times the centre | 17.63 dB | at least 12 dB | met |  |  |
 | tt_res_low_cap_low | ota | OTA g at code 0 | 50.76 uS |  |  |  |  |
 | tt_res_low_cap_low | ota | OTA g at code 31 | 67.86 uS |  |  |  |  |
-| tt_res_low_cap_low | startup | Bias settling after the supply ramps | 0 us | at most 50 us | met |  |  |
-| tt_res_low_cap_low | stability | Buffer phase margin | 85.39 deg | at least 45 deg | met |  |  |
+| tt_res_low_cap_low | startup | Bias settling after the supply ramps | 7.433 us | at most 50 us | met |  |  |
+| tt_res_low_cap_low | stability | Buffer phase margin, worst of codes 0, nominal and 31 | 78.2 deg | at least 45 deg | met |  |  |
 | tt_res_low_cap_low | stability | OTA1 follower phase margin | 71.1 deg | at least 45 deg | met |  |  |
 | tt_res_low_cap_low | stability | Replica-tail loop phase margin | 83.59 deg | at least 45 deg | met |  |  |
 | tt_res_low_cap_low | trim_sweep | Centre at code 0 | 1101.8 kHz | at most 850 kHz | **missed** |  |  |
@@ -466,4 +466,4 @@ Each crossing pairs a transistor corner with a supply, a temperature and a passi
 | tt_res_low_cap_low | lowpass | Lowpass DC gain over the gain at 2 MHz | 22.66 dB | at least 20 dB | met |  |  |
 | tt_res_low_cap_low | lowpass | Lowpass THD of the 100 mVpp tone at 167 kHz | -60.39 dBc | at most -35 dBc | met | at most -40 dBc | met |
 
-The whole run took 13 min 54 s.
+The whole run took 27 min 30 s.

@@ -91,7 +91,7 @@ Bandpass (`lowpass` low):
 | Model centre against the macro built from schematics | 27 C, worst of codes 0, 14 and 31 | at most 2 % (the project's own row) | 0.22 % | 0.42 % | 0.24 % | model and schematics, model bench |
 | Centre after the five-step search on the model | 27 C | at most 2 % | 0.15 % (code 14) | 0.39 % (code 10) | 0.61 % (code 15) | model, model bench |
 
-The start-up figure is the 10 us ramp's: the bias comes within 1 % of its final current about 9.5 us after that ramp ends, while it follows the 1 ms ramp and is settled when that ramp ends. The buffer's margin is taken with its loop broken at the shunt device's gate and a copy of that gate left on x, and is lowest at code 0 at ss, in lowpass (61.7 deg) more than in bandpass (73.9 deg). It holds for the 2 pF load; a heavier load on `out` was not run. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
+The start-up figure is the 10 us ramp's: the bias comes within 1 % of its final current about 9.5 us after that ramp ends, while it follows the 1 ms ramp and is settled when that ramp ends. The buffer's margin is taken with its loop broken at the shunt device's gate and a copy of that gate left on x, and is lowest at code 0 at ss, in lowpass (61.7 deg) more than in bandpass (73.9 deg). It holds for the 2 pF load; a heavier load on `out` was not run. At the 17 crossings of the crossing record the start-up takes 7.4 to 12.3 us, and the bandpass buffer margin is 69.0 deg at worst (ss, 1.62 V, -20 C, high resistance and low capacitance); the record holds no lowpass buffer margin. At tt the bandpass noise splits into the OTAs (63.3 uVrms), the buffer (10.7), the vcm generator and filter (5.2), the bias (5.0), the 1 kOhm source (4.1) and the trim DAC (3.3), from the noise bench's parts. The crossing record (doc/crossings.md) gives every block's figures in both modes at the 17 crossings of supply, temperature and passives; its worst THD is -35.8 dBc and its worst HD3 -42.5 dBc, both at ss, 1.62 V and -20 C with high resistance and low capacitance.
 
 Supply rejection, the gain from vdd to out with the filter trimmed, is a reported row of the project's own, with no limit. Each corner runs at its own supply and temperature:
 

@@ -230,6 +230,8 @@ The stability bench breaks the buffer's loop by moving the shunt device's gate (
 
 The gate costs about 6 degrees at code 14 and the low codes at ss about 6 more. The follower and replica-tail margins are unchanged to 0.1 degree. A stand-in of the open cells in the tests (two poles, the copy's 4 pF on x, a gain that rises or falls with the code) checks the tie and the worst code in both orders.
 
+The crossing record was made again with both benches (`make crossings CROSSING_JOBS=6` on the sources of 8e55952, 27 min 30 s). The start-up takes 7.43 to 12.26 us at its 17 crossings, and the bandpass buffer margin is 68.96 deg at worst (ss, 1.62 V, -20 C, high R and low C); the record has no row for the lowpass buffer margin. Every other figure of the record is as before.
+
 ## Headroom run
 
 `make headroom` prints the least Vds - Vdsat of every MOS device of every block at 1.62 V, codes 0 and 31: ss at -20 C and 27 C, and ff at 85 C. The core and buffer devices lose a further 57 mV, the signal peak of V2 at 100 mVpp out. Least margin of each block on the final cut (W = 12 / L = 8 tails, four load units a side, extracted core), with the first cut in parentheses:
