@@ -32,7 +32,7 @@ Everything here is on transistors. The core (four OTAs with common-centroid inpu
 
 ## Results
 
-From the clean-clone run of `bash .ci/run` of commit 00d6287, which added the model's lowpass mode, its two rows and the supply rejection bench; every row that the runs of 5137fb6 and 959f9e4 had gave the same figure. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in each mode. Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
+From the clean-clone run of `bash .ci/run` of commit 914c8e9. Every row that the run of 00d6287 had gave the same figure, but for the bias settling and the buffer's loop margins, whose measurements were mended, and the model row against the macro built from schematics is new. Every transistor row ran on the extracted core, with the bias, the trim DAC and the buffer as schematics with estimated wire loads; signoff's status column calls that mix "schematic" because three of the four cells are. The model rows compare the model, with the parameters that its bench wrote from block benches of the same corner, with that macro in each mode, and in bandpass also with the macro built wholly from schematics (the core's with its estimated loads). Corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance). Rows marked at 27 C run each corner's process and supply at 27 C, where the tester trims.
 
 Bandpass (`lowpass` low), the specification's rows:
 
@@ -95,11 +95,11 @@ Supply rejection, the gain from vdd to out of the trimmed filter, is reported wi
 | Bandpass | -41.1 dB (ss) | -25.8 dB (ss) | extracted core |
 | Lowpass | -39.7 dB (ss) | -37.1 dB (ss) | extracted core |
 
-signoff/alfit.toml ended with SIGNOFF OPEN: every row is met, both lowpass model rows at tt, ss and ff among them, but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.56 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield over 10,000 dies, 99.95 % in bandpass and 99.94 % in lowpass, and distortion against amplitude) are in doc/records.md.
+signoff/alfit.toml ended with SIGNOFF OPEN: every row is met, the model rows at tt, ss and ff among them, but trim_range_low and lowpass_range_low, which are on the pending list (below), and the stretch row of the lowpass Q after trim, 5.04 % at ff against 5 %, which gates nothing and stands on the pending list as a row of the project's own; the three planted circuit faults were caught: the missing start-up branch fails bias_startup, C1 built from 15 MIM units fails model_agreement, and the C2 switches on the wrong phase of `lowpass` fail lowpass_peaking. The drawn core (`signoff run signoff/alfit_core.toml`, same run) has zero DRC errors, an LVS match and its core row (rejection 17.56 dB or more at every corner), its planted layout fault is caught by LVS, and it ended with SIGNOFF PASS. It measures 346.47 x 138.4 um (47,951 um²). signoff/alfit_crossings.toml holds three crossings where a locked row was once missed; two pass (THD -35.79 dBc, largest step 1.475 %), and the third (both passive extremes, trimmed centre 7.3 and 10.2 %) is on the pending list as out of reach. The whole crossing record, in both modes, is doc/crossings.md, and the model's long records (trim yield over 10,000 dies, 99.95 % in bandpass and 99.94 % in lowpass, and distortion against amplitude) are in doc/records.md.
 
 Every figure is printed by `signoff` into `build/signoff/alfit/spec/table.md`.
 
-`signoff run --release` was last run on commit 9bd91fc, before the lowpass mode, and not on this one. It ended with alfit FAIL (trim_range_low, a locked row without `out_of_reach` records, which the project does not edit), alfit_core PASS and alfit_crossings OPEN (the passive extremes, standing on their three records). lowpass_range_low has no `out_of_reach` records either.
+`signoff run --release` was last run on commit 9bd91fc, before the lowpass mode, and not on this one. It ended with alfit FAIL (trim_range_low, a locked row that then had no `out_of_reach` records), alfit_core PASS and alfit_crossings OPEN (the passive extremes, standing on their three records). The lock now gives trim_range_low its three records; lowpass_range_low has none, and the rows of the blocks still to be drawn stand open.
 
 ## Using it
 
@@ -128,7 +128,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png (both modes), doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog and verilator among them), draws the core and calls `make test`. On a clean clone of commit 00d6287 with an empty HOME and 8 cores it took 21 min 28 s (18 min 9 s for 5137fb6 and 18 min 14 s for 959f9e4, before the model's lowpass mode and the supply rejection bench; 12 min 14 s for b40b6ce, before the lowpass mode). The tests printed 70 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commits after 00d6287 change the documents, doc/records.md and the lowpass mismatch sigma of `make records` (which CI does not run), and fold the supply rejection and response decks into one loop over the modes, which gave the same figures at tt and the same response files.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog, verilator and the tests' matplotlib among them), draws the core and calls `make test`. On a clean clone of commit 914c8e9 with an empty HOME and 8 cores it took 46 min 28 s (21 min 28 s for 00d6287 on an earlier machine, where the Verilator build took 74 s against 129 s here and the crossing record 13 min 54 s against 27 min 30 s). The tests printed 75 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below), and the configurations of the bias, the trim DAC, the buffer and the macro drawn whole with SIGNOFF OPEN (their rows wait for the layouts, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commit after 914c8e9 changes the documents alone.
 
 ## Layout of the repository
 

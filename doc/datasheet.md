@@ -55,13 +55,13 @@ The tester trims each die at 27 C, at the die's own supply.
 
 The lowpass code is found by the same search with `lowpass` high and a 500 kHz tone (Lowpass mode, below).
 
-The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of 00d6287).
+The timed_trim bench runs this procedure on transistors from the supply ramp, with the trim pins' edges 10 ns long and no operating point between steps. After the 40 us wait each step's phase is within 0.25 degrees of a settled tone's at the same code (about 0.06 % of centre) at tt, ss and ff, and no decision differs from a settled search, so the wait is long enough for the bias, vbn and vcm to follow each code (clean-clone CI run of 914c8e9).
 
 The reference is the phase at the centre as the tone reads it (171.6 degrees) plus 1.15 degrees, which is half of the 1 % step near the nominal code at Q = 2, so the trimmed centre lands within about half a step of 1 MHz. The phase at the centre is short of 180 degrees because each OTA's current lags by about 1 degree and the core output carries its own gate and wire load. The 12.5 mV tone reads a further 2.7 degrees less than a small-signal measurement, because the OTAs compress slightly at that level, so a tester with another amplitude needs its own constant. Both constants come from the trim bench at tt on the extracted core.
 
 ## Characteristics
 
-Each figure is from the clean-clone CI run of commit 00d6287 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`; the runs of 5137fb6 and 959f9e4 gave the same figures for every row that they had), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
+Each figure is from the clean-clone CI run of commit 914c8e9 (`bash .ci/run`, which calls `signoff run signoff/alfit.toml`; the run of 00d6287 gave the same figures for every row that it had, but for the bias start-up and the buffer loop margins, whose measurements were mended since), at the tt (1.8 V, 27 C), ss (1.62 V, -20 C, low resistance, high MIM capacitance) and ff (1.98 V, 85 C, high resistance, low capacitance) corners. Rows marked 27 C run each corner's process and supply at 27 C, where the tester trims. "Extracted core" means the core's extracted netlist with the bias, the trim DAC and the buffer as schematics; "model" means the model with the parameters that its bench wrote from the block benches of that corner.
 
 Bandpass (`lowpass` low):
 
@@ -132,7 +132,7 @@ The chip stores neither code. The radio's controller keeps both and drives trim4
 
 ### Characteristics in lowpass
 
-These are the project's own rows, with the limits of the plan, from the same clean-clone CI run of 00d6287 and at the same corners as the bandpass table.
+These are the project's own rows, with the limits of the plan, from the same clean-clone CI run of 914c8e9 and at the same corners as the bandpass table.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -166,9 +166,9 @@ The trim range is about -15 % to +15 % about the typical centre. It covers the c
 
 | Case | Untrimmed centre at code 14 | Trimmed centre | Source |
 |---|---|---|---|
-| tt, ss, ff at 27 C | +0.10, +3.51, -0.50 % | 0.10, 0.34, 0.53 % from 1 MHz | extracted core, trim bench, CI run of 00d6287 |
-| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 1.02 % | extracted core, trim bench, CI run of 00d6287 |
-| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 7 to 15) | at most 0.51 % from 500 kHz | extracted core, lowpass_trim bench, CI run of 00d6287 |
+| tt, ss, ff at 27 C | +0.10, +3.51, -0.50 % | 0.10, 0.34, 0.53 % from 1 MHz | extracted core, trim bench, CI run of 914c8e9 |
+| Mismatch, 40 samples at ss, 27 C | sigma 2.18 % (codes 6 to 14) | at most 1.02 % | extracted core, trim bench, CI run of 914c8e9 |
+| Mismatch in lowpass, 40 samples at ss, 27 C | sigma 2.09 % (codes 7 to 15) | at most 0.51 % from 500 kHz | extracted core, lowpass_trim bench, CI run of 914c8e9 |
 | Resistance and capacitance both high, tt transistors | -19.9 % | 927.4 kHz at code 31, -7.3 % | extracted core, crossing record |
 | Resistance and capacitance both low, tt transistors | +28.9 % | 1101.8 kHz at code 0, +10.2 % | extracted core, crossing record |
 
@@ -226,7 +226,7 @@ Its parameters are read at time 0 from the file named by `+alfit_params=PATH`: a
 
 In bandpass c_v1_extra holds the balancing pair on v1 (about 0.8 pF) and c_v2_extra the 20 idle lowpass units, which hang from v2 through their bottom plates. In lowpass c_v1_extra also holds the five idle C1 units and the buffer's gate (0.34 pF more in all at tt), and c_vo loses the gate (0.15 pF less). The other lowpass figures (G, the lags, the vcm share and the buffer) are within 0.5 % of the bandpass ones. The core-node bench counts the units that it takes out, 16 and 4 in bandpass and 11 and 24 in lowpass, and the model takes its counts from its own parameters, so a core with a wrong count makes the model disagree with the macro.
 
-These come from the model bench of the clean-clone CI run of commit 00d6287 (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator, checks both on the known answer of each mode, and compares their centres and cutoffs at codes 0, 14 and 31 (they agree to the hertz).
+These come from the model bench of the clean-clone CI run of commit 914c8e9 (`signoff sim signoff/alfit.toml model --corner CORNER` runs the same bench alone; extracted core, 27 C). To regenerate a corner's file, run that command and take `alfit.params` from the run folder (`spec/model/CORNER_temp_27/`). `make model` builds the model in Icarus Verilog and Verilator, checks both on the known answer of each mode, and compares their centres and cutoffs at codes 0, 14 and 31 (they agree to the hertz).
 
 The block benches run on the extracted core, so the model follows the chip. The same bench takes the centre of the macro at codes 0, 14 and 31 twice, once with the extracted core and once with every block from its schematic, the core's with its estimated loads, and the model rows hold the model within 2 % of each.
 

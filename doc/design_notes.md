@@ -421,6 +421,8 @@ The bias and the buffer were sized with design-time block decks that carried the
 
 ## CI time
 
+`bash .ci/run` on a clean clone of commit 914c8e9 with an empty HOME and 8 cores took 46 min 28 s. signoff/alfit.toml took 1305 s for its rows and 703 s for its three faults. The model bench now runs the centre deck a second time, on the macro built from schematics (about 11 s of ngspice a corner), and the stability bench takes the buffer's loop at three codes in each mode (about 25 s for the three corners), but most of the rise is the machine: the Verilator build took 129 s against 74 s, and the crossing record 27 min 30 s against 13 min 54 s with only two benches changed. The tests printed 75 passed, 0 failed. The clean-clone run of 86107a8 before it failed the test of the response plot, because that machine's python3 had no matplotlib and `.ci/run` did not install it; it now installs it for the Python that runs the tests.
+
 `bash .ci/run` on a clean clone of commit 00d6287 with an empty HOME and 8 cores took 21 min 28 s. signoff/alfit.toml took 621 s for its rows and 330 s for its three faults: the model bench now runs the core-node deck twice and the model in both modes, about 2.5 min a corner (the model's lowpass runs in Icarus take about 38 s of it), and the c1_count fault reruns it at three corners. The supply rejection bench adds three short AC runs. The tests printed 70 passed, 0 failed, and `make model`, now with both modes and four runs at a time, took about 100 s with the Verilator build (74 s).
 
 `bash .ci/run` on a clean clone of commit 5137fb6 with an empty HOME and 8 cores took 18 min 9 s of wall time, and 20 min 3 s for 6c42071 and 18 min 14 s for 959f9e4 with the same figures (21 min 44 s for bb4759a, with the low-Vt buffer switch). The lowpass mode adds seven benches at three corners, the 40 mismatch samples of the lowpass trim and a planted fault that draws the core again, and the tester's longer waits make the simulated time of each timed_trim run about 2.7 times longer: signoff/alfit.toml took 608 s for its rows and 230 s for its three faults (711 and 272 s for bb4759a). The tests printed 63 passed, 0 failed; signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, on the pending list), signoff/alfit_core.toml with SIGNOFF PASS and signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, on the pending list).
