@@ -6,8 +6,8 @@ Vsupply vdd 0 {vdd}
 
 * Each break is closed at DC through its inductor, and its source drives the
 * gates through the capacitor at AC. A break that is not being measured gets
-* 1 pH and 1 aF. With the 1 F left in, the gates would sit at AC ground above
-* 160 kHz and that loop would stay open.
+* 1 pH and 1 aF (loop_break.inc). With the 1 F left in, the gates would sit at
+* AC ground above 160 kHz and that loop would stay open.
 
 Xbias vdd 0 idac ibuf alfit_bias
 
@@ -55,16 +55,8 @@ foreach mode bandpass lowpass
   set buffer_worst = 360
   foreach trial 0 $code_nominal 31
     .include set_code.inc
-    alter lfollower 1e-12
-    alter cfollower 1e-18
-    alter vfollower acmag=0
-    alter lreplica 1e-12
-    alter creplica 1e-18
-    alter vreplica acmag=0
-    alter lbuffer 1g
-    alter cbuffer 1
-    alter vbuffer acmag=1
-    alter lcopy 1e-12
+    set loop = buffer
+    .include loop_break.inc
     ac dec 50 10k 2g
     let loop_gain = -v(buffer_drive)/v(buffer_gate)
     .include loop_margin.inc
@@ -81,15 +73,8 @@ foreach mode bandpass lowpass
   * follower loop, nominal code
   set trial = $code_nominal
   .include set_code.inc
-  alter lbuffer 1e-12
-  alter cbuffer 1e-18
-  alter vbuffer acmag=0
-  alter lreplica 1e-12
-  alter creplica 1e-18
-  alter vreplica acmag=0
-  alter lfollower 1g
-  alter cfollower 1
-  alter vfollower acmag=1
+  set loop = follower
+  .include loop_break.inc
   ac dec 50 10k 2g
   let loop_gain = -v(vo)/v(follower_gate)
   .include loop_margin.inc
@@ -98,12 +83,8 @@ foreach mode bandpass lowpass
   destroy all
 
   * replica-tail loop
-  alter lfollower 1e-12
-  alter cfollower 1e-18
-  alter vfollower acmag=0
-  alter lreplica 1g
-  alter creplica 1
-  alter vreplica acmag=1
+  set loop = replica
+  .include loop_break.inc
   ac dec 50 10k 2g
   let loop_gain = -v(vbn)/v(replica_gate)
   .include loop_margin.inc

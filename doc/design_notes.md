@@ -175,6 +175,7 @@ The stability bench used to break OTA1 in a copy of the schematic core made at b
 - In a B-source, ngspice's `^` takes the magnitude of a negative base, so `x^3` is even. The behavioural stand-in of the tests writes powers as products.
 - The first start-up branch pulled only the mirror gate. The DC sweeps started, but the transient from 0 V stayed dead, because the cascode bias was dead too. A second injector pulls pcasc.
 - A `.param` named `ln` breaks the kit's model cards ("Undefined parameter [swx_nrds]").
+- In a control block, `if $loop eq buffer` did not take the buffer branch when loop held `buffer`, so the stability bench's shared break settings left the copy of the shunt's gate off x; the stand-in test of the stability bench caught it. The include compares with `strcmp`, as the mode switch does.
 - `make plots` first stopped at the ss sweep, because `signoff sim` exits 1 where a row's limit is missed (code 0 at ss and 27 C is above the tt row's 850 kHz), and then found no log, because `--at temp=27` names the run folder `ss_temp_27.0`. The sweeps are now judged by their logs.
 
 ### The first model parameters missed the centre phase and Q
