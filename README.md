@@ -128,7 +128,7 @@ The main job and the tests are two commands:
 | `make plots` | draws doc/response.png (both modes), doc/centre.png and doc/distortion.png (needs matplotlib and `make records` first, outside CI) |
 | `make crossings` | runs every block's shortest bench at the crossings of benches/crossings.toml and writes doc/crossings.md (outside CI, `CROSSING_JOBS` runs at once) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (iverilog, verilator and the tests' matplotlib among them), draws the core and calls `make test`. On a clean clone of commit 914c8e9 with an empty HOME and 8 cores it took 46 min 28 s (21 min 28 s for 00d6287 on an earlier machine, where the Verilator build took 74 s against 129 s here and the crossing record 13 min 54 s against 27 min 30 s). The tests printed 75 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below), and the configurations of the bias, the trim DAC, the buffer and the macro drawn whole with SIGNOFF OPEN (their rows wait for the layouts, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commit after 914c8e9 changes the documents alone.
+`bash .ci/run` is what CI runs: it installs what is missing (iverilog, verilator and the tests' matplotlib among them), draws the core and calls `make test`. On a clean clone of commit 914c8e9 with an empty HOME and 8 cores it took 46 min 28 s (21 min 28 s for 00d6287 on an earlier machine, where the Verilator build took 74 s against 129 s here and the crossing record 13 min 54 s against 27 min 30 s). The tests printed 75 passed, 0 failed, and `make model` passed (Icarus and Verilator agree on the known answer of each mode and on the centres and cutoffs at codes 0, 14 and 31). signoff/alfit.toml ended with SIGNOFF OPEN (trim_range_low and lowpass_range_low, below), signoff/alfit_core.toml with SIGNOFF PASS, signoff/alfit_crossings.toml with SIGNOFF OPEN (the passive extremes, below), and the configurations of the bias, the trim DAC, the buffer and the macro drawn whole with SIGNOFF OPEN (their rows wait for the layouts, below). That clone had no shared lock beside it, so signoff's lock item read N/A there; `signoff lock` in the working copy passes. The commits after 914c8e9 change the documents and set the stability bench's three breaks from one include (benches/loop_break.inc), which gave the same figures at tt, ss and ff.
 
 ## Layout of the repository
 
